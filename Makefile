@@ -1,0 +1,64 @@
+# =============================================================================
+# Makefile  SAWRAM build, benches and sign-off
+# =============================================================================
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/sawram.toml
+CORNER   ?= tt
+JOBS     ?= $(shell nproc)
+
+include Makefile.rtl
+
+# -----------------------------------------------------------------------------
+# build
+# -----------------------------------------------------------------------------
+GENERATED_DESIGN := design/tile2x4.sp design/array16x16.sp design/sawram.sp bench/array_ic.inc bench/macro_ic.inc
+GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.sp
+
+.PHONY: all netlists benches typ check test signoff pending rails crossings blocks clean
+
+all: netlists benches rtl
+
+netlists: $(GENERATED_DESIGN)
+
+$(GENERATED_DESIGN) &: design/gen_regular.py
+	$(PYTHON) design/gen_regular.py
+
+benches: $(GENERATED_BENCH)
+
+$(GENERATED_BENCH) &: sawram/patterns.py
+	$(PYTHON) -m sawram.patterns
+
+# -----------------------------------------------------------------------------
+# runs
+# -----------------------------------------------------------------------------
+# the whole macro writing and reading at the typical corner
+typ: all
+	$(SIGNOFF) sim $(CONFIG) rw --corner tt --out build/typ
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "signoff/pending:"
+	@sed -e 's/^/  /' signoff/pending
+
+check: all test pending signoff
+
+# -----------------------------------------------------------------------------
+# design sweeps, recorded in doc/
+# -----------------------------------------------------------------------------
+rails:
+	$(PYTHON) -m sawram.rails --out build/rails --jobs $(JOBS)
+	$(PYTHON) -m sawram.contour build/rails/rails.csv doc/rails-contour.png
+
+# one block bench at a corner: make block BENCH=blk_ctrldrv CORNER=slow_cold
+block: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)-$(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* ============================================================================
+* pswitch.sp  header and footer power switches PS1 to PS4
+* ============================================================================
+* S1..S4 high turn the switch on. Every gate driver sits on VDD, so VDDA
+* feeds only PS1 and the n-wells.
+
+.subckt pswitch VDDA VDD VDDL VSSH VSS VDDV VSSV S1 S2 S3 S4
+
+* ---------------------------------------------------------------------------
+* gate drivers
+* ---------------------------------------------------------------------------
+XG1P  G1   S1  VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
+XG1N  G1   S1  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+
+XG2AP G2B  S2  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XG2AN G2B  S2  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XG2BP G2   G2B VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XG2BN G2   G2B VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+XG3AP G3B  S3  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+XG3AN G3B  S3  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XG3BP G3   G3B VDD  VDD  sg13_lv_pmos w=4.0u l=0.13u
+XG3BN G3   G3B VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u
+
+XG4AP G4B  S4  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XG4AN G4B  S4  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XG4BP G4   G4B VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XG4BN G4   G4B VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* ---------------------------------------------------------------------------
+* switches
+* ---------------------------------------------------------------------------
+* PS1 and PS3 are thick oxide: a thin-oxide switch of the same drop leaks
+* about 1 nA/um off at fs_hot, more than the whole array in retention
+XPS1  VDDV G1  VDDA VDDA sg13_hv_pmos w=40u  l=0.4u  ng=8
+* PS3 carries the read current of 16 columns
+XPS3  VSSV G3  VSS  VSS  sg13_hv_nmos w=120u l=0.45u ng=24
+
+* PS2 is an nMOS, so its gate has 0.6 V of drive above VDDL and VDDV settles
+* in nanoseconds; a pMOS from VDDL would sit in weak inversion at slow_cold.
+XPS2  VDDV G2  VDDL VSS  sg13_lv_nmos w=2u l=0.13u
+XPS4  VSSV G4  VSSH VSS  sg13_lv_nmos w=2u l=0.13u
+
+.ends pswitch

@@ -1,0 +1,146 @@
+==========================================
+SAWRAM design review: findings and coverage
+==========================================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below gives each failing case they showed, its severity, the fix now
+in the design, and the test or run that covers it. A fix or a covering run that
+is not built yet says so, and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read of 0x5555 right after a write of 0xAAAA: the write enable rose
+       while the input flops still held the old write and data, so the write
+       drivers pulled every bitline and the read word flipped.
+     - Blocks function
+     - Inputs pass through kit latches (``ioreg``) that are closed by HOLD
+       from the clock edge until the wordline and write enable have fallen;
+       WLEN and WEN rise after the latched inputs settle.
+     - ``rw`` at every corner (write then read of opposite data, writes that
+       change every bit, reads of opposite data); WLEN and WEN margin in
+       ``blk_control`` at fast_hot and slow_cold.
+   * - R2
+     - The last write issued on the edge where ret is taken was cut to a
+       runt wordline at slow_cold, because ready and wl_en fell one bridge
+       delay after that edge.
+     - Blocks function
+     - Every sequencer output changes on the falling edge. Entry first lowers
+       only ready, which the kit's latch-based clock gate applies from the
+       next edge; wl_en falls one step later.
+     - ``retention`` at every corner (that write is read back first after
+       wake); ``blk_seq`` (ret on the edge of an access).
+   * - R3
+     - At slow_cold the CTRL pMOS and a pMOS PS2 sit in weak inversion, so
+       V_FB and VDDV take microseconds to settle, and PS1/PS3 opened with the
+       cells still in normal-inverter mode.
+     - Blocks function
+     - An nMOS boost beside the CTRL pMOS and an nMOS PS2, both with 0.4 V or
+       more of gate drive above VDDL; a counted wait of twice the slow_cold
+       settling; the 1 us hold window starts 100 ns after PS2/PS4 close.
+     - ``blk_ctrldrv`` and ``blk_pswitch`` at slow_cold with the whole array
+       as load; ``retention`` prints vfb_err_mv when PS1 opens and the rail
+       errors when the hold window opens.
+   * - R4
+     - The switch gate drivers hung on VDDA, and their off-leakage alone
+       pushed the leakage ratio above 14 %.
+     - Breaks a limit
+     - ``pswitch`` and ``ctrldrv`` have a VDD port, and every gate driver sits
+       on it; VDDA feeds only PS1 and the n-wells.
+     - ``leakage`` probes PS1 and the n-wells apart and prints VDD's
+       current as periphery leakage.
+   * - R5
+     - The floor check of an opened supply reads zero for any deck; PS2 and
+       PS4 off-leakage was counted as idle power; VDD currents into the
+       retention rails were not counted.
+     - A row can pass on the wrong quantity
+     - Idle leaves out PS2 and PS4; each switch is printed in both modes;
+       periphery leakage is printed apart; a 100 Mohm replica load must read
+       within 3 % and the two averaging windows must agree within 1 %, or
+       ratio_pct is printed as failed.
+     - ``leakage`` at every corner at 85 C.
+   * - R6
+     - A floating bitline drifts low in a long retention and faces the high
+       node through a pass gate with almost no margin; a hold bench without
+       pass gates cannot see it.
+     - Overstated margin
+     - Bitlines are clamped to VSSH in retention with precharge off; the
+       hold bench wires the whole cell with its pass gates, WL held low by a
+       kit inverter and both bitlines on the real clamp.
+     - ``hold`` rows at every corner.
+   * - R7
+     - The leakage ratio of the article's sizes is near 11 % at fs_hot.
+     - Breaks a limit (risk)
+     - The rails sweep records the fs_hot ratio beside the QSNM; the lower
+       driver is half the upper width; PS1, PS3 and the CTRL pull-down are
+       thick oxide.
+     - ``make rails`` (recorded in doc/rails.rst); ``leakage`` at every
+       corner. The row is not yet met at fs_hot and stands in
+       ``signoff/pending``.
+   * - R8
+     - One whole run of rw, 96 cycles of about 4100 PSP instances, takes 20 to
+       40 minutes a corner, past the 30-minute aim.
+     - Breaks the CI aim
+     - One whole-macro cycle was timed first and the benches' minutes are
+       set from it; only measured nets are saved; QSNM is a DC sweep;
+       planted faults aim at short rows.
+     - The timed CI run recorded in the README.
+   * - R9
+     - rst_n falling during retention forced the access mode at once, so PS1
+       and PS2 could conduct together for a driver delay.
+     - Cross-conduction
+     - Reset opens all four switches and sets V_FB to VDDL; the wake
+       sequence runs when rst_n rises.
+     - ``blk_pswitch`` (reset during retention, peak current back into
+       VDDL); ``blk_seq``; the sequencer's own bench is not built yet.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification gave four more cases. Each
+was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - 1
+     - Input latches that reopen on the falling clock while the wordline and
+       write driver are still on let the next address and data into a write.
+     - Fixed. HOLD keeps the latches closed until WLEN and WEN have fallen,
+       and the whole-macro benches change A, D and WE 1 ns after the rising
+       edge.
+     - ``blk_control`` (HOLD falls after WLEN and WEN at every corner run);
+       ``rw``.
+   * - 2
+     - In retention a high VDDH only back-biases the pMOS, so ss at -20 C and
+       fs at 1.32 V is the worst case for V_FB settling and hold margin.
+     - See section 3.
+     - Crossing runs of ``blk_ctrldrv`` and ``hold`` at 1.32 V.
+   * - 3
+     - Reading and writing are never checked with mismatch, and the leakage
+       lever weakens the read pull-down.
+     - Still open: the 40-sample rw run is a make target not yet run, and
+       the read and write margins are not yet constraints of the sweep.
+     - Listed in ``signoff/pending``.
+   * - 4
+     - The first read after wake can pass on the word the output latch
+       already holds.
+     - Fixed. SAE never fires on a write, the retention bench reads a word
+       that holds the complement just before the last write, and every Q bit
+       must toggle on the first read after wake or it counts as errors.
+     - ``retention``.

@@ -1,0 +1,334 @@
+# ============================================================================
+# patterns.py  whole-macro benches: stimulus, expected reads, decks
+# ============================================================================
+import argparse
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORDS = 16
+BITS = 16
+PERIOD = 10.0        # ns, the 100 MHz bench clock
+FIRST_EDGE = 10.0    # ns, first rising edge of CLK
+SETUP_AFTER = 1.0    # ns, inputs change this long after a rising edge
+EDGE = 0.1           # ns, source edges
+STROBE = 9.0         # ns after the read's edge, just ahead of the next edge
+READY_CYCLE = 12     # first cycle after the reset release and the wake sequence
+CHECKERBOARD = 0x5555
+
+
+def edge(cycle):
+    """Time in ns of the rising edge that starts a cycle."""
+    return FIRST_EDGE + cycle * PERIOD
+
+
+@dataclass
+class Program:
+    """Cycle-by-cycle operations of one bench. An operation is None, ('w', address, data) or ('r', address)."""
+
+    operations: list = field(default_factory=list)
+    ret: list = field(default_factory=list)    # (cycle, level): ret takes the level for that edge
+
+    def idle(self, count=1):
+        self.operations += [None] * count
+
+    def write(self, address, data):
+        self.operations.append(("w", address, data & 0xFFFF))
+
+    def read(self, address):
+        self.operations.append(("r", address))
+
+    @property
+    def cycles(self):
+        return len(self.operations)
+
+    def reads(self):
+        """[(cycle, address, expected word)] from the writes before each read."""
+        memory, found = {}, []
+        for cycle, operation in enumerate(self.operations):
+            if operation and operation[0] == "w":
+                memory[operation[1]] = operation[2]
+            elif operation and operation[0] == "r":
+                if operation[1] not in memory:
+                    raise ValueError(f"cycle {cycle} reads word {operation[1]}, which was never written")
+                found.append((cycle, operation[1], memory[operation[1]]))
+        return found
+
+
+def checkerboard(word):
+    return CHECKERBOARD if word % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+
+
+def walking_one(word):
+    return 1 << (word % BITS)
+
+
+def rw_program():
+    """Checkerboard, its inverse and a walking one. Consecutive writes change every bit, the first read of each
+    pass follows a write of opposite data, and consecutive reads return opposite data."""
+    program = Program()
+    program.idle(READY_CYCLE)
+    for pattern in (checkerboard, lambda word: checkerboard(word) ^ 0xFFFF, walking_one):
+        for word in range(WORDS):
+            program.write(word, pattern(word))
+        for word in range(WORDS):
+            program.read(word)
+    program.idle(1)
+    return program
+
+
+def access_program():
+    """One timed read at the end that toggles every output bit."""
+    program = Program()
+    program.idle(READY_CYCLE)
+    program.write(3, 0x5555)
+    program.write(12, 0xAAAA)
+    program.read(3)
+    program.read(12)
+    program.idle(1)
+    return program
+
+
+def power_program(pairs=6):
+    """Alternating writes and reads of changing data and rows."""
+    program = Program()
+    program.idle(READY_CYCLE)
+    for index in range(pairs):
+        program.write(index, checkerboard(index))
+        program.read(index)
+    program.idle(1)
+    return program
+
+
+@dataclass
+class RetentionPlan:
+    wait_cycles: int = 8        # the sequencer's counted V_FB wait
+    settle_ns: float = 100.0    # the rails settle in this time after PS2 and PS4 close
+    hold_ns: float = 1000.0
+
+
+def retention_program(plan):
+    """Load all 256 bits, read a word that holds the complement of the last write, write the last word on the edge
+    where ret is taken, hold 1 us under bounce once the rails have settled, wake, read that last word first and
+    then every word."""
+    program = Program()
+    program.idle(READY_CYCLE)
+    for word in range(WORDS - 1):
+        program.write(word, checkerboard(word))
+    program.read(WORDS - 2)
+    last = program.cycles
+    program.write(WORDS - 1, checkerboard(WORDS - 1))
+    program.ret.append((last, 1))
+    # entry: ready, wl_en and clamp, st, the wait, PS1/PS3 off, PS2/PS4 on; one falling edge each
+    closed = edge(last) + PERIOD / 2 + (3 + plan.wait_cycles + 1) * PERIOD
+    start = closed + plan.settle_ns
+    wake = int((start + plan.hold_ns - FIRST_EDGE) // PERIOD) + 1
+    program.idle(wake - program.cycles)
+    program.ret.append((wake, 0))
+    # wake: five falling edges; the first rising edge with ready high takes the first read
+    program.idle(5)
+    program.read(WORDS - 1)
+    for word in range(WORDS):
+        program.read(word)
+    program.idle(1)
+    return program, {"bounce_from_ns": start, "bounce_to_ns": start + plan.hold_ns, "wake_cycle": wake,
+                     "first_read_cycle": wake + 5, "hold_ns": plan.hold_ns, "settle_ns": plan.settle_ns}
+
+
+# ---------------------------------------------------------------------------
+# deck text
+# ---------------------------------------------------------------------------
+
+def pwl(levels, end):
+    """A PWL source text from [(time ns, 0 or 1)], with 100 ps edges, in units of {vdd}."""
+    points, last = [], None
+    for time, level in levels:
+        if level == last:
+            continue
+        if last is None:
+            points.append(f"0 {{{level}*vdd}}")
+        else:
+            points.append(f"{time:.6g}n {{{last}*vdd}} {time + EDGE:.6g}n {{{level}*vdd}}")
+        last = level
+    points.append(f"{end:.6g}n {{{last}*vdd}}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def input_levels(program):
+    """{pin: [(time ns, level)]} for CE, WE, A0..A3 and D0..D15, changed shortly after each rising edge."""
+    pins = {"CE": [], "WE": []} | {f"A{bit}": [] for bit in range(4)} | {f"D{bit}": [] for bit in range(BITS)}
+    held = {pin: 0 for pin in pins}
+    for cycle, operation in enumerate(program.operations):
+        change = 0.0 if cycle == 0 else edge(cycle - 1) + SETUP_AFTER
+        wanted = {"CE": 0}
+        if operation:
+            wanted = {"CE": 1, "WE": int(operation[0] == "w")} | {f"A{bit}": operation[1] >> bit & 1 for bit in range(4)}
+            if operation[0] == "w":
+                wanted |= {f"D{bit}": operation[2] >> bit & 1 for bit in range(BITS)}
+        for pin, level in wanted.items():
+            held[pin] = level
+        for pin in pins:
+            pins[pin].append((change, held[pin]))
+    return pins
+
+
+def ret_levels(program):
+    levels, level = [(0.0, 0)], 0
+    for cycle, value in program.ret:
+        levels.append((edge(cycle - 1) + SETUP_AFTER, value))
+    return levels
+
+
+def bounce(plan_window, nominal, sign):
+    """PWL text of a 50 mV peak-to-peak, 1 ns-edge, 50 MHz square wave inside the hold window, nominal outside."""
+    start, stop = plan_window
+    half, rise, period = 0.025, 1.0, 20.0
+    points = [f"0 {{{nominal}}}", f"{start:.6g}n {{{nominal}}}"]
+    time, high = start, True
+    while time + period / 2 <= stop + 1e-9:
+        level = f"{nominal} {'+' if (sign > 0) == high else '-'} {half}"
+        points.append(f"{time + rise:.6g}n {{{level}}}")
+        points.append(f"{time + period / 2:.6g}n {{{level}}}")
+        time += period / 2
+        high = not high
+    points.append(f"{time + rise:.6g}n {{{nominal}}}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+HEADER = """\
+{title}
+* {rule}
+* {name}.sp  {description}
+* {rule}
+* Generated by sawram/patterns.py; edit that script, not this file.
+
+.include bench/rails.inc
+.include design/sawram.sp
+.include design/seqio.sp
+.include bench/macro_ic.inc
+
+* ---------------------------------------------------------------------------
+* supplies; the bench's own buffers sit on VDDB
+* ---------------------------------------------------------------------------
+VDDA   VDDA   0      {{vdd}}
+VDD    VDD    0      {{vdd}}
+VDDB   VDDB   0      {{vdd}}
+VDDLS  VDDLS  0      {vddl}
+RDDL   VDDLS  VDDL   100
+VSSHS  VSSHS  0      {vssh}
+RSSH   VSSHS  VSSH   100
+
+* ---------------------------------------------------------------------------
+* clock, reset and mode request
+* ---------------------------------------------------------------------------
+VCLK   CLKS   0      PULSE(0 {{vdd}} {first}n {edge}n {edge}n {high}n {period}n)
+XBCLK  CLK    CLKS   VDDB 0 sg13g2_buf_4
+* ivlng sees no level at time zero, so reset is held over the first falling edge
+VRST   RSTS   0      PWL(0 0 25n 0 25.1n {{vdd}})
+XBRST  RST_N  RSTS   VDDB 0 sg13g2_buf_1
+VRET   RETS   0      {ret}
+XBRET  RET    RETS   VDDB 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* inputs through kit buffers
+* ---------------------------------------------------------------------------
+{inputs}
+
+* ---------------------------------------------------------------------------
+* sequencer and macro
+* ---------------------------------------------------------------------------
+XSEQ   CLK RST_N RET READY WLON CLAMP S1 S2 S3 S4 ST VDD 0 seqio
+XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDDA VDD VDDL VSSH 0 sawram
+
+* ---------------------------------------------------------------------------
+* outputs, each into a kit buffer and 10 fF
+* ---------------------------------------------------------------------------
+{loads}
+"""
+
+
+def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis=""):
+    inputs = []
+    for pin, levels in input_levels(program).items():
+        inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
+        inputs.append(f"XB{pin:<4} {pin} {' ' * (5 - len(pin))}{pin}S   VDDB 0 sg13g2_buf_1")
+    loads = []
+    for bit in range(BITS):
+        loads.append(f"XBQ{bit:<3} QO{bit} Q{bit} VDDB 0 sg13g2_buf_1")
+        loads.append(f"XCQ{bit:<3} QO{bit} 0 cparasitic c=10f")
+    text = HEADER.format(
+        title=title, rule="=" * 76, name=name, description=description, vddl=vddl, vssh=vssh,
+        first=FIRST_EDGE, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, ret=pwl(ret_levels(program), end),
+        inputs="\n".join(inputs), address=" ".join(f"A{bit}" for bit in range(4)), data=" ".join(f"D{bit}" for bit in range(BITS)),
+        outputs=" ".join(f"Q{bit}" for bit in range(BITS)), loads="\n".join(loads))
+    waves = ["v(clk)", *(f"v(qo{bit})" for bit in range(BITS)), *saved]
+    text += f"""
+* The whole macro's operating point takes minutes of gmin stepping, while the
+* cells start from .ic anyway, so the run starts from initial conditions.
+.tran 0.1n {end:.6g}n 0 0.5n uic
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(waves)}
+run
+{analysis}wrdata waves.txt {' '.join(waves)}
+.endc
+.end
+"""
+    return text
+
+
+def expectation(program, **extra):
+    return {"period_ns": PERIOD, "first_edge_ns": FIRST_EDGE, "strobe_ns": STROBE,
+            "reads": [{"cycle": cycle, "edge_ns": edge(cycle), "address": address, "word": word}
+                      for cycle, address, word in program.reads()]} | extra
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    benches = {}
+
+    program = rw_program()
+    benches["rw"] = (program, deck("rw", "SAWRAM write and read-back of three patterns", "checkerboard, inverse and walking one",
+                                   program, edge(program.cycles)), expectation(program))
+
+    program = access_program()
+    benches["access"] = (program, deck("access", "SAWRAM read access, clock edge to latched data", "one timed read that toggles every bit",
+                                       program, edge(program.cycles)), expectation(program, timed_cycle=program.reads()[-1][0]))
+
+    program = power_program()
+    first, last = edge(READY_CYCLE + 2), edge(program.cycles - 1)
+    analysis = (f"let power = -(v(vdd) * i(vdd) + v(vdda) * i(vdda) + v(vddls) * i(vddls) + v(vsshs) * i(vsshs))\n"
+                f"meas tran power_w avg power from={first:.6g}n to={last:.6g}n\n"
+                "let avg_power_mw = power_w * 1000\nprint avg_power_mw\n")
+    benches["power"] = (program, deck("power", "SAWRAM average power, alternating read and write at 100 MHz", "alternating read and write",
+                                      program, edge(program.cycles), saved=("i(vdd)", "i(vdda)", "i(vddls)", "i(vsshs)", "v(vdd)", "v(vdda)", "v(vddls)", "v(vsshs)"),
+                                      analysis=analysis), expectation(program))
+
+    plan = RetentionPlan()
+    program, window = retention_program(plan)
+    span = (window["bounce_from_ns"], window["bounce_to_ns"])
+    benches["retention"] = (program, deck(
+        "retention", "SAWRAM retention under rail bounce, wake and read-back", "256 bits through retention, wake and read",
+        program, edge(program.cycles), vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
+        saved=("v(ret)", "v(s1)", "v(s2)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)")),
+        expectation(program, **window))
+
+    for name, (program, text, expected) in benches.items():
+        (folder / f"{name}.sp").write_text(text)
+        (folder / f"{name}.json").write_text(json.dumps(expected, indent=1) + "\n")
+    return benches
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the whole-macro benches and their expected reads")
+    parser.add_argument("--out", default=str(ROOT / "bench"))
+    args = parser.parse_args()
+    for name, (program, _, _) in write_all(args.out).items():
+        print(f"{name}: {program.cycles} cycles, {len(program.reads())} reads")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+# ============================================================================
+# test_patterns.py  whole-macro stimulus and expected reads
+# ============================================================================
+from sawram import patterns
+
+
+def writes_and_reads(program):
+    return [operation for operation in program.operations if operation]
+
+
+def test_rw_reads_back_three_patterns_of_every_word():
+    program = patterns.rw_program()
+    reads = program.reads()
+    assert len(reads) == 48
+    assert [word for _, _, word in reads[:4]] == [0x5555, 0xAAAA, 0x5555, 0xAAAA]
+    assert [word for _, _, word in reads[16:18]] == [0xAAAA, 0x5555]
+    assert [word for _, _, word in reads[32:36]] == [0x0001, 0x0002, 0x0004, 0x0008]
+    assert {address for _, address, _ in reads} == set(range(16))
+
+
+def test_rw_order_stresses_the_input_path():
+    operations = writes_and_reads(patterns.rw_program())
+    writes = [(first, second) for first, second in zip(operations, operations[1:]) if first[0] == second[0] == "w"]
+    assert any(first[2] ^ second[2] == 0xFFFF for first, second in writes)
+    reads = patterns.rw_program().reads()
+    assert any(first[2] ^ second[2] == 0xFFFF for first, second in zip(reads, reads[1:]))
+    after_write = [(first, second) for first, second in zip(operations, operations[1:]) if first[0] == "w" and second[0] == "r"]
+    memory = dict((operation[1], operation[2]) for operation in operations[:16])
+    assert any(first[2] ^ memory[second[1]] == 0xFFFF for first, second in after_write)
+
+
+def test_a_read_of_an_unwritten_word_is_refused():
+    program = patterns.Program()
+    program.read(3)
+    try:
+        program.reads()
+    except ValueError:
+        return
+    raise AssertionError("an unwritten word was read")
+
+
+def test_inputs_change_after_the_rising_edge_and_hold_through_it():
+    program = patterns.Program()
+    program.write(5, 0x8001)
+    program.read(5)
+    levels = patterns.input_levels(program)
+    assert levels["A0"] == [(0.0, 1), (patterns.edge(0) + patterns.SETUP_AFTER, 1)]
+    assert levels["WE"][1] == (patterns.edge(0) + patterns.SETUP_AFTER, 0)
+    assert levels["D15"][0] == (0.0, 1)
+
+
+def test_retention_writes_the_last_word_on_the_ret_edge_and_reads_it_first():
+    program, window = patterns.retention_program(patterns.RetentionPlan())
+    (rise, high), (fall, low) = program.ret
+    assert (high, low) == (1, 0)
+    assert program.operations[rise] == ("w", 15, patterns.checkerboard(15))
+    reads = program.reads()
+    assert reads[0][2] == patterns.checkerboard(15) ^ 0xFFFF
+    assert reads[1][1] == 15 and reads[1][0] == window["first_read_cycle"]
+    assert window["bounce_to_ns"] - window["bounce_from_ns"] == 1000
+    assert patterns.edge(fall) > window["bounce_to_ns"]
+
+
+def test_bounce_is_antiphase_and_50_mv_peak_to_peak():
+    high = patterns.bounce((100.0, 140.0), "0.65", +1)
+    low = patterns.bounce((100.0, 140.0), "0.40", -1)
+    assert "101n {0.65 + 0.025}" in high and "101n {0.40 - 0.025}" in low
+    assert "111n {0.65 - 0.025}" in high and "111n {0.40 + 0.025}" in low

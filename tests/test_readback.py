@@ -1,0 +1,67 @@
+# ============================================================================
+# test_readback.py  read data, access time and wake time from waveforms
+# ============================================================================
+import json
+from pathlib import Path
+
+import pytest
+
+from sawram import readback
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+EDGE_NS = 10.05
+
+
+def expected():
+    return json.loads((CASES / "readback_expect.json").read_text())
+
+
+def figures(name):
+    return readback.figures(readback.Waves(CASES / f"{name}.txt"), expected(), VDD)
+
+
+def test_access_time_is_the_last_bit_after_the_rising_edge():
+    found = figures("readback_ascending")
+    assert found["errors"] == 0
+    assert found["t_access_ns"] == pytest.approx(13.5 - EDGE_NS, abs=1e-3)
+
+
+def test_access_time_picks_the_slowest_bit_in_either_order():
+    assert figures("readback_descending")["t_access_ns"] == pytest.approx(13.5 - EDGE_NS, abs=1e-3)
+    assert figures("readback_slow")["t_access_ns"] == pytest.approx(15.0 - EDGE_NS, abs=1e-3)
+
+
+def test_a_bit_that_never_toggles_fails_the_read():
+    found = figures("readback_stuck")
+    assert found["t_access_ns"] is None
+    assert found["errors"] == 2    # wrong at the strobe, and never toggled
+
+
+def test_a_wrong_word_counts_its_bits():
+    wrong = expected()
+    wrong["reads"][0]["word"] = 0x00FE
+    del wrong["timed_cycle"]
+    found = readback.figures(readback.Waves(CASES / "readback_ascending.txt"), wrong, VDD)
+    assert found["errors"] == 1
+
+
+def test_crossing_direction_is_respected():
+    waves = readback.Waves(CASES / "readback_ascending.txt")
+    assert waves.crossing("v(clk)", VDD / 2, 0, rising=True) == pytest.approx(10.05e-9, abs=1e-13)
+    assert waves.crossing("v(clk)", VDD / 2, 0, rising=False) == pytest.approx(15.05e-9, abs=1e-13)
+
+
+def test_missing_waves_fail(tmp_path):
+    assert readback.main([str(CASES / "readback_expect.json"), "--waves", str(tmp_path / "none.txt"), "--vdd", "1.2"]) == 2
+
+
+def test_garbled_waves_fail():
+    assert readback.main([str(CASES / "readback_expect.json"), "--waves", str(CASES / "readback_garbled.txt"), "--vdd", "1.2"]) == 2
+
+
+def test_a_read_never_written_fails(tmp_path):
+    broken = expected()
+    broken["reads"] = []
+    with pytest.raises(readback.ReadbackError):
+        readback.figures(readback.Waves(CASES / "readback_ascending.txt"), broken, VDD)
