@@ -7,6 +7,9 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/sawram.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
+# The ten whole-macro runs are far longer than the rest, so signoff gets a few
+# more slots than cores and starts them all at once.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
 
 include Makefile.rtl
 
@@ -16,7 +19,7 @@ include Makefile.rtl
 GENERATED_DESIGN := design/tile2x4.sp design/array16x16.sp design/sawram.sp bench/array_ic.inc bench/macro_ic.inc
 GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.sp
 
-.PHONY: all netlists benches typ check test signoff pending rails crossings blocks clean
+.PHONY: all netlists benches typ check test signoff pending rails rw-mismatch block clean
 
 all: netlists benches rtl
 
@@ -41,7 +44,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "signoff/pending:"
@@ -55,6 +58,10 @@ check: all test pending signoff
 rails:
 	$(PYTHON) -m sawram.rails --out build/rails --jobs $(JOBS)
 	$(PYTHON) -m sawram.contour build/rails/rails.csv doc/rails-contour.png
+
+# rw with 40 mismatch samples at tt, about 40 runs of the whole macro
+rw-mismatch: all
+	$(SIGNOFF) sim $(CONFIG) rw --corner tt --samples 40 --out build/rw-mismatch
 
 # one block bench at a corner: make block BENCH=blk_ctrldrv CORNER=slow_cold
 block: all

@@ -4,5 +4,5 @@
 * Each corner sets dvret, its static rail error toward the other rail, so a
 * source is written {vddl_nom - dvret} or {vssh_nom + dvret}.
 
-.param vddl_nom = 0.63
+.param vddl_nom = 0.65
 .param vssh_nom = 0.35

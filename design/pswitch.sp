@@ -36,9 +36,11 @@ XPS1  VDDV G1  VDDA VDDA sg13_hv_pmos w=40u  l=0.4u  ng=8
 * PS3 carries the read current of 16 columns
 XPS3  VSSV G3  VSS  VSS  sg13_hv_nmos w=120u l=0.45u ng=24
 
-* PS2 is an nMOS, so its gate has 0.6 V of drive above VDDL and VDDV settles
-* in nanoseconds; a pMOS from VDDL would sit in weak inversion at slow_cold.
+* PS2 is a transmission gate. The pMOS pulls VDDV down from the full supply
+* and finishes the last 10 mV, where the nMOS has only VDD - VDDL of gate
+* drive and sits in weak inversion at slow_cold.
 XPS2  VDDV G2  VDDL VSS  sg13_lv_nmos w=2u l=0.13u
+XPS2P VDDV G2B VDDL VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 XPS4  VSSV G4  VSSH VSS  sg13_lv_nmos w=2u l=0.13u
 
 .ends pswitch

@@ -1,10 +1,9 @@
 * ============================================================================
 * senseamp.sp  double-tail sense amplifier with output latch
 * ============================================================================
-* Double-tail rather than StrongARM: with the bitlines near VDD the StrongARM
-* input pair runs at a large overdrive, so the cross-coupled nMOS set the
-* offset (about 30 mV sigma). Here the first stage integrates alone on INTL
-* and INTR before the latch is released.
+* A double-tail latch is used because a StrongARM input pair runs at a large
+* overdrive with the bitlines near VDD, and its cross-coupled nMOS then set the
+* offset. Here the first stage integrates alone on INTL and INTR.
 
 .subckt senseamp BL BLB SAE Q VDD VSS
 
@@ -15,9 +14,11 @@
 XRSTL    INTL   SAE    VDD    VDD  sg13_lv_pmos w=0.50u l=0.13u
 XRSTR    INTR   SAE    VDD    VDD  sg13_lv_pmos w=0.50u l=0.13u
 
-* input pair, area for offset (about 5 fF of gate on each bitline)
-XINL     INTL   BL     TAIL   VSS  sg13_lv_nmos w=4.00u l=0.26u
-XINR     INTR   BLB    TAIL   VSS  sg13_lv_nmos w=4.00u l=0.26u
+* input pair, area for offset against the kick it gives a floating bitline
+* Its inversion charge is drawn from the bitlines when SAE rises, and doubling
+* the width cut the offset far less than it raised the kick.
+XINL     INTL   BL     TAIL   VSS  sg13_lv_nmos w=2.00u l=0.26u
+XINR     INTR   BLB    TAIL   VSS  sg13_lv_nmos w=2.00u l=0.26u
 
 * tail, weak so that INTL and INTR fall slowly and build a larger difference
 XTAIL    TAIL   SAE    VSS    VSS  sg13_lv_nmos w=0.50u l=0.26u

@@ -132,7 +132,7 @@ def retention_program(plan):
     for word in range(WORDS):
         program.read(word)
     program.idle(1)
-    return program, {"bounce_from_ns": start, "bounce_to_ns": start + plan.hold_ns, "wake_cycle": wake,
+    return program, {"entry_edge_ns": edge(last), "bounce_from_ns": start, "bounce_to_ns": start + plan.hold_ns, "wake_cycle": wake,
                      "first_read_cycle": wake + 5, "hold_ns": plan.hold_ns, "settle_ns": plan.settle_ns}
 
 

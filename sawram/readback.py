@@ -133,8 +133,10 @@ def retention_figures(waves, expected, vdd):
     """V_FB error when PS1/PS3 open, rail errors when the hold window opens, the hold time that the rails really
     had, and the wake time."""
     found = {}
-    opened = waves.crossing("v(s1)", vdd / 2, 0, rising=False)
-    closed = waves.crossing("v(s2)", vdd / 2, 0, rising=True)
+    # from the edge that takes ret, so that start-up edges are never taken for PS1 opening
+    entry = expected["entry_edge_ns"] * 1e-9
+    opened = waves.crossing("v(s1)", vdd / 2, entry, rising=False)
+    closed = waves.crossing("v(s2)", vdd / 2, entry, rising=True)
     if opened is None or closed is None:
         raise ReadbackError("the sequencer never opened PS1 or never closed PS2")
     woke = waves.crossing("v(s2)", vdd / 2, closed, rising=False)

@@ -65,3 +65,22 @@ def test_a_read_never_written_fails(tmp_path):
     broken["reads"] = []
     with pytest.raises(readback.ReadbackError):
         readback.figures(readback.Waves(CASES / "readback_ascending.txt"), broken, VDD)
+
+
+def retention(**changes):
+    expected = json.loads((CASES / "readback_retention.json").read_text()) | changes
+    return readback.figures(readback.Waves(CASES / "readback_retention.txt"), expected, VDD)
+
+
+def test_retention_figures_have_known_answers():
+    found = retention()
+    assert found["errors"] == 0
+    assert found["vfb_err_mv"] == pytest.approx(20.0, abs=0.5)
+    assert found["vddv_err_mv"] == pytest.approx(5.0, abs=0.1)
+    assert found["vssv_err_mv"] == pytest.approx(3.0, abs=0.1)
+    assert found["hold_ns"] == pytest.approx(135.05, abs=0.1)
+    assert found["t_wake_ns"] == pytest.approx(353.5 - 300.05, abs=0.01)
+
+
+def test_a_hold_shorter_than_asked_is_an_error():
+    assert retention(hold_ns=200.0)["errors"] == 1

@@ -95,7 +95,9 @@ meas tran vddv_wake find v(vddv) at=420n
 meas tran vssv_wake find v(vssv) at=420n
 meas tran vdda_v find v(vdda) at=420n
 let wake_error_mv = 1000 * (vssv_wake + vdda_v - vddv_wake)
-meas tran back_into_vddl max i(vddls) from=690n to=800n
+* window ends before ST falls at 740 ns, whose edge couples into VDDL
+* through the CTRL pMOS gate
+meas tran back_into_vddl max i(vddls) from=690n to=735n
 let reset_back_ua = back_into_vddl * 1e6
 meas tran vddv_read find v(vddv) at=990n
 meas tran vssv_read find v(vssv) at=990n

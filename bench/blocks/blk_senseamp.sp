@@ -7,7 +7,7 @@ blk_senseamp  read timing, output hold and offset of the sense amplifier
 .include design/cell10t.sp
 
 * split for the timing check, at least 5 sigma of the offset plus 25 mV
-.param split = 0.075
+.param split = 0.068
 
 * differential inputs of the second amplifier, set by the control block
 .param dvfirst  = 0
@@ -133,6 +133,8 @@ meas tran bl_at_sae find v(bl) when v(sae)=$halfv rise=1
 let window_end = sae_at_1 + 0.5e-9
 set window_endv = "$&window_end"
 meas tran bl_kick min v(bl) from=$&sae_at_1 to=$window_endv
+meas tran cell_at_sae find v(xcell0.q) when v(sae)=$halfv rise=1
+meas tran cell_low min v(xcell0.q) from=$&sae_at_1 to=9.5n
 
 * Q must hold through both writes
 meas tran q_write_0_min min v(q) from=10n to=20n
@@ -163,7 +165,8 @@ let split_0_mv = -split_0 * 1000
 let read_errors = (cell_after_1 lt half) + (cell_after_0 gt half)
 let hold_errors = (q_write_0_min lt half) + (q_write_1_max gt half)
 let kickback_mv = (bl_at_sae - bl_kick) * 1000
-print split_1_mv split_0_mv kickback_mv read_errors hold_errors
+let cell_dip_mv = (cell_at_sae - cell_low) * 1000
+print split_1_mv split_0_mv kickback_mv cell_dip_mv read_errors hold_errors
 
 * offset search, decision of the second amplifier at one SAE2 pulse
 set low = -0.06

@@ -40,7 +40,36 @@ def case(name, old, new, middles, note):
     (HERE / f"{name}.txt").write_text(text)
 
 
+def retention_case():
+    """Entry edge at 20 ns, a start-up glitch on S1, PS1 open at 60 ns with V_FB 20 mV short of VDDL, PS2 closed
+    from 70 ns to 305 ns, the hold window from 170 ns, ret taken low at 300 ns and the first read at 350 ns."""
+    clock = [(0, 0)]
+    for cycle in range(38):
+        rise = 10.0 + 10.0 * cycle
+        clock += [(rise, 0), (rise + 0.1, VDD), (rise + 5.0, VDD), (rise + 5.1, 0)]
+    waves = {
+        "v(clk)": clock + [(400, 0)],
+        "v(s1)": [(0, 0), (0.01, VDD), (0.03, 0), (5.0, 0), (5.1, VDD), (60.0, VDD), (60.1, 0), (400, 0)],
+        "v(s2)": [(0, 0), (70.0, 0), (70.1, VDD), (305.0, VDD), (305.1, 0), (400, 0)],
+        "v(vddl)": [(0, 0.64), (400, 0.64)],
+        "v(vssh)": [(0, 0.35), (400, 0.35)],
+        "v(xdut.vfb)": [(0, 0), (30.0, 0), (50.0, 0.62), (400, 0.62)],
+        "v(xdut.vddv)": [(0, VDD), (70.0, VDD), (80.0, 0.645), (400, 0.645)],
+        "v(xdut.vssv)": [(0, 0), (70.0, 0), (80.0, 0.353), (400, 0.353)],
+    }
+    for bit in range(16):
+        before, after = (0xFF00 >> bit & 1) * VDD, (0x00FF >> bit & 1) * VDD
+        middle = 352.0 + 0.1 * bit
+        waves[f"v(qo{bit})"] = [(0, before), (middle - 0.1, before), (middle + 0.1, after), (400, after)]
+    times = sorted({time for points in waves.values() for time, _ in points} | {k * 1.0 for k in range(401)})
+    lines = ["time " + " ".join(waves)]
+    for time in times:
+        lines.append(f"{time * 1e-9:.9e} " + " ".join(f"{level(points, time):.6f}" for points in waves.values()))
+    (HERE / "readback_retention.txt").write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
+    retention_case()
     rising = [12.0 + 0.1 * bit for bit in range(16)]
     case("readback_ascending", 0xFF00, 0x00FF, rising, "bit 15 last, at 13.5 ns")
     case("readback_descending", 0xFF00, 0x00FF, rising[::-1], "bit 0 last, at 13.5 ns")

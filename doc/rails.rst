@@ -1,0 +1,127 @@
+===================================
+SAWRAM retention rails and cell sizes
+===================================
+
+1. Chosen point
+===============
+
+The cell and its retention rails were re-derived for SG13G2 from the 60 nm
+design of the article "Ultralow-Voltage Retention SRAM With a Power Gating Cell
+Architecture Using Header and Footer Power-Switches" (Section V.A, Table 3). The
+chosen point is compared with the article's in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Article (60 nm)
+     - SAWRAM (SG13G2 sg13_lv)
+   * - Channel length
+     - 60 nm
+     - 130 nm (kit minimum)
+   * - W_LD, W_pass
+     - 100 nm, 100 nm
+     - 150 nm, 150 nm (pass gate 180 nm long)
+   * - W_DRV
+     - 140 nm, both drivers
+     - 500 nm upper driver, 250 nm lower driver
+   * - W_FB
+     - 160 nm
+     - 150 nm (kit minimum)
+   * - VDDL / VSSH
+     - 0.50 V / 0.30 V
+     - 0.63 V / 0.35 V
+   * - Cell voltage in retention
+     - 0.20 V
+     - 0.28 V
+
+2. What changed and why
+=======================
+
+The sweep (``make rails``, sawram/rails.py) solves one cell with its pass gates
+on ideal retention rails, bitlines at VSSH and WL low. For each point it gives
+the N1-node QSNM by DC sweep (worst of both states and both sides) and the
+leakage ratio of the cell alone, retention power over full-supply idle power at
+the corner's temperature. The map of the worst QSNM and the leakage ratio over
+W_DRV and W_FB is in ``doc/rails-contour.png``; it was made by ``make rails``
+at tt and fs_hot.
+
+2.1 Cell voltage
+----------------
+
+At 0.20 V the nominal QSNM at sf_hot falls to 45 to 65 mV for VSSH of 0.4 V
+and above, and the hold bench on the real switches, with the corner's 10 mV
+rail error and 40 mismatch samples, has a sigma of about 10 mV there. Mean
+minus 4 sigma would then be near zero. At 0.28 V the hold rows hold at every
+corner (section 3), so the cell voltage was raised.
+
+2.2 Driver widths
+-----------------
+
+In retention the feedback pMOS of the high-output inverter holds the stack node
+at V_FB, so the lower driver alone carries the nMOS leakage, from VDDL to VSSV
+with Vgs = 0 and Vds equal to the cell voltage. In idle the stack node is near
+0 V and the upper driver carries the leakage at the full supply. The lower
+driver was therefore halved to 250 nm, which lowers the retention leakage
+without touching idle, while the upper driver was widened to 500 nm to keep the
+read pull-down of the stack about 1.5 times the pass gate.
+
+Lengthening the lower driver was tried first (0.3 um and 0.5 um, first sweep,
+build/rails of an earlier session run). It raised the leakage ratio at fs_hot,
+because the kit's halo devices have their highest threshold at minimum length,
+and it lowered the QSNM, so both drivers stay at 130 nm.
+
+2.3 Feedback width
+------------------
+
+A wider feedback pMOS adds leakage from V_FB into the stack node of the
+low-output inverter at fs_hot and moves the QSNM by less than 10 mV, so it stays
+at the kit's minimum width.
+
+2.4 VSSH
+--------
+
+A higher VSSH back-biases the nMOS more and lowers the leakage ratio at fs_hot,
+and it weakens the nMOS against the pMOS, which lowers the sf_hot margin. With
+the cell at 0.28 V, VSSH = 0.35 V keeps the sf_hot margin while staying close to
+the lowest fs_hot ratio.
+
+3. Results at the chosen point
+==============================
+
+The hold figures come from ``signoff sim signoff/sawram.toml hold`` with 40
+mismatch samples a corner (schematic). They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 4 sigma (mV)
+   * - tt
+     - 119.7
+     - 7.6
+     - 89.2
+   * - slow_cold
+     - 97.8
+     - 9.4
+     - 60.0
+   * - fast_hot
+     - 133.1
+     - 7.2
+     - 104.2
+   * - sf_hot
+     - 66.3
+     - 9.9
+     - 26.6
+   * - fs_hot
+     - 77.2
+     - 7.7
+     - 46.5
+
+The design target of 40 mV is missed at sf_hot. The leakage ratio of the whole
+array with its switches and CTRL driver, from ``signoff sim
+signoff/sawram.toml leakage --corner fs_hot,sf_hot,fast_hot --at temp=85``
+(schematic), is 13.8 % at fs_hot, above the specification's 10 %, and the
+other corners are listed in doc/leakage.rst.

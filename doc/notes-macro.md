@@ -1,0 +1,39 @@
+# SAWRAM macro design notes
+
+Each note below is a failure met while building the array, the switches, the CTRL driver and the whole-macro benches, with its cause and its fix. The runs named are `signoff sim` runs of the bench given, at the corner given.
+
+## 1. Whole-macro operating point took minutes
+
+The first access run at tt spent 270 s of 338 s in the operating point: about 14,000 equations went through dynamic gmin stepping, with every cell held by .ic. The whole-macro benches now start from initial conditions (`uic`), with every cell set by bench/macro_ic.inc. A 40 ns piece of the access deck then took 64 s.
+
+## 2. reltol of 1e-4 doubled the transient
+
+With reltol = 1e-4 the same 40 ns took 64 s and 714 timepoints; with the default reltol it took 38 s and 382 timepoints. The configuration now keeps method=gear and the default reltol. A run that stops with 'timestep too small' fails in signoff, so this choice is checked by every corner of rw and retention.
+
+## 3. Hold sweep landed on a saddle at slow_cold
+
+At slow_cold (-20 C) 25 of 40 samples of `hold` gave a QSNM between -400 mV and -250 mV. The operating point at the start of each DC sweep failed gmin stepping and source stepping reached a state that flipped at the first step. ngspice's default gmin of 1e-12 S passes more current than the cell's own subthreshold devices at -20 C. `hold` and `leakage` now set gmin to 1e-14 S, and sample 8 then gives 75 mV where it gave -398 mV.
+
+## 4. Thin-oxide PS1 and PS3 dominated retention leakage
+
+The first `leakage` run at fs_hot, 85 C, with thin-oxide switches (PS3 8 um by 0.2 um) found 12.6 nA through PS3 and 1.1 nA through PS1 in retention, against about 5 nA for the whole array, for a ratio near 28 %. A 0.2 um thin-oxide nMOS leaks 1.2 nA/um at this corner, three times a 0.13 um one, because of the kit's halo implants. PS1, PS3 and the CTRL pull-down are now thick oxide (sg13_hv), which leak about 3 pA/um, and the ratio fell to 11.7 %.
+
+## 5. Leakage windows disagreed
+
+With retention windows at 3 to 4 us and 4 to 5 us, the VDDL current differed by 6 % between the windows, so the known-answer check refused the ratio. The stack node of each high-output inverter charges to V_FB through the feedback pMOS on a few pA, with a time constant of several microseconds. The retention windows now lie at 20 to 25 us and 25 to 30 us, where the two agree within 1 %.
+
+## 6. DC measures lost across plots
+
+In `hold` each DC sweep makes a new plot, so the four flip points measured in dc1 to dc4 were not visible to the final `let`. The deck now names each measure with its plot (dc1.flip_a1 and so on).
+
+## 7. Parameters are not visible in a control block
+
+`meas ... when v(st)={vdd/2}` and `let ... {vdd}` fail inside .control. The block benches compare against a half-supply divider node or a difference vector, and `leakage` measures the rails it divides by.
+
+## 8. Hold margin at fs, -20 C and 1.32 V
+
+With the cell at 0.28 V, `hold` at fs_hot with vdd = 1.32 and temp = -20 gave a mean of 48.5 mV and a sigma of 7.7 mV, so mean minus 4 sigma was 17.8 mV. A high VDDH only back-biases the load and feedback pMOS in retention, and the slow pMOS of fs then loses against the nMOS. VDDL was raised to 0.65 V (cell 0.30 V), which gives 60.9 mV and 7.7 mV, and 29.9 mV. This crossing and two others are rows of signoff/sawram.toml.
+
+## 9. A longer lower driver leaked more
+
+Lengthening the lower driver to 0.3 um and 0.5 um in the rails sweep raised the leakage ratio at fs_hot and lowered the QSNM, because the kit's threshold is highest at minimum length. The lower driver stays at 0.13 um and is made narrower instead (doc/rails.rst).
