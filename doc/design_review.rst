@@ -45,9 +45,11 @@ is not built yet says so, and stands in ``signoff/pending``.
        V_FB and VDDV take microseconds to settle, and PS1/PS3 opened with the
        cells still in normal-inverter mode.
      - Blocks function
-     - An nMOS boost beside the CTRL pMOS and an nMOS PS2, both with 0.4 V or
-       more of gate drive above VDDL; a counted wait of twice the slow_cold
-       settling; the 1 us hold window starts 100 ns after PS2/PS4 close.
+     - An nMOS boost beside the CTRL pMOS, and PS2 as a transmission gate;
+       a counted wait of 8 cycles, more than twice the slow_cold settling of
+       32.5 ns (``blk_ctrldrv``); the 1 us hold window starts 100 ns after
+       PS2/PS4 close. At slow_cold VDDV settles in 5.5 ns and VSSV in 4.6 ns
+       (``blk_pswitch``).
      - ``blk_ctrldrv`` and ``blk_pswitch`` at slow_cold with the whole array
        as load; ``retention`` prints vfb_err_mv when PS1 opens and the rail
        errors when the hold window opens.
@@ -129,8 +131,12 @@ was run on the shortest bench that shows it.
    * - 2
      - In retention a high VDDH only back-biases the pMOS, so ss at -20 C and
        fs at 1.32 V is the worst case for V_FB settling and hold margin.
-     - See section 3.
-     - Crossing runs of ``blk_ctrldrv`` and ``hold`` at 1.32 V.
+     - Held for the hold margin at fs, -20 C, 1.32 V, and fixed (section 3).
+       V_FB settling is faster at 1.32 V, because the nMOS boost gains gate
+       drive.
+     - Rows hold_mean_ss_cold_high, hold_mean_fs_cold_high and
+       hold_mean_fs_hot_high with their goals in signoff/sawram.toml;
+       ``blk_ctrldrv`` at slow_cold and fs_hot with vdd = 1.32.
    * - 3
      - Reading and writing are never checked with mismatch, and the leakage
        lever weakens the read pull-down.
@@ -144,3 +150,39 @@ was run on the shortest bench that shows it.
        that holds the complement just before the last write, and every Q bit
        must toggle on the first read after wake or it counts as errors.
      - ``retention``.
+
+3. Crossing runs of the second case
+===================================
+
+The crossing runs were made with ``signoff sim`` on the benches named, with 40
+mismatch samples for ``hold``, before and after the fix. The results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cell at 0.28 V
+     - Cell at 0.30 V
+   * - ``blk_ctrldrv``, slow_cold, vdd 1.08 V: V_FB within 10 mV
+     - 32.5 ns
+     - not rerun
+   * - ``blk_ctrldrv``, slow_cold, vdd 1.32 V
+     - 14.9 ns
+     - not rerun
+   * - ``blk_ctrldrv``, fs_hot, vdd 1.32 V
+     - 3.6 ns
+     - not rerun
+   * - ``hold``, ss, -20 C, 1.32 V: mean - 4 sigma
+     - 28.1 mV
+     - 59.7 mV
+   * - ``hold``, fs, 85 C, 1.32 V: mean - 4 sigma
+     - 30.0 mV
+     - 38.2 mV
+   * - ``hold``, fs, -20 C, 1.32 V: mean - 4 sigma
+     - 17.8 mV (fails)
+     - 26.7 mV
+
+The fix raised VDDL from 0.63 V to 0.65 V, with VSSH at 0.35 V
+(doc/notes-macro.md, note 8). The figures for the 0.30 V cell are from the
+sign-off run named in the README, with PS2 as a transmission gate.

@@ -48,7 +48,8 @@ at the corner named, 85 C (schematic).
      - 13.8 % (sf_hot and fast_hot at most 4.5 %)
 
 The current rails (0.65 V and 0.35 V, for the hold margin at fs, -20 C and
-1.32 V) are measured by the sign-off run named in the README.
+1.32 V) are measured by the sign-off run named in the README. That run also
+shows the limit missed at slow_cold, 85 C, for another reason (section 3).
 
 3. Analysis
 ===========
@@ -63,5 +64,13 @@ body effect is weak, and the n-well junctions at VDDA add a fixed share of
 about 4 %. In the rails sweep (doc/rails.rst) the lowest fs_hot ratio of the
 cell alone at a cell voltage of 0.25 V is 10.3 %, at VSSH = 0.45 V, where the
 nominal sf_hot QSNM is 60 mV, which the hold bench's rail error and mismatch
-reduce below the 20 mV row. The row therefore stays in signoff/pending with its
-best figure.
+reduce below the 20 mV row. 
+
+At slow_cold, 85 C, the idle leakage of the whole array is only 2.6 nA from
+VDDA, while in retention VDDA still delivers 0.72 nA and VDDL and VSSH both
+sink current. Almost all of the retention figure is then the reverse leakage of
+the p+ diffusions of every load and feedback pMOS into their n-wells, which sit
+at VDDA as the specification requires, with 0.4 V to 0.7 V of reverse bias. This
+floor barely changes with the transistors' corner, so the ratio is largest
+where idle leakage is smallest. The row therefore stays in signoff/pending with
+its figures.

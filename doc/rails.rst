@@ -30,10 +30,10 @@ chosen point is compared with the article's in the table below.
      - 150 nm (kit minimum)
    * - VDDL / VSSH
      - 0.50 V / 0.30 V
-     - 0.63 V / 0.35 V
+     - 0.65 V / 0.35 V
    * - Cell voltage in retention
      - 0.20 V
-     - 0.28 V
+     - 0.30 V
 
 2. What changed and why
 =======================
@@ -52,8 +52,10 @@ at tt and fs_hot.
 At 0.20 V the nominal QSNM at sf_hot falls to 45 to 65 mV for VSSH of 0.4 V
 and above, and the hold bench on the real switches, with the corner's 10 mV
 rail error and 40 mismatch samples, has a sigma of about 10 mV there. Mean
-minus 4 sigma would then be near zero. At 0.28 V the hold rows hold at every
-corner (section 3), so the cell voltage was raised.
+minus 4 sigma would then be near zero. At 0.28 V the hold rows held at every
+corner of the specification, but the crossing at fs, -20 C and VDDH = 1.32 V
+gave 17.8 mV, because a high VDDH only back-biases the pMOS in retention. At
+0.30 V every row and crossing holds (section 3).
 
 2.2 Driver widths
 -----------------
@@ -66,8 +68,8 @@ driver was therefore halved to 250 nm, which lowers the retention leakage
 without touching idle, while the upper driver was widened to 500 nm to keep the
 read pull-down of the stack about 1.5 times the pass gate.
 
-Lengthening the lower driver was tried first (0.3 um and 0.5 um, first sweep,
-build/rails of an earlier session run). It raised the leakage ratio at fs_hot,
+Lengthening the lower driver was tried first (0.3 um and 0.5 um, in a first
+sweep whose table was not kept). It raised the leakage ratio at fs_hot,
 because the kit's halo devices have their highest threshold at minimum length,
 and it lowered the QSNM, so both drivers stay at 130 nm.
 
@@ -82,14 +84,14 @@ at the kit's minimum width.
 --------
 
 A higher VSSH back-biases the nMOS more and lowers the leakage ratio at fs_hot,
-and it weakens the nMOS against the pMOS, which lowers the sf_hot margin. With
-the cell at 0.28 V, VSSH = 0.35 V keeps the sf_hot margin while staying close to
-the lowest fs_hot ratio.
+and it weakens the nMOS against the pMOS, which lowers the sf_hot margin.
+VSSH = 0.35 V keeps the sf_hot margin while staying close to the lowest fs_hot
+ratio.
 
 3. Results at the chosen point
 ==============================
 
-The hold figures come from ``signoff sim signoff/sawram.toml hold`` with 40
+The hold figures come from the sign-off run named in the README, with 40
 mismatch samples a corner (schematic). They are listed below.
 
 .. list-table::
@@ -100,28 +102,31 @@ mismatch samples a corner (schematic). They are listed below.
      - Sigma (mV)
      - Mean - 4 sigma (mV)
    * - tt
-     - 119.7
-     - 7.6
-     - 89.2
+     - 130.1
+     - 7.31
+     - 100.8
    * - slow_cold
-     - 97.8
-     - 9.4
-     - 60.0
+     - 112.9
+     - 7.51
+     - 82.9
    * - fast_hot
-     - 133.1
-     - 7.2
-     - 104.2
+     - 143.1
+     - 7.38
+     - 113.5
    * - sf_hot
-     - 66.3
-     - 9.9
-     - 26.6
+     - 76.0
+     - 10.20
+     - 35.2
    * - fs_hot
-     - 77.2
-     - 7.7
-     - 46.5
+     - 88.1
+     - 8.17
+     - 55.4
+   * - fs, -20 C, 1.32 V
+     - 59.8
+     - 8.28
+     - 26.7
 
-The design target of 40 mV is missed at sf_hot. The leakage ratio of the whole
-array with its switches and CTRL driver, from ``signoff sim
-signoff/sawram.toml leakage --corner fs_hot,sf_hot,fast_hot --at temp=85``
-(schematic), is 13.8 % at fs_hot, above the specification's 10 %, and the
-other corners are listed in doc/leakage.rst.
+The design target of 40 mV is missed at sf_hot and at the fs crossing. The
+leakage ratio of the whole array with its switches and CTRL driver, from the
+same run, is above the specification's 10 % at slow_cold and fs_hot
+(doc/leakage.rst).

@@ -41,7 +41,37 @@ The macro is drawn below. Every analog block is a hand-written SPICE subcircuit 
 
 The table below gives each locked row with its limit and the worst value over its corners. Every value is from the schematic, with estimated wire loads, since no block is drawn yet; none comes from an extracted layout or the model. The run that made the table is named under it.
 
-RESULTS
+| row | limit | value | corner of the value | source |
+|-----|-------|-------|---------------------|--------|
+| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | RW_TT | tt | schematic |
+| patterns: the same at every corner | 0 | RW_ALL | worst of five | schematic |
+| access: clock edge to latched data | at most 5 ns | 2.66 ns | slow_cold | schematic |
+| retention: 256 bits after 1 us under bounce | 0 errors | RET_ALL | worst of five | schematic |
+| wake: wake request to first correct read | at most 100 ns | WAKE_ALL | WAKE_CORNER | schematic |
+| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.280 mW | tt | schematic |
+| hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 35.2 mV | sf_hot | schematic |
+| leakage ratio, retention over idle at 85 C | at most 10 % | 27.5 % (missed) | slow_cold | schematic |
+| stretch: leakage ratio at fast_hot, 85 C | at most 3 % | 4.68 % (missed) | fast_hot | schematic |
+| model leakage against the transistors | within 15 % | not built | tt | model |
+| stretch: break-even time on the model | at most 20 us | not built | fast_hot | model |
+| sequencer bench, reset test, route, setup and hold slack | 0, 0, 0, 0 ns, 0 ns | not built | tt | logic |
+
+The hold margin per corner, with the three crossing rows of signoff/sawram.toml, is given below (mV, 40 samples each).
+
+| corner | mean | sigma | mean - 4 sigma |
+|--------|------|-------|----------------|
+| tt | 130.1 | 7.31 | 100.8 |
+| slow_cold | 112.9 | 7.51 | 82.9 |
+| fast_hot | 143.1 | 7.38 | 113.5 |
+| sf_hot | 76.0 | 10.20 | 35.2 |
+| fs_hot | 88.1 | 8.17 | 55.4 |
+| ss, -20 C, 1.32 V | 93.2 | 8.35 | 59.7 |
+| fs, -20 C, 1.32 V | 59.8 | 8.28 | 26.7 |
+| fs, 85 C, 1.32 V | 71.1 | 8.22 | 38.2 |
+
+The leakage ratio per corner at 85 C is 8.57 % at tt, 27.5 % at slow_cold, 4.68 % at fast_hot, 8.30 % at sf_hot and 14.4 % at fs_hot. doc/leakage.rst gives the reasons for the two misses.
+
+All figures come from `make check` (`signoff run signoff/sawram.toml`) run by .ci/run on a clean clone of commit COMMIT on 2026-12-23, ending VERDICT.
 
 ## 3. Use
 
