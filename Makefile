@@ -7,9 +7,9 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/sawram.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
-# The ten whole-macro runs are far longer than the rest, so signoff gets a few
-# more slots than cores and starts them all at once.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
+# The ten whole-macro runs are far longer than the rest, so signoff gets two
+# more slots than cores and starts them all at once on eight cores.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
 include Makefile.rtl
 

@@ -56,17 +56,22 @@ XPASSB BLB WL QB 0 sg13_lv_nmos w=0.15u l=0.18u
 
 .control
 save v(q) v(qb)
-dc vna -0.4 0.4 1m
-meas dc flip_a1 when v(q)=v(qb) cross=1
-dc vna 0.4 -0.4 -1m
-meas dc flip_a0 when v(q)=v(qb) cross=1
-dc vnb -0.4 0.4 1m
-meas dc flip_b0 when v(q)=v(qb) cross=1
-dc vnb 0.4 -0.4 -1m
-meas dc flip_b1 when v(q)=v(qb) cross=1
 
-* worst of both states and both sides
-* each dc run has its own plot
+* A sweep that starts in the forced state and flips once spends a share of its
+* points on each side; that share gives the flip point even when the cell never
+* holds the forced state (-0.4 V) or never flips (+0.4 V), where a measure
+* would find no crossing.
+dc vna -0.4 0.4 1m
+let flip_a1 = -0.4 + 0.001 * length(v(q)) * mean(v(q) gt v(qb)) - 0.0005
+dc vna 0.4 -0.4 -1m
+let flip_a0 = 0.4 - 0.001 * length(v(q)) * mean(v(q) lt v(qb)) + 0.0005
+dc vnb -0.4 0.4 1m
+let flip_b0 = -0.4 + 0.001 * length(v(q)) * mean(v(q) lt v(qb)) - 0.0005
+dc vnb 0.4 -0.4 -1m
+let flip_b1 = 0.4 - 0.001 * length(v(q)) * mean(v(q) gt v(qb)) + 0.0005
+print dc1.flip_a1 dc2.flip_a0 dc3.flip_b0 dc4.flip_b1
+
+* worst of both states and both sides; each dc run has its own plot
 let qsnm = dc1.flip_a1
 if -dc2.flip_a0 < qsnm
   let qsnm = -dc2.flip_a0

@@ -43,11 +43,11 @@ The table below gives each locked row with its limit and the worst value over it
 
 | row | limit | value | corner of the value | source |
 |-----|-------|-------|---------------------|--------|
-| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | RW_TT | tt | schematic |
-| patterns: the same at every corner | 0 | RW_ALL | worst of five | schematic |
+| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | not measured: timed out at 90 min | tt | schematic |
+| patterns: the same at every corner | 0 | not measured: timed out at 90 min | all five | schematic |
 | access: clock edge to latched data | at most 5 ns | 2.66 ns | slow_cold | schematic |
-| retention: 256 bits after 1 us under bounce | 0 errors | RET_ALL | worst of five | schematic |
-| wake: wake request to first correct read | at most 100 ns | WAKE_ALL | WAKE_CORNER | schematic |
+| retention: 256 bits after 1 us under bounce | 0 errors | 0 at every corner | all five | schematic |
+| wake: wake request to first correct read | at most 100 ns | 52.7 ns | slow_cold | schematic |
 | power: alternating read and write at 100 MHz | at most 0.6 mW | 0.280 mW | tt | schematic |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 35.2 mV | sf_hot | schematic |
 | leakage ratio, retention over idle at 85 C | at most 10 % | 27.5 % (missed) | slow_cold | schematic |
@@ -71,7 +71,7 @@ The hold margin per corner, with the three crossing rows of signoff/sawram.toml,
 
 The leakage ratio per corner at 85 C is 8.57 % at tt, 27.5 % at slow_cold, 4.68 % at fast_hot, 8.30 % at sf_hot and 14.4 % at fs_hot. doc/leakage.rst gives the reasons for the two misses.
 
-All figures come from `make check` (`signoff run signoff/sawram.toml`) run by .ci/run on a clean clone of commit COMMIT on 2026-12-23, ending VERDICT.
+All figures come from `make check` (`signoff run signoff/sawram.toml -j 12`) run by .ci/run on a clean clone of commit 1dd1151 on 2026-12-23 with an empty HOME. That run ended SIGNOFF FAIL for two reasons that were then mended: the five rw runs, slowed by 12 runs sharing 8 cores, were stopped at their 90-minute limit, and the planted fault made 4 of 40 hold runs fail to measure instead of failing the row. rw now has 115 minutes, signoff gets 10 slots, and the hold bench counts the points on each side of the flip in place of a measure, which gives -275 mV to -387 mV under the planted fault (4 samples at tt). The whole macro read back every word without error at tt in an earlier `signoff sim signoff/sawram.toml rw --corner tt` run (errors = 0, 57 CPU minutes), made before the sense amplifier became a double-tail latch and before the rails moved to 0.65 V and 0.35 V. The retention bench, which writes and reads every word through the same path, had no error at any corner in the sign-off run above.
 
 ## 3. Use
 
@@ -107,4 +107,4 @@ signoff/pending lists every row not yet met and every part not built yet: the dr
 
 ## 6. CI time
 
-CITIME
+The sign-off run above took 90 minutes of wall time and 680 core-minutes of CPU (user time) on 8 cores, most of it in the ten whole-macro runs: one rw run takes 60 to 70 CPU minutes and one retention run about 55, because every 10 ns cycle of the 4,100 transistors needs 100 to 240 time steps of about 0.1 s each. This is three times the 30-minute aim, and on a 2-core machine it would exceed CI's 120 minutes, so the whole-macro benches must shrink before the project moves to such a machine. The sequencer's co-simulation costs about 25 extra time steps a clock cycle (doc/notes-macro.md).

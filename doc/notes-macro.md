@@ -37,3 +37,11 @@ With the cell at 0.28 V, `hold` at fs_hot with vdd = 1.32 and temp = -20 gave a 
 ## 9. A longer lower driver leaked more
 
 Lengthening the lower driver to 0.3 um and 0.5 um in the rails sweep raised the leakage ratio at fs_hot and lowered the QSNM, because the kit's threshold is highest at minimum length. The lower driver stays at 0.13 um and is made narrower instead (doc/rails.rst).
+
+## 10. rw stopped at its time limit in the sign-off run
+
+In the first whole `signoff run`, twelve runs shared eight cores, so each rw run had about 0.7 of a core and reached only 66 CPU minutes in its 90-minute limit. rw now has 115 minutes and signoff gets ten slots, one for each whole-macro run. A run of 12 idle cycles took 671 time steps without the sequencer's bridges and 1,271 with them, so the co-simulation itself costs about 25 time steps a cycle; a digital clock source in place of the clock's adc_bridge did not change that.
+
+## 11. The planted fault crashed the hold measure
+
+With VSSV and VFB swapped in dminv, some DC sweeps never crossed, so their measures failed and 4 of 40 hold runs gave no value, which signoff does not count as a catch. The hold bench now takes the flip point from the share of sweep points on each side of the flip, which gives -0.4 V where the cell never holds the forced state and +0.4 V where it never flips.
