@@ -44,7 +44,13 @@ the N1-node QSNM by DC sweep (worst of both states and both sides) and the
 leakage ratio of the cell alone, retention power over full-supply idle power at
 the corner's temperature. The map of the worst QSNM and the leakage ratio over
 W_DRV and W_FB is in ``doc/rails-contour.png``; it was made by ``make rails``
-at tt and fs_hot.
+at tt and fs_hot. The sf_hot figures of this section, and the fs_hot ratios
+quoted in doc/leakage.rst, come from a wider run of the same script,
+``python3 -m sawram.rails --wdrv 0.5,0.7 --wfb 0.15,0.25 --wlow 0.25 --vssh
+0.3,0.35,0.4,0.45 --vcell 0.25,0.28,0.3 --corners
+tt,slow_cold,sf_hot,fs_hot,fast_hot``. That run was made before gmin was
+lowered, so its slow_cold points are not used. All are schematic figures of
+one cell with nominal devices.
 
 2.1 Cell voltage
 ----------------

@@ -43,14 +43,19 @@ let p_vssh = -{vssh} * (i(vssvs) + i(vbls))
 let p_vdda = -{vdd} * i(vnws)
 let p_ret = p_vddl * (p_vddl gt 0) + p_vssh * (p_vssh gt 0) + p_vdda * (p_vdda gt 0)
 print p_ret
+* flip points from the share of sweep points on each side, as in bench/hold.sp
 dc vna -{span} {span} 1m
-meas dc flip_a1 when v(q)=v(qb) cross=1
+let flip_a1 = -{span} + 0.001 * length(v(q)) * mean(v(q) gt v(qb)) - 0.0005
+print flip_a1
 dc vna {span} -{span} -1m
-meas dc flip_a0 when v(q)=v(qb) cross=1
+let flip_a0 = {span} - 0.001 * length(v(q)) * mean(v(q) lt v(qb)) + 0.0005
+print flip_a0
 dc vnb -{span} {span} 1m
-meas dc flip_b0 when v(q)=v(qb) cross=1
+let flip_b0 = -{span} + 0.001 * length(v(q)) * mean(v(q) lt v(qb)) - 0.0005
+print flip_b0
 dc vnb {span} -{span} -1m
-meas dc flip_b1 when v(q)=v(qb) cross=1
+let flip_b1 = {span} - 0.001 * length(v(q)) * mean(v(q) gt v(qb)) + 0.0005
+print flip_b1
 alter vddvs dc={vdd}
 alter vfbs dc=0
 alter vssvs dc=0
