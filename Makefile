@@ -3,8 +3,10 @@
 # =============================================================================
 
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF  ?= signoff
 CONFIG   := signoff/sawram.toml
+DRAWN    := signoff/tile2x4.toml signoff/pswitch.toml signoff/ctrldrv.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 # The ten whole-macro runs are far longer than the rest, so signoff gets two
@@ -21,7 +23,7 @@ GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.s
 
 .PHONY: all netlists benches typ check test signoff pending rails rw-mismatch block clean
 
-all: netlists benches rtl
+all: netlists benches rtl layout
 
 netlists: $(GENERATED_DESIGN)
 
@@ -33,6 +35,11 @@ benches: $(GENERATED_BENCH)
 $(GENERATED_BENCH) &: sawram/patterns.py
 	$(PYTHON) -m sawram.patterns
 
+# drawn blocks, one GDS each in build/layout
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
 # -----------------------------------------------------------------------------
 # runs
 # -----------------------------------------------------------------------------
@@ -43,8 +50,11 @@ typ: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, even after one fails, and the target fails if any did
 signoff: all
-	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
+	@status=0; for config in $(DRAWN) $(CONFIG); do \
+	    $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -10,8 +10,11 @@ SAWRAM hold margin in retention, N1 noise swept in DC
 
 * The default gmin of 1e-12 S passes more than the cell's own subthreshold
 * current at slow_cold, and the operating points then fail or land on a
-* saddle; 1e-14 S is below every current measured here.
-.option gmin=1e-14
+* saddle; 1e-14 S is below every current measured here. With 50 iterations a
+* sweep point near the flip can fail and fall back to a transient operating
+* point, which cannot show that the sweep stayed in the forced state, so the
+* limits are raised and the rails and controls get node sets.
+.option gmin=1e-14 itl1=500 itl2=500
 
 * ---------------------------------------------------------------------------
 * supplies
@@ -53,6 +56,16 @@ VNB    QN  Q  0
 * pass nMOS as in cell10t
 XPASS  BL  WL Q  0 sg13_lv_nmos w=0.15u l=0.18u
 XPASSB BLB WL QB 0 sg13_lv_nmos w=0.15u l=0.18u
+
+* ---------------------------------------------------------------------------
+* retention levels as starting guesses
+* ---------------------------------------------------------------------------
+.nodeset v(vddl)={vddl_nom - dvret} v(vssh)={vssh_nom + dvret}
+.nodeset v(vddv)={vddl_nom - dvret} v(vssv)={vssh_nom + dvret} v(vfb)={vddl_nom - dvret}
+.nodeset v(bl)={vssh_nom + dvret} v(blb)={vssh_nom + dvret} v(wl)=0
+.nodeset v(s1)=0 v(s2)={vdd} v(s3)=0 v(s4)={vdd} v(st)={vdd} v(preb)={vdd} v(clamp)={vdd}
+.nodeset v(xsw.g1)={vdd} v(xsw.g2b)=0 v(xsw.g2)={vdd} v(xsw.g3b)={vdd} v(xsw.g3)=0 v(xsw.g4b)=0 v(xsw.g4)={vdd}
+.nodeset v(xctrl.inb)=0 v(xctrl.inbf)={vdd}
 
 .control
 save v(q) v(qb)

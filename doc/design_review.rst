@@ -131,7 +131,7 @@ was run on the shortest bench that shows it.
    * - 2
      - In retention a high VDDH only back-biases the pMOS, so ss at -20 C and
        fs at 1.32 V is the worst case for V_FB settling and hold margin.
-     - Held for the hold margin at fs, -20 C, 1.32 V, and fixed (section 3).
+     - Held for the hold margin at fs, -20 C, 1.32 V, and fixed (section 4).
        V_FB settling is faster at 1.32 V, because the nMOS boost gains gate
        drive.
      - Rows hold_mean_ss_cold_high, hold_mean_fs_cold_high and
@@ -140,9 +140,11 @@ was run on the shortest bench that shows it.
    * - 3
      - Reading and writing are never checked with mismatch, and the leakage
        lever weakens the read pull-down.
-     - Still open: the 40-sample rw run is a make target not yet run, and
-       the read and write margins are not yet constraints of the sweep.
-     - Listed in ``signoff/pending``.
+     - Read and write margins and the sense amplifier's offset are now rows
+       with 40 samples (section 3, D4). The 40-sample rw run is a make target
+       not yet run.
+     - Margin rows of signoff/sawram.toml; rw-mismatch listed in
+       ``signoff/pending``.
    * - 4
      - The first read after wake can pass on the word the output latch
        already holds.
@@ -151,7 +153,119 @@ was run on the shortest bench that shows it.
        must toggle on the first read after wake or it counts as errors.
      - ``retention``.
 
-3. Crossing runs of the second case
+3. Findings of the review of the first landing
+==============================================
+
+The first landing and the plan of the remaining work were read once more. The
+table below gives the findings of the landing (D1 to D7) and of the plan (P1 to
+P5), with the fix and the test or run that covers each. Runs named with a date
+are ``signoff sim`` runs of 2026-12-23; the sign-off run is the one named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sign-off run cost 550 to 680 core-minutes, 93 % in the rw and
+       retention runs, because ngspice cuts trtol to 1 with XSPICE devices
+       and Sparse 1.3 runs although KLU is built in.
+     - Breaks CI on small machines
+     - KLU for every bench, xtrtol=7 in the rw and retention decks; access
+       and power keep trtol 1.
+     - Runs both ways on rw, retention, access, leakage and hold
+       (doc/ci-options.rst); CI cost by bench in the README.
+   * - D2
+     - The bitlines were counted in retention through the clamps but left out
+       of idle, where a precharged bitline is the largest leakage path of a
+       cell at slow corners.
+     - A row can pass on the wrong quantity
+     - Probes at the array's 32 bitline ports, counted at VDD in idle and at
+       VSSH in retention, with their own known answer (a replica column with
+       1 Gohm to VSS); idle leakage per cell printed.
+     - ``leakage`` at every corner; figures before and after in
+       doc/leakage.rst.
+   * - D3
+     - At slow_cold the retention floor is the gate-edge leakage of the pMOS
+       junctions into n-wells at VDDA; the rails sweep stopped at VSSH
+       0.45 V.
+     - Breaks a limit
+     - Rails sweep extended to VSSH 0.70 V at a 0.30 V cell; no point meets
+       10 % at ss, fs and sf together, so the rails are kept.
+     - Attempt 4 in doc/leakage.rst; leakage_ratio in ``signoff/pending``
+       with its best figure.
+   * - D4
+     - Read and write margins were unproven under mismatch.
+     - Overstated margin
+     - Short benches read_margin, write_margin and sa_offset with 40 samples
+       at the worst corner of each (fs_hot, sf_hot, slow_cold).
+     - Rows read_mean_fs_hot, write_mean_sf_hot, sa_offset_sigma_slow_cold
+       and sa_split_slow_cold with their goals.
+   * - D5
+     - The README's results were from a run before the fixes.
+     - Records
+     - README results and CI cost taken from the final sign-off run, each
+       figure marked schematic or extracted.
+     - The README's results section.
+   * - D6
+     - Only the hold crossings were recorded; the leakage ratio at ff,
+       1.08 V, 85 C and the block benches at the crossings were not.
+     - Unchecked corner
+     - Every block bench and margin bench run once at four crossings; leakage
+       at ff, 1.08 V, 85 C gave 4.77 % on the extracted blocks.
+     - doc/crossings.rst; ``signoff sim signoff/sawram.toml leakage
+       --corner fast_hot --at vdd=1.08``.
+   * - D7
+     - Three of 320 hold runs reached their operating point only through the
+       transient fallback, after a sweep point near the flip failed.
+     - Unproven start state
+     - Iteration limits of 500 and node sets on the rails and controls; the
+       failing sample then converged with no fallback and the same QSNM.
+     - ``hold`` at every corner; none of 120 runs at sf_hot used the
+       fallback (doc/ci-options.rst).
+   * - P1
+     - Counting the precharge bitline current in idle but only the clamps in
+       retention lowers the ratio with no device changed.
+     - A row can pass on the wrong quantity
+     - The bitlines join the boundary in both modes at the array's ports.
+     - As D2.
+   * - P2
+     - A circuit fault that moves a model figure moves the compared run too.
+     - A planted fault cannot be caught
+     - A binding row on a figure that the model computes from block
+       parameters alone.
+     - Part of the model's work; listed as fault-model in
+       ``signoff/pending``.
+   * - P3
+     - Higher retention rails starve PS4, the clamps and the CTRL pMOS of gate
+       drive.
+     - Blocks function
+     - No higher rails were chosen (D3). At the kept rails the switches and
+       the CTRL driver settle in 14.8 ns and 42.9 ns at slow_cold with the
+       whole array on the extracted tile.
+     - ``blk_pswitch`` and ``blk_ctrldrv`` at slow_cold; rows switch_drop and
+       vfb_settle of the analog configurations.
+   * - P4
+     - The whole macro under 40-sample mismatch was dropped, and the sense
+       amplifier was judged by mean - 4 sigma.
+     - A requirement unbuilt
+     - Margin rows against the budgets' own bars (5 sigma + 25 mV for the
+       split); rw with 40 samples at tt as a recorded make target.
+     - D4 rows; ``make rw-mismatch``, listed as rw-mismatch in
+       ``signoff/pending``.
+   * - P5
+     - 300 core-minutes on 2 cores is 150 minutes, over CI's limit.
+     - Breaks CI on small machines
+     - Options proven both ways; the README names the smallest core count on
+       which the run fits.
+     - As D1.
+
+4. Crossing runs of the second case
 ===================================
 
 The crossing runs were made with ``signoff sim`` on the benches named, with 40

@@ -19,6 +19,12 @@ CORNERS = {
     "fs_hot":    ("fs", 1.08,  85, 0.01),
 }
 
+# conditions of the rails sweep that are not sign-off corners
+SWEEP = {
+    "ss_hot":       ("ss", 1.08,  85, 0.01),
+    "fs_cold_high": ("fs", 1.32, -20, 0.01),
+}
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op")
@@ -30,9 +36,10 @@ class SimulationError(RuntimeError):
 
 def header(corner):
     """Model and condition lines for one corner."""
-    if corner not in CORNERS:
+    conditions = CORNERS | SWEEP
+    if corner not in conditions:
         raise SimulationError(f"unknown corner {corner!r}")
-    process, vdd, temp, dvret = CORNERS[corner]
+    process, vdd, temp, dvret = conditions[corner]
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",

@@ -61,7 +61,9 @@ alter vfbs dc=0
 alter vssvs dc=0
 alter vbls dc={vdd}
 op
-let p_idle = -{vdd} * (i(vddvs) + i(vnws))
+* the precharged bitline is inside the boundary in idle too, counted while it delivers
+let p_bl_idle = -{vdd} * i(vbls)
+let p_idle = -{vdd} * (i(vddvs) + i(vnws)) + p_bl_idle * (p_bl_idle gt 0)
 print p_idle
 .endc
 .end
@@ -83,7 +85,7 @@ def ratio(found):
 
 
 def point(corner, wdrv, wfb, wlow, vssh, vcell, folder):
-    vdd = ngspice.CORNERS[corner][1]
+    vdd = (ngspice.CORNERS | ngspice.SWEEP)[corner][1]
     text = CELL.format(header=ngspice.header(corner), root=ROOT, wdrv=wdrv, wfb=wfb, wlow=wlow, vssh=vssh,
                        vddl=round(vssh + vcell, 4), vdd=vdd, span=SPAN)
     name = f"{corner}_w{wdrv}_f{wfb}_l{wlow}_s{vssh}_c{vcell}"

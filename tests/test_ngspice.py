@@ -38,3 +38,10 @@ def test_ratio_is_retention_over_idle():
 def test_unknown_corner_is_refused():
     with pytest.raises(ngspice.SimulationError):
         ngspice.header("nokit_corner")
+
+
+def test_sweep_conditions_set_process_supply_and_temperature():
+    hot = ngspice.header("ss_hot")
+    assert "mos_ss" in hot and ".temp 85" in hot and "vdd=1.08" in hot
+    cold = ngspice.header("fs_cold_high")
+    assert "mos_fs" in cold and ".temp -20" in cold and "vdd=1.32" in cold

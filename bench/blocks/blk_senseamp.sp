@@ -6,8 +6,8 @@ blk_senseamp  read timing, output hold and offset of the sense amplifier
 .include bench/rails.inc
 .include design/cell10t.sp
 
-* split for the timing check, at least 5 sigma of the offset plus 25 mV
-.param split = 0.068
+* split for the timing check, 5 sigma of the offset at slow_cold plus 25 mV
+.param split = 0.071
 
 * differential inputs of the second amplifier, set by the control block
 .param dvfirst  = 0
@@ -166,7 +166,11 @@ let read_errors = (cell_after_1 lt half) + (cell_after_0 gt half)
 let hold_errors = (q_write_0_min lt half) + (q_write_1_max gt half)
 let kickback_mv = (bl_at_sae - bl_kick) * 1000
 let cell_dip_mv = (cell_at_sae - cell_low) * 1000
-print split_1_mv split_0_mv kickback_mv cell_dip_mv read_errors hold_errors
+let split_mv = split_1_mv
+if split_0_mv lt split_mv
+  let split_mv = split_0_mv
+end
+print split_1_mv split_0_mv split_mv kickback_mv cell_dip_mv read_errors hold_errors
 
 * offset search, decision of the second amplifier at one SAE2 pulse
 set low = -0.06

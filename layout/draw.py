@@ -1,0 +1,526 @@
+# ============================================================================
+# draw.py  drawn blocks of SAWRAM with the kit's PCells
+# ============================================================================
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+import os
+
+import klayout.db as db
+import pya
+
+OUT = "build/layout"
+DEV_LIB = "SG13_dev"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+LAYERS = {
+    "Activ":   (1, 0),  "GatPoly": (5, 0),  "Cont":    (6, 0),
+    "Metal1":  (8, 0),  "Metal2":  (10, 0), "Metal3":  (30, 0),
+    "Metal4":  (50, 0), "Via1":    (19, 0), "Via2":    (29, 0),
+    "Via3":    (49, 0), "pSD":     (14, 0), "NWell":   (31, 0),
+    "Substrate": (40, 0),
+}
+LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+# cut below and metal above of each via level
+VIAS = {"Cont": ("GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2"),
+        "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+CUT = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19}
+
+
+# ----------------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------------
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(LAYER[layer]).insert(pya.DBox(x1, y1, x2, y2))
+
+
+_variants = {}
+
+
+def transistor(cell, kind, w, l, x, y):
+    """Place one nmos or pmos PCell with its gate's left edge at x and its
+    active area's bottom at y; return the placed gate, source and drain boxes."""
+    key = (kind, w, l)
+    if key not in _variants:
+        _variants[key] = layout.create_cell(kind, DEV_LIB, {"w": w, "l": l, "ng": 1})
+    device = _variants[key]
+    gate = next(device.each_shape(LAYER["GatPoly"])).dbox
+    metal = sorted((shape.dbox for shape in device.each_shape(LAYER["Metal1"])), key=lambda box: box.left)
+    shift = pya.DTrans(x - gate.left, y)
+    cell.insert(pya.DCellInstArray(device.cell_index(), shift))
+    return {"gate": shift * gate, "source": shift * metal[0], "drain": shift * metal[-1]}
+
+
+def via(cell, cut, x, y, below=(0.05, 0.05), above=(0.05, 0.05)):
+    """One cut at (x, y) with its enclosures (x, y) in the layers below and above."""
+    half = CUT[cut] / 2
+    rect(cell, cut, x - half, y - half, x + half, y + half)
+    for layer, (ex, ey) in zip(VIAS[cut], (below, above)):
+        if ex is not None:
+            rect(cell, layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(text, pya.DTrans(x, y)))
+    cell.shapes(layout.layer(*PIN[metal])).insert(pya.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
+
+
+# ----------------------------------------------------------------------------
+# tile2x4
+# ----------------------------------------------------------------------------
+# One cell is 2.80 um along the wordline by 5.02 um along the bitline. Its
+# left half holds Q (pass gate to BL), its right half is the same drawing
+# mirrored about the cell's centre line. Rows share the n-well band at the
+# cell's top edge and the substrate rail at its bottom edge; both are drawn
+# centred on the edge, so that a mirrored neighbour lays the same shapes.
+CELL_W = 2.80
+CELL_H = 5.02
+MID_X = CELL_W / 2
+GATE_X = 0.55                  # left edge of the inverter's gate line
+Q_X = GATE_X + 0.36            # storage node track on Metal2
+BL_X = 0.40                    # bitline track on Metal2
+
+Y_PASS = 0.72
+Y_DRVU = 1.485
+Y_DRVL = 2.195
+Y_FB = 3.415
+Y_LOAD = 3.925
+Y_WL = 0.455
+Y_CROSS_Q = 2.76               # Q to the right gate line
+Y_CROSS_QB = 3.15              # QB to the left gate line
+Y_WELL = 2.805
+Y_VDDV = (4.41, 4.67)
+Y_VSSV = Y_DRVL + 0.15
+Y_VFB = Y_FB + 0.15
+STRAP_VSSV_X = 0.80
+STRAP_VFB_X = 2.00
+
+
+def tile_half():
+    half = layout.create_cell("sram10t_half")
+
+    pass_gate = transistor(half, "nmos", "0.15u", "0.18u", GATE_X, Y_PASS)
+    upper = transistor(half, "nmos", "0.5u", "0.13u", GATE_X, Y_DRVU)
+    lower = transistor(half, "nmos", "0.25u", "0.13u", GATE_X, Y_DRVL)
+    feedback = transistor(half, "pmos", "0.15u", "0.13u", GATE_X, Y_FB)
+    load = transistor(half, "pmos", "0.15u", "0.13u", GATE_X, Y_LOAD)
+
+    # inverter gate line
+    rect(half, "GatPoly", GATE_X, upper["gate"].bottom, GATE_X + 0.13, load["gate"].top)
+
+    # pass gate down to the wordline
+    centre = pass_gate["gate"].center().x
+    rect(half, "GatPoly", pass_gate["gate"].left, Y_WL, pass_gate["gate"].right, pass_gate["gate"].bottom + 0.05)
+    rect(half, "GatPoly", centre - 0.15, Y_WL - 0.15, centre + 0.15, Y_WL + 0.15)
+    via(half, "Cont", centre, Y_WL, below=(None, None), above=(None, None))
+
+    # Q: pass gate and upper driver, then Metal2 up to the load
+    drain = pass_gate["drain"]
+    rect(half, "Metal1", upper["drain"].left, drain.bottom, drain.right, upper["drain"].top)
+    via(half, "Via1", Q_X, upper["drain"].center().y, above=(None, None))
+    via(half, "Via1", Q_X, load["drain"].center().y, below=(0.12, 0.01), above=(None, None))
+    rect(half, "Metal2", Q_X - 0.1, upper["drain"].center().y - 0.145, Q_X + 0.1, load["drain"].center().y + 0.145)
+
+    # stack node
+    rect(half, "Metal1", lower["source"].left, upper["source"].bottom, upper["source"].right, feedback["source"].top)
+
+    # load source up to VDDV
+    rect(half, "Metal1", load["source"].left, load["source"].bottom, load["source"].right, Y_VDDV[1])
+
+    # pass gate source over to the bitline
+    source = pass_gate["source"]
+    rect(half, "Metal1", min(BL_X - 0.145, source.left), source.bottom, max(BL_X + 0.145, source.right), source.top + 0.06)
+    via(half, "Via1", BL_X, source.center().y, below=(None, None), above=(None, None))
+
+    # VSSV and VFB to the centre line
+    for device in (lower, feedback):
+        rect(half, "Metal1", device["drain"].left, device["drain"].bottom, MID_X, device["drain"].top)
+    return half
+
+
+def tile_cell(half):
+    cell = layout.create_cell("sram10t")
+    cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, 0)))
+    cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, CELL_W, 0)))
+
+    # cross coupling: each output to the other half's gate line
+    right_gate = CELL_W - GATE_X
+    rect(cell, "GatPoly", right_gate - 0.40, Y_CROSS_Q - 0.15, right_gate, Y_CROSS_Q + 0.15)
+    via(cell, "Cont", right_gate - 0.25, Y_CROSS_Q, below=(None, None), above=(None, None))
+    via(cell, "Via1", Q_X, Y_CROSS_Q, below=(None, None), above=(None, None))
+    rect(cell, "Metal1", Q_X - 0.145, Y_CROSS_Q - 0.105, right_gate - 0.12, Y_CROSS_Q + 0.105)
+
+    rect(cell, "GatPoly", GATE_X, Y_CROSS_QB - 0.15, GATE_X + 0.40, Y_CROSS_QB + 0.15)
+    via(cell, "Cont", GATE_X + 0.25, Y_CROSS_QB, below=(None, None), above=(None, None))
+    via(cell, "Via1", CELL_W - Q_X, Y_CROSS_QB, below=(None, None), above=(None, None))
+    rect(cell, "Metal1", GATE_X + 0.12, Y_CROSS_QB - 0.105, CELL_W - Q_X + 0.145, Y_CROSS_QB + 0.105)
+
+    # VSSV and VFB up to their Metal3 rails, and on to the Metal4 straps
+    # that join the two rows of a tile
+    for y, strap in ((Y_VSSV, STRAP_VSSV_X), (Y_VFB, STRAP_VFB_X)):
+        via(cell, "Via1", MID_X, y, below=(0.05, 0.01), above=(0.05, 0.155))
+        via(cell, "Via2", MID_X, y, below=(None, None), above=(None, None))
+        rect(cell, "Metal3", 0, y - 0.15, CELL_W, y + 0.15)
+        via(cell, "Via3", strap, y, below=(None, None), above=(0.005, 0.05))
+        rect(cell, "Metal4", strap - 0.1, y - 0.145, strap + 0.1, CELL_H)
+
+    # substrate rail and taps
+    rect(cell, "Metal1", 0, -0.13, CELL_W, 0.13)
+    rect(cell, "Activ", 0.2, -0.15, CELL_W - 0.2, 0.15)
+    rect(cell, "Substrate", 0.2, -0.15, CELL_W - 0.2, 0.15)
+    rect(cell, "pSD", 0.17, -0.18, CELL_W - 0.17, 0.18)
+
+    # wordline
+    rect(cell, "Metal1", 0, Y_WL - 0.105, CELL_W, Y_WL + 0.105)
+
+    # VDDV rail, joined to the mirrored row on Metal2
+    rect(cell, "Metal1", 0, Y_VDDV[0], CELL_W, Y_VDDV[1])
+    vddv = sum(Y_VDDV) / 2
+    via(cell, "Via1", MID_X, vddv, below=(None, None), above=(None, None))
+    rect(cell, "Metal2", MID_X - 0.1, vddv - 0.145, MID_X + 0.1, CELL_H)
+
+    # n-well band and its taps
+    rect(cell, "NWell", -0.2, Y_WELL, CELL_W + 0.2, CELL_H + 0.4)
+    rect(cell, "Activ", 0.2, CELL_H - 0.15, CELL_W - 0.2, CELL_H + 0.15)
+    rect(cell, "Metal1", 0, CELL_H - 0.13, CELL_W, CELL_H + 0.13)
+
+    for x in (0.4, 0.9, 1.4, 1.9, 2.4):
+        for y in (0, CELL_H):
+            rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    # bitlines
+    for x in (BL_X, CELL_W - BL_X):
+        rect(cell, "Metal2", x - 0.1, 0, x + 0.1, CELL_H)
+    return cell
+
+
+def tile2x4():
+    tile = layout.create_cell("tile2x4")
+    cell = tile_cell(tile_half())
+
+    # columns and rows mirrored, so neighbours share wells and rails
+    for row in range(2):
+        for col in range(4):
+            mirror_x, mirror_y = col % 2 == 1, row == 1
+            x = (col + 1) * CELL_W if mirror_x else col * CELL_W
+            y = 2 * CELL_H if mirror_y else 0
+            rotation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
+                        (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[(mirror_x, mirror_y)]
+            tile.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
+
+    # ports
+    mid = CELL_H
+    for col in range(4):
+        left, right = col * CELL_W + BL_X, (col + 1) * CELL_W - BL_X
+        bl, blb = (right, left) if col % 2 else (left, right)
+        label(tile, "Metal2", f"BL{col}", bl, mid)
+        label(tile, "Metal2", f"BLB{col}", blb, mid)
+    label(tile, "Metal1", "WL0", 0.1, Y_WL)
+    label(tile, "Metal1", "WL1", 0.1, 2 * CELL_H - Y_WL)
+    label(tile, "Metal1", "VDDV", 0.1, sum(Y_VDDV) / 2)
+    label(tile, "Metal3", "VSSV", 0.1, Y_VSSV)
+    label(tile, "Metal3", "VFB", 0.1, Y_VFB)
+    label(tile, "Metal1", "VNW", 0.1, CELL_H)
+    label(tile, "Metal1", "VSUB", 0.1, 0)
+    return tile
+
+
+# -----------------------------------------------------------------------------
+# power switches and CTRL driver: technology
+# -----------------------------------------------------------------------------
+
+POWER_LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+}
+POWER_PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+
+VIA         = 0.19
+PITCH       = 0.62     # channel track pitch
+TRACK       = 0.30     # channel track width
+ROW_GAP     = 1.20     # channel edge to the nearest active
+THICK_GATE  = {"nmosHV", "pmosHV"}
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def draw(cell, layer, box):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*POWER_LAYERS[layer])).insert(box)
+
+
+def track_label(cell, layer, x, y, text):
+    layout = cell.layout()
+    pin = layout.layer(*POWER_PINS[layer])
+    cell.shapes(pin).insert(db.DBox(x - 0.15, y - 0.1, x + 0.15, y + 0.1))
+    cell.shapes(pin).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def via_stack(cell, x, y, bottom, top):
+    """Vias and landing pads from bottom to top metal, centred on (x, y)."""
+    names = ["Metal1", "Metal2", "Metal3"]
+    half = VIA / 2
+    for level in range(names.index(bottom), names.index(top)):
+        draw(cell, "Via1" if level == 0 else "Via2", db.DBox(x - half, y - half, x + half, y + half))
+    for name in names[names.index(bottom):names.index(top) + 1]:
+        # pads 0.5 by 0.3 meet both the endcap and the minimum area of each metal
+        draw(cell, name, db.DBox(x - 0.25, y - 0.15, x + 0.25, y + 0.15))
+
+
+# -----------------------------------------------------------------------------
+# Channel and rows
+# -----------------------------------------------------------------------------
+# Every block is a row of pMOS above a channel of horizontal Metal2 tracks and
+# a row of nMOS below it, mirrored about the channel. Drains and sources drop
+# to their tracks on Metal1, gates on Metal3. Nets of the pMOS row alone keep
+# the top tracks and nets of the nMOS row alone the bottom ones, so that two
+# Metal1 drops at one x never cross unless they are the same net.
+
+class Channel:
+    def __init__(self, cell, nets):
+        self.cell = cell
+        self.track = {net: -(ROW_GAP + index * PITCH) for index, net in enumerate(nets)}
+        self.bottom = -(2 * ROW_GAP + (len(nets) - 1) * PITCH)
+        self.span = {}
+        self.wells = {}
+        self.landed = {}
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def land(self, layer, point):
+        """A via onto a track, unless one of the same net already lands within reach."""
+        # The kit's 0.15 um nMOS has its drain 30 nm off the pMOS drain above
+        # it, and two overlapping vias would break V1.a.
+        landed = self.landed.setdefault((layer, round(point.y, 3)), [])
+        if all(abs(point.x - x) >= 0.41 for x in landed):
+            landed.append(point.x)
+            draw(self.cell, layer, db.DBox(point.x - VIA / 2, point.y - VIA / 2, point.x + VIA / 2, point.y + VIA / 2))
+
+    def row(self, side):
+        """Placement origin and mirror of the pMOS ("p") or nMOS ("n") row."""
+        return (0.0, False) if side == "p" else (self.bottom, True)
+
+    def finish(self, ports):
+        for net, y in self.track.items():
+            low, high = self.span[net]
+            draw(self.cell, "Metal2", db.DBox(low - 0.4, y - TRACK / 2, high + 0.4, y + TRACK / 2))
+            if net in ports:
+                track_label(self.cell, "Metal2", low - 0.2, y, net)
+        for boxes in self.wells.values():
+            well = db.DBox()
+            for box in boxes:
+                well += box
+            draw(self.cell, "NWell", well)
+
+
+def shapes_of(pcell, layer):
+    layout = pcell.layout()
+    merged = db.Region(pcell.shapes(layout.layer(*POWER_LAYERS[layer]))).merged()
+    return sorted(polygon.bbox().to_dtype(layout.dbu) for polygon in merged.each())
+
+
+def row_transistor(channel, side, kind, w, l, ng, x, gate, nets, well=None, mirror=False, drop=None):
+    """One kit transistor at x on its row, gate strapped and every finger dropped to its track.
+
+    nets names the terminal of each Metal1 stripe in turn, repeated across the
+    fingers. drop moves the gate's Metal3 drop along the strap (device units).
+    """
+    cell = channel.cell
+    layout = cell.layout()
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
+    origin, flip = channel.row(side)
+    active = db.DBox()
+    for box in shapes_of(pcell, "Activ"):
+        active += box
+    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
+            (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, mirror)]
+    place = db.DTrans(code, db.DVector(x + (active.left + active.right if mirror else 0.0), origin))
+    cell.insert(db.DCellInstArray(pcell.cell_index(), place))
+
+    def local_y(y):
+        return (origin - y) if flip else (y - origin)
+
+    # gate strap above the fingers
+    stripes = [box for box in shapes_of(pcell, "Metal1") if box.height() > box.width()]
+    fingers = [box for box in shapes_of(pcell, "GatPoly")]
+    top = max([box.top for box in stripes] + [box.top for box in shapes_of(pcell, "Activ")])
+    strap = grid(top + 0.18)
+    centre = [finger.center().x for finger in fingers]
+    drop_x = grid(drop if drop is not None else (centre[0] + centre[-1]) / 2)
+    local = []
+    local.append(("GatPoly", db.DBox(centre[0] - 0.15, strap, centre[-1] + 0.15, strap + 0.3)))
+    for finger, xc in zip(fingers, centre):
+        if finger.top < strap:
+            local.append(("GatPoly", db.DBox(finger.left, finger.top - 0.05, finger.right, strap + 0.05)))
+        local.append(("Cont", db.DBox(xc - 0.08, strap + 0.07, xc + 0.08, strap + 0.23)))
+    left = min(stripes[0].left, centre[0] - 0.13, drop_x - 0.25)
+    right = max(stripes[-1].right, centre[-1] + 0.13, drop_x + 0.25)
+    local.append(("Metal1", db.DBox(left, strap, right, strap + 0.3)))
+
+    # thick-oxide marker over the whole device and its strap
+    if kind in THICK_GATE:
+        body = pcell.dbbox()
+        local.append(("ThickGateOx", db.DBox(body.left - 0.3, body.bottom, body.right + 0.3, strap + 0.75)))
+
+    # drains and sources down to their tracks
+    for index, stripe in enumerate(stripes):
+        net = nets[index % len(nets)]
+        y = local_y(channel.track[net])
+        xc = stripe.center().x
+        local.append(("Metal1", db.DBox(stripe.left, y - 0.15, stripe.right, stripe.bottom)))
+        local.append(("Metal1", db.DBox(xc - 0.145, y - 0.105, xc + 0.145, y + 0.105)))
+        channel.land("Via1", place * db.DPoint(xc, y))
+        channel.reach(net, (place * db.DPoint(xc, 0)).x)
+
+    for layer, box in local:
+        draw(cell, layer, place * box)
+
+    # gate down to its track on Metal3
+    gate_x = (place * db.DPoint(drop_x, 0)).x
+    strap_y = (place * db.DPoint(0, strap + 0.15)).y
+    track_y = channel.track[gate]
+    via_stack(cell, gate_x, strap_y, "Metal1", "Metal3")
+    channel.land("Via2", db.DPoint(gate_x, track_y))
+    low, high = sorted((strap_y, track_y))
+    draw(cell, "Metal3", db.DBox(gate_x - 0.1, low - 0.15, gate_x + 0.1, high + 0.15))
+    channel.reach(gate, gate_x)
+
+    if well:
+        channel.wells.setdefault(well, []).append(place * pcell.dbbox())
+    return place * active
+
+
+def tap(channel, side, kind, x, net):
+    """A well or substrate tap at x, dropped to its track on Metal1."""
+    cell = channel.cell
+    layout = cell.layout()
+    size = "1u" if kind == "ntap1" else "0.78u"
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": size, "l": size})
+    origin, flip = channel.row(side)
+    sign = -1.0 if flip else 1.0
+    place = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(x, origin + sign))
+    cell.insert(db.DCellInstArray(pcell.cell_index(), place))
+    metal = shapes_of(pcell, "Metal1")[0]
+    y = sign * (channel.track[net] - origin) - 1.0
+    xc = metal.center().x
+    draw(cell, "Metal1", place * db.DBox(xc - 0.15, y - 0.15, xc + 0.15, metal.bottom + 0.1))
+    draw(cell, "Metal1", place * db.DBox(xc - 0.145, y - 0.105, xc + 0.145, y + 0.105))
+    channel.land("Via1", place * db.DPoint(xc, y))
+    channel.reach(net, (place * db.DPoint(xc, 0)).x)
+    # The kit deck grows nBuLay under any well wider than 3 um. The well
+    # reaches 1.3 um past the tap so that the tap's own nBuLay lies inside
+    # the grown one, which would otherwise leave slivers under 1 um (NBL.a).
+    if kind == "ntap1":
+        active = shapes_of(pcell, "Activ")[0].enlarged(1.3, 1.3)
+        channel.wells.setdefault(net, []).append(place * active)
+
+
+# -----------------------------------------------------------------------------
+# Power switches
+# -----------------------------------------------------------------------------
+
+def draw_pswitch(layout):
+    cell = layout.create_cell("pswitch")
+    tracks = ["VDD", "VDDA", "S1", "S2", "S3", "S4", "G1", "G2B", "G2", "G3B", "G3", "G4B", "G4",
+              "VDDV", "VDDL", "VSSV", "VSSH", "VSS"]
+    channel = Channel(cell, tracks)
+
+    # gate drivers on VDD, pMOS over nMOS
+    x = 1.6
+    tap(channel, "p", "ntap1", 0.0, "VDD")
+    tap(channel, "n", "ptap1", 0.0, "VSS")
+    drivers = [("0.3u", "0.15u", "S2", "G2B"), ("0.3u", "0.15u", "G2B", "G2"),
+               ("2.0u", "1.0u", "S1", "G1"),
+               ("0.5u", "0.3u", "S3", "G3B"), ("4.0u", "2.0u", "G3B", "G3"),
+               ("0.3u", "0.15u", "S4", "G4B"), ("0.3u", "0.15u", "G4B", "G4")]
+    for wp, wn, gate, out in drivers:
+        row_transistor(channel, "p", "pmos", wp, "0.13u", 1, x, gate, ["VDD", out], well="VDD")
+        row_transistor(channel, "n", "nmos", wn, "0.13u", 1, x, gate, ["VSS", out])
+        x += 1.6
+
+    # retention switches, PS2 as a transmission gate beside PS4
+    tap(channel, "p", "ntap1", 15.8, "VDDA")
+    tap(channel, "n", "ptap1", 15.8, "VSS")
+    row_transistor(channel, "p", "pmos", "4u", "0.13u", 2, 17.4, "G2B", ["VDDV", "VDDL"], well="VDDA", drop=0.1)
+    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 17.4, "G2", ["VDDV", "VDDL"], drop=1.3)
+    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 19.6, "G4", ["VSSV", "VSSH"])
+
+    # PS1 over PS3, each in two halves mirrored about its middle
+    x = 22.2
+    for mirror in (False, True):
+        half = row_transistor(channel, "p", "pmosHV", "20u", "0.4u", 4, x, "G1", ["VDDA", "VDDV"],
+                          well="VDDA", mirror=mirror)
+        x = half.right + 1.0
+    x = 21.8
+    for mirror in (False, True):
+        half = row_transistor(channel, "n", "nmosHV", "60u", "0.45u", 12, x, "G3", ["VSS", "VSSV"], mirror=mirror)
+        x = half.right + 0.6
+    tap(channel, "n", "ptap1", x + 0.8, "VSS")
+
+    channel.finish(["VDDA", "VDD", "VDDL", "VSSH", "VSS", "VDDV", "VSSV", "S1", "S2", "S3", "S4"])
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# CTRL driver
+# -----------------------------------------------------------------------------
+
+def draw_ctrldrv(layout):
+    cell = layout.create_cell("ctrldrv")
+    tracks = ["VDD", "VNW", "IN", "INB", "INBF", "VFB", "VDDL", "VSS"]
+    channel = Channel(cell, tracks)
+
+    # gate drive on VDD
+    tap(channel, "p", "ntap1", 0.0, "VDD")
+    tap(channel, "n", "ptap1", 0.0, "VSS")
+    x = 1.6
+    for gate, out in [("IN", "INB"), ("INB", "INBF")]:
+        row_transistor(channel, "p", "pmos", "0.5u", "0.13u", 1, x, gate, ["VDD", out], well="VDD")
+        row_transistor(channel, "n", "nmos", "0.3u", "0.13u", 1, x, gate, ["VSS", out])
+        x += 1.6
+
+    # CTRL inverter over its thick-oxide pull-down, then the boost
+    tap(channel, "p", "ntap1", 8.0, "VNW")
+    row_transistor(channel, "p", "pmos", "4u", "0.13u", 2, 10.0, "INB", ["VFB", "VDDL"], well="VNW", drop=0.4)
+    row_transistor(channel, "n", "nmosHV", "1.0u", "0.45u", 1, 10.0, "INB", ["VFB", "VSS"], drop=0.4)
+    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 12.6, "INBF", ["VFB", "VDDL"])
+
+    channel.finish(["IN", "VFB", "VDDL", "VDD", "VSS", "VNW"])
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# main
+# ----------------------------------------------------------------------------
+os.makedirs(OUT, exist_ok=True)
+tile = tile2x4()
+tile.write(f"{OUT}/tile2x4.gds")
+
+for draw_block in (draw_pswitch, draw_ctrldrv):
+    block_layout = new_layout()
+    block = draw_block(block_layout)
+    block.write(os.path.join(OUT, block.name + ".gds"))

@@ -41,7 +41,7 @@ The figures below come from the block testbenches with nominal devices, except t
 | kick on the high bitline when SAE rises | blk_senseamp | 314 mV | 239 mV | 402 mV |
 | offset sigma, 40 samples | blk_senseamp | 8.5 mV | | |
 
-The timing split of 68 mV is 5 sigma of the offset plus 25 mV. The offset mean of the same samples was 1.0 mV. The three testbenches also pass at sf_hot and fs_hot, where SAE rise to Q at the same split is at most 0.56 ns.
+The timing split of 68 mV is 5 sigma of the offset plus 25 mV. The offset mean of the same samples was 1.0 mV. The three testbenches also pass at sf_hot and fs_hot, where SAE rise to Q at the same split is at most 0.56 ns. The offset bench of the margin rows (bench/sa_offset.sp, 40 samples at slow_cold) later gave a sigma of 9.14 mV, so the timing split of blk_senseamp is now 71 mV (doc/notes-margins.md).
 
 ## 4. Design failures
 

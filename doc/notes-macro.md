@@ -45,3 +45,11 @@ In the first whole `signoff run`, twelve runs shared eight cores, so each rw run
 ## 11. The planted fault crashed the hold measure
 
 With VSSV and VFB swapped in dminv, some DC sweeps never crossed, so their measures failed and 4 of 40 hold runs gave no value, which signoff does not count as a catch. The hold bench now takes the flip point from the share of sweep points on each side of the flip, which gives -0.4 V where the cell never holds the forced state and +0.4 V where it never flips.
+
+## 12. Hold sweeps fell back to a transient operating point
+
+In the sign-off run, 3 of 320 hold runs reached an operating point only through ngspice's transient fallback, after gmin and source stepping had failed. Sample 9 at fs_hot (`signoff sim signoff/sawram.toml hold --corner fs_hot`, rerun alone in ngspice) showed that the failure was not at the start of a sweep but at -73 mV of noise in the second sweep, well before the flip at -195 mV: with 50 iterations the Newton solve of one 1 mV step gave up. The deck now raises itl1 and itl2 to 500 and sets nodes for the rails, the switch gates and the CTRL driver. The same sample then needs one gmin stepping at the start and no fallback, with the same QSNM of 78.5 mV, and none of the 120 runs at sf_hot used the fallback.
+
+## 13. Leakage ratio counted the bitlines in one mode only
+
+The leakage bench counted the clamps' current into the bitlines in retention, but the precharge devices' current into the bitlines in idle went to periphery. At slow corners the precharged bitline feeds the cells that hold 0 through their pass gates, more than VDDV feeds them, so idle was understated. The bench now probes the array's 32 bitline ports in both modes and counts them at the supply that feeds them. The ratio at slow_cold fell from 27.5 % to 15.7 % and at fs_hot from 14.4 % to 3.0 % with no device changed (doc/leakage.rst).

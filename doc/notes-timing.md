@@ -53,7 +53,7 @@ At 1.08 V and 85 C the long-channel delay chain is a little slower than at slow_
 
 ## 3. Loads
 
-Gate loads of the column blocks are kit wire-load capacitors in the testbenches, sized from the charge that 16 copies of the current precharge, senseamp and wdriver netlists draw at tt. Wire estimates at 0.2 fF/um for nets that the periphery routes are placed in control.sp and rowdec.sp, so the macro deck carries them too. Wordline wire is already in the array's tile_wires and is not repeated in rowdec.sp. The assumed loads are listed below.
+Gate loads of the column blocks are kit wire-load capacitors in the testbenches, sized from the charge that 16 copies of the current precharge, senseamp and wdriver netlists draw at tt. Wire estimates at 0.2 fF/um for nets that the periphery routes are placed in control.sp and rowdec.sp, so the macro deck carries them too. Wordline wire is in the array's extracted tile (it was in estimated tile wire loads before the tile was drawn) and is not repeated in rowdec.sp. The assumed loads are listed below.
 
 | net | gates | wire | placed in |
 |-----|-------|------|-----------|
@@ -63,7 +63,7 @@ Gate loads of the column blocks are kit wire-load capacitors in the testbenches,
 | WEN | 60 fF (16 write drivers) | 14 fF | gates in the testbench, wire in control.sp |
 | HOLD | 21 latch gates | 30 fF | control.sp |
 | predecode line | 4 row NAND3 inputs | 8 fF | rowdec.sp |
-| WL | 32 pass gates (w=0.15u l=0.18u) | 9.6 fF | testbench (tile_wires in the array) |
+| WL | 32 pass gates (w=0.15u l=0.18u) | 9.6 fF | testbench (extracted tile in the array) |
 | QA, QWE | decoder or control inputs | 6 fF | testbench |
 | QD | 6 fF (two write driver gates) | 4 fF | testbench |
 | GCLK | 4 gates of the control block | 5 fF | testbench |
