@@ -17,8 +17,8 @@ time is won from the simulator's options, which are set as follows.
    * - ``klu``
      - [spice] of signoff/sawram.toml, so every bench
      - KLU in place of Sparse 1.3 as the linear solver
-   * - ``xtrtol=7``
-     - rw and retention decks only, written by sawram/patterns.py
+   * - ``xtrtol=7``, ``xtrtol=3``
+     - retention deck (7) and rw deck (3) only, written by sawram/patterns.py
      - the truncation-error tolerance of 7 in place of the 1 that ngspice
        forces when XSPICE devices (the sequencer's bridges and d_cosim) are
        present
@@ -87,3 +87,16 @@ A maximum step of 2 ns in place of 0.5 ns, on top of klu and xtrtol=7, gave
 retention at slow_cold 0 errors and t_wake_ns 52.734 in 1109 s (9 % less) and
 rw at sf_hot 0 errors in 1468 s (5 % less). The time steps are set by the
 clock and input edges rather than by the maximum step, so it was not taken up.
+
+3. rw on the extracted blocks
+=============================
+
+In the first sign-off run on the extracted tile, switches and CTRL driver
+(commit f06112c, 2026-12-23), rw at sf_hot stopped at 971.6 ns with a time
+step too small at node vddl under xtrtol=7, while the four other corners of rw
+and all five of retention passed. The same run stopped at the same time with a
+1 pF capacitor on each retention rail, and with Sparse 1.3 in place of KLU, so
+neither the rail nor the solver is the cause. With xtrtol=3 it passed with 0
+errors in 2139 s, and with trtol 1 (no xtrtol) with 0 errors in 3058 s (each
+``signoff sim signoff/sawram.toml rw --corner sf_hot`` on a copy of that
+commit). rw now uses xtrtol=3 and retention keeps 7.

@@ -249,7 +249,7 @@ XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDDA
 
 
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
-         long_run=False):
+         trtol=None):
     inputs = []
     for pin, levels in input_levels(program).items():
         inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
@@ -265,11 +265,12 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
         outputs=" ".join(f"Q{bit}" for bit in range(BITS)), loads="\n".join(loads))
     waves = ["v(clk)", *(f"v(qo{bit})" for bit in range(BITS)), *saved]
     options = ""
-    if long_run:
+    if trtol:
         options = ("\n* The sequencer's bridges make ngspice cut trtol to 1, which doubles the time\n"
-                   "* steps; trtol 7 gave equal errors and a wake time within 0.2 % here, while\n"
-                   "* the access bench keeps the tighter setting (doc/ci-options.rst).\n"
-                   ".option xtrtol=7\n")
+                   "* steps. rw at sf_hot stopped on a time step too small with 7 and passed with\n"
+                   "* 3; retention kept 7 at every corner; access and power keep 1\n"
+                   "* (doc/ci-options.rst).\n"
+                   f".option xtrtol={trtol}\n")
     text += f"""{options}
 * The whole macro's operating point takes minutes of gmin stepping, while the
 * cells start from .ic anyway, so the run starts from initial conditions.
@@ -299,7 +300,7 @@ def write_all(folder):
 
     program = rw_program()
     benches["rw"] = (program, deck("rw", "SAWRAM write and read-back of three patterns", "checkerboard, inverse and walking one",
-                                   program, edge(program.cycles), long_run=True), expectation(program))
+                                   program, edge(program.cycles), trtol=3), expectation(program))
 
     program = access_program()
     benches["access"] = (program, deck("access", "SAWRAM read access, clock edge to latched data", "one timed read that toggles every bit",
@@ -321,7 +322,7 @@ def write_all(folder):
         "retention", "SAWRAM retention under rail bounce, wake and read-back", "256 bits through retention, wake and read",
         program, edge(program.cycles), vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
         saved=("v(ret)", "v(s1)", "v(s2)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)"),
-        long_run=True),
+        trtol=7),
         expectation(program, **window))
 
     for name, (program, text, expected) in benches.items():

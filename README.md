@@ -75,7 +75,7 @@ All figures come from `make check` (`signoff run signoff/sawram.toml -j 12`) run
 
 ## 3. Use
 
-SAWRAM needs `signoff`, the sign-off tool installed on the project's machines, with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+SAWRAM needs `signoff`, the sign-off tool installed on the project's machines, with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The two commands below set up and run everything on a fresh machine.
 
@@ -84,7 +84,16 @@ The two commands below set up and run everything on a fresh machine.
 | `bash .ci/run` | installs what the project uses, then runs `make check`: the tests, signoff/pending, and `signoff run` on every configuration |
 | `make typ` | builds everything and runs the whole macro writing and reading at the typical corner |
 
-`make check` is the test command. Other targets are `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one block bench, and `make rails` for the rails sweep of doc/rails.rst.
+`make check` is the test command. It runs `signoff run` on four configurations, listed below.
+
+| configuration | kind | holds |
+|---------------|------|-------|
+| signoff/sawram.toml | models | every locked row of the macro, the margin and crossing rows, the planted circuit fault; the drawn blocks are simulated from their extracted netlists |
+| signoff/tile2x4.toml | analog | the drawn 2 by 4 cell tile: DRC, LVS and the bitline split of one cell read on a 16-row column |
+| signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, and the planted layout fault |
+| signoff/ctrldrv.toml | analog | the drawn CTRL driver: DRC, LVS and V_FB settling at slow_cold into the whole array's load |
+
+Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one block bench, and `make rails` for the rails sweep of doc/rails.rst.
 
 ## 4. Contents
 
@@ -93,17 +102,18 @@ The repository is laid out as follows.
 | path | holds |
 |------|-------|
 | design/ | one SPICE subcircuit a block, and gen_regular.py, which writes the tile, the array, the top and the cells' initial conditions |
+| layout/ | draw.py, the klayout.db script that draws tile2x4, pswitch and ctrldrv with the kit's PCells |
 | rtl/ | the mode sequencer |
-| bench/ | the whole-macro benches, written by sawram/patterns.py, and hold.sp and leakage.sp |
-| bench/blocks/ | one short bench a block, used while designing and for the crossing runs |
+| bench/ | the whole-macro benches, written by sawram/patterns.py, and the hold, leakage and margin benches |
+| bench/blocks/, bench/power/, bench/tile/ | one short bench a block, used while designing, for the crossing runs and for the rows of the drawn blocks |
 | sawram/ | Python: stimulus and expected reads, read-back of the waveforms, the rails sweep |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code, their cases, and the planted fault |
-| doc/ | design notes, the rails derivation and the review table |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code, their cases, and the planted faults |
+| doc/ | design notes, the leakage and rails records, the crossing runs, the simulator options, layout pictures and the review table |
 
 ## 5. Open items
 
-signoff/pending lists every row not yet met and every part not built yet: the drawn and extracted blocks, the real-number model, the sequencer's own bench and flow, the datasheet, and three of the four planted faults. The leakage ratio is missed at fs_hot (doc/leakage.rst). No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies.
+signoff/pending lists every row not yet met and every part not built yet: the real-number model and its planted fault, the sequencer's own bench, reset test, flow and planted fault, the whole macro with 40 mismatch samples, and the datasheet. The leakage ratio is missed at slow_cold after four recorded attempts (doc/leakage.rst). No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies.
 
 ## 6. CI time
 
