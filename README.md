@@ -39,19 +39,19 @@ The macro is drawn below. Every analog block is a hand-written SPICE subcircuit 
 
 ## 2. Results
 
-The table below gives each locked row with its limit and the worst value over its corners. Every value is from the schematic, with estimated wire loads, since no block is drawn yet; none comes from an extracted layout or the model. The run that made the table is named under it.
+The table below gives each locked row with its limit and the worst value over its corners. The tile2x4, pswitch and ctrldrv blocks are simulated from their extracted netlists (capacitance only) in every row that includes them; the periphery is schematic, and the hold, margin and leakage benches use one schematic cell or the array of extracted tiles as noted. signoff prints every status "on the schematic" because some cells of each bench have no layout. The run that made the table is named under it.
 
 | row | limit | value | corner of the value | source |
 |-----|-------|-------|---------------------|--------|
-| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | not measured: timed out at 90 min | tt | schematic |
-| patterns: the same at every corner | 0 | not measured: timed out at 90 min | all five | schematic |
-| access: clock edge to latched data | at most 5 ns | 2.66 ns | slow_cold | schematic |
-| retention: 256 bits after 1 us under bounce | 0 errors | 0 at every corner | all five | schematic |
-| wake: wake request to first correct read | at most 100 ns | 52.7 ns | slow_cold | schematic |
-| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.280 mW | tt | schematic |
-| hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 35.2 mV | sf_hot | schematic |
-| leakage ratio, retention over idle at 85 C | at most 10 % | 27.5 % (missed) | slow_cold | schematic |
-| stretch: leakage ratio at fast_hot, 85 C | at most 3 % | 4.68 % (missed) | fast_hot | schematic |
+| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches and CTRL driver |
+| patterns: the same at every corner | 0 | 0 at tt, slow_cold, fast_hot and fs_hot; sf_hot from the second run (see below) | all five | extracted array, switches and CTRL driver |
+| access: clock edge to latched data | at most 5 ns | 2.685 ns | slow_cold | extracted tile loads |
+| retention: 256 bits after 1 us under bounce | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
+| wake: wake request to first correct read | at most 100 ns | 52.75 ns | slow_cold | extracted array, switches and CTRL driver |
+| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.305 mW | tt | extracted array, switches and CTRL driver |
+| hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
+| leakage ratio, retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
+| stretch: leakage ratio at fast_hot, 85 C | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
 | model leakage against the transistors | within 15 % | not built | tt | model |
 | stretch: break-even time on the model | at most 20 us | not built | fast_hot | model |
 | sequencer bench, reset test, route, setup and hold slack | 0, 0, 0, 0 ns, 0 ns | not built | tt | logic |
@@ -60,18 +60,26 @@ The hold margin per corner, with the three crossing rows of signoff/sawram.toml,
 
 | corner | mean | sigma | mean - 4 sigma |
 |--------|------|-------|----------------|
-| tt | 130.1 | 7.31 | 100.8 |
-| slow_cold | 112.9 | 7.51 | 82.9 |
-| fast_hot | 143.1 | 7.38 | 113.5 |
-| sf_hot | 76.0 | 10.20 | 35.2 |
-| fs_hot | 88.1 | 8.17 | 55.4 |
-| ss, -20 C, 1.32 V | 93.2 | 8.35 | 59.7 |
-| fs, -20 C, 1.32 V | 59.8 | 8.28 | 26.7 |
-| fs, 85 C, 1.32 V | 71.1 | 8.22 | 38.2 |
+| tt | 130.8 | 7.61 | 100.3 |
+| slow_cold | 112.7 | 8.26 | 79.7 |
+| fast_hot | 144.9 | 6.81 | 117.6 |
+| sf_hot | 78.8 | 8.75 | 43.8 |
+| fs_hot | 88.5 | 7.87 | 57.0 |
+| ss, -20 C, 1.32 V | 92.1 | 10.13 | 51.5 |
+| fs, -20 C, 1.32 V | 59.8 | 7.95 | 28.0 |
+| fs, 85 C, 1.32 V | 71.5 | 7.87 | 40.0 |
 
-The leakage ratio per corner at 85 C is 8.57 % at tt, 27.5 % at slow_cold, 4.68 % at fast_hot, 8.30 % at sf_hot and 14.4 % at fs_hot. doc/leakage.rst gives the reasons for the two misses.
+The margin rows of the project's own, each at its worst corner with 40 samples, are listed below.
 
-All figures come from `make check` (`signoff run signoff/sawram.toml -j 12`) run by .ci/run on a clean clone of commit 1dd1151 on 2026-12-23 with an empty HOME. That run ended SIGNOFF FAIL for two reasons that were then mended: the five rw runs, slowed by 12 runs sharing 8 cores, were stopped at their 90-minute limit, and the planted fault made 4 of 40 hold runs fail to measure instead of failing the row. rw now has 115 minutes, signoff gets 10 slots, and the hold bench counts the points on each side of the flip in place of a measure, which gives -275 mV to -387 mV under the planted fault (4 samples at tt). The whole macro read back every word without error at tt in an earlier `signoff sim signoff/sawram.toml rw --corner tt` run (errors = 0, 57 CPU minutes), made before the sense amplifier became a double-tail latch and before the rails moved to 0.65 V and 0.35 V. The retention bench, which writes and reads every word through the same path, had no error at any corner in the sign-off run above.
+| row | bar | mean | sigma | figure | corner |
+|-----|-----|------|-------|--------|--------|
+| read noise margin, mean - 4 sigma | at least 40 mV | 228.5 mV | 12.1 mV | 180.0 mV | fs_hot |
+| write-trip voltage, mean - 4 sigma | at least 110 mV | 325.3 mV | 22.1 mV | 236.7 mV | sf_hot |
+| bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | split 1050.4 mV | 9.14 mV | 1004.7 mV | slow_cold |
+
+The drawn blocks pass their own configurations: tile2x4 (DRC clean, LVS matched, bitline split at least 392.5 mV at slow_cold), pswitch (switch drop at most 28.8 mV at fast_hot, limit 50 mV) and ctrldrv (V_FB settling 22.6 ns at slow_cold, limit 200 ns), each ending SIGNOFF PASS. The leakage ratio per corner at 85 C is 3.9 % at tt, 16.0 % at slow_cold, 2.2 % at fast_hot, 7.1 % at sf_hot and 3.0 % at fs_hot, with the bitlines inside the array's boundary (doc/leakage.rst).
+
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-23, first of commit f06112c and then of commit d96d665. The first run ended SIGNOFF FAIL because rw at sf_hot stopped on a time step too small (doc/notes-macro.md, note 14); the second differs from it only in the rw deck's xtrtol.
 
 ## 3. Use
 
@@ -117,4 +125,18 @@ signoff/pending lists every row not yet met and every part not built yet: the re
 
 ## 6. CI time
 
-The sign-off run above took 90 minutes of wall time and 680 core-minutes of CPU (user time) on 8 cores, most of it in the ten whole-macro runs: one rw run takes 60 to 70 CPU minutes and one retention run about 55, because every 10 ns cycle of the 4,100 transistors needs 100 to 240 time steps of about 0.1 s each. This is three times the 30-minute aim, and on a 2-core machine it would exceed CI's 120 minutes, so the whole-macro benches must shrink before the project moves to such a machine. The sequencer's co-simulation costs about 25 extra time steps a clock cycle (doc/notes-macro.md).
+The cost of the first sign-off run above (commit f06112c, 8 cores, signoff with 10 slots) is listed by bench below. Each figure is the sum of the wall time of that bench's ngspice runs, taken from the files of each run. While the ten whole-macro runs shared 8 cores, each had about 0.8 of a core, so the CPU time is somewhat lower than these sums.
+
+| bench | runs | run-minutes |
+|-------|------|-------------|
+| rw (xtrtol 7, sf_hot stopped at 971.6 ns) | 5 | 170 |
+| retention | 5 | 137 |
+| hold | 320 | 24.7 |
+| leakage | 5 | 11.4 |
+| power | 1 | 10.4 |
+| access | 1 | 6.0 |
+| read_margin, write_margin, sa_offset | 120 | 10.4 |
+| blk_senseamp | 1 | 0.6 |
+| tile2x4, pswitch and ctrldrv configurations (DRC, LVS, extraction, rows, fault) | 3 | 0.7 |
+
+The sawram configuration took 38 minutes of wall time on 8 cores, so the whole run cost at most about 305 core-minutes. rw now runs at xtrtol 3, which took 2139 s at sf_hot against 1540 s at xtrtol 7 (doc/ci-options.rst), so the run is estimated at about 340 core-minutes. This is over the budget of 300 core-minutes and well over the aim of 200, and it leaves no room for the model and the sequencer flow. With the longest single run at about 36 minutes, the run fits CI's 120 minutes on 5 cores or more (340 / 5 + 36 = 104 minutes), and not on 2.

@@ -53,3 +53,7 @@ In the sign-off run, 3 of 320 hold runs reached an operating point only through 
 ## 13. Leakage ratio counted the bitlines in one mode only
 
 The leakage bench counted the clamps' current into the bitlines in retention, but the precharge devices' current into the bitlines in idle went to periphery. At slow corners the precharged bitline feeds the cells that hold 0 through their pass gates, more than VDDV feeds them, so idle was understated. The bench now probes the array's 32 bitline ports in both modes and counts them at the supply that feeds them. The ratio at slow_cold fell from 27.5 % to 15.7 % and at fs_hot from 14.4 % to 3.0 % with no device changed (doc/leakage.rst).
+
+## 14. rw stopped on a time step too small at sf_hot
+
+With the tile, switches and CTRL driver extracted and xtrtol=7 in the rw deck, rw at sf_hot stopped at 971.6 ns with 'Timestep too small' at node vddl, where the schematic had passed with the same options. A 1 pF capacitor on each retention rail and Sparse 1.3 in place of KLU stopped at the same instant, so the step sequence and not the rail or the solver was at fault. The rw deck now uses xtrtol=3, which passed with 0 errors in 2139 s against 3058 s for the tight default (doc/ci-options.rst, section 3). Retention keeps 7, which passed at every corner.
