@@ -44,7 +44,7 @@ The table below gives each locked row with its limit and the worst value over it
 | row | limit | value | corner of the value | source |
 |-----|-------|-------|---------------------|--------|
 | function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches and CTRL driver |
-| patterns: the same at every corner | 0 | 0 at tt, slow_cold, fast_hot and fs_hot; sf_hot from the second run (see below) | all five | extracted array, switches and CTRL driver |
+| patterns: the same at every corner | 0 | 0 at every corner (sf_hot in the second run) | all five | extracted array, switches and CTRL driver |
 | access: clock edge to latched data | at most 5 ns | 2.685 ns | slow_cold | extracted tile loads |
 | retention: 256 bits after 1 us under bounce | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
 | wake: wake request to first correct read | at most 100 ns | 52.75 ns | slow_cold | extracted array, switches and CTRL driver |
