@@ -24,6 +24,7 @@ SWEEP = {
     "ss_hot":       ("ss", 1.08,  85, 0.01),
     "fs_cold_high": ("fs", 1.32, -20, 0.01),
 }
+CONDITIONS = CORNERS | SWEEP
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -36,10 +37,9 @@ class SimulationError(RuntimeError):
 
 def header(corner):
     """Model and condition lines for one corner."""
-    conditions = CORNERS | SWEEP
-    if corner not in conditions:
+    if corner not in CONDITIONS:
         raise SimulationError(f"unknown corner {corner!r}")
-    process, vdd, temp, dvret = conditions[corner]
+    process, vdd, temp, dvret = CONDITIONS[corner]
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",

@@ -85,7 +85,7 @@ def ratio(found):
 
 
 def point(corner, wdrv, wfb, wlow, vssh, vcell, folder):
-    vdd = (ngspice.CORNERS | ngspice.SWEEP)[corner][1]
+    vdd = ngspice.CONDITIONS[corner][1]
     text = CELL.format(header=ngspice.header(corner), root=ROOT, wdrv=wdrv, wfb=wfb, wlow=wlow, vssh=vssh,
                        vddl=round(vssh + vcell, 4), vdd=vdd, span=SPAN)
     name = f"{corner}_w{wdrv}_f{wfb}_l{wlow}_s{vssh}_c{vcell}"
