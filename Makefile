@@ -9,9 +9,8 @@ CONFIG   := signoff/sawram.toml
 DRAWN    := signoff/tile2x4.toml signoff/pswitch.toml signoff/ctrldrv.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
-# The ten whole-macro runs are far longer than the rest, so signoff gets two
-# more slots than cores and starts them all at once on eight cores.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+# one slot a core, so that each run's wall time is its CPU time
+SIGNOFF_JOBS ?= $(shell nproc)
 
 include Makefile.rtl
 
@@ -50,11 +49,12 @@ typ: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, even after one fails, and the target fails if any did
+# Every configuration runs, even after one fails, and the target fails if any
+# did. The second line of 'times' is the CPU time of the whole sign-off run.
 signoff: all
 	@status=0; for config in $(DRAWN) $(CONFIG); do \
 	    $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; \
-	done; exit $$status
+	done; echo "sign-off CPU time (user, system):"; times; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -17,18 +17,19 @@ time is won from the simulator's options, which are set as follows.
    * - ``klu``
      - [spice] of signoff/sawram.toml, so every bench
      - KLU in place of Sparse 1.3 as the linear solver
-   * - ``xtrtol=7``, ``xtrtol=3``
-     - retention deck (7) and rw deck (3) only, written by sawram/patterns.py
-     - the truncation-error tolerance of 7 in place of the 1 that ngspice
-       forces when XSPICE devices (the sequencer's bridges and d_cosim) are
-       present
-   * - maximum step 0.5 ns
-     - every whole-macro deck
-     - kept; 2 ns was tried on rw and retention (section 2)
+   * - ``xtrtol=7 reltol=2e-3``, maximum step 2 ns
+     - rw and retention decks, written by sawram/patterns.py
+     - ngspice's usual truncation-error tolerance of 7 in place of the 1 that
+       it forces when XSPICE devices (the sequencer's bridges and d_cosim)
+       are present, a relative tolerance of 2e-3 in place of 1e-3, and a
+       2 ns step limit in place of 0.5 ns (section 4)
+   * - ``xtrtol=7``
+     - power deck
+     - as above, with the default relative tolerance and a 0.5 ns step limit
 
-The access and power decks keep trtol 1, because xtrtol=7 moved the access
-time by 2.4 % (section 2) and power was not proven both ways. KLU breaks
-``.noise``, which SAWRAM does not use.
+The access deck keeps trtol 1, the default relative tolerance and a 0.5 ns step
+limit, because xtrtol=7 moved the access time by 2.1 to 2.6 % (sections 2
+and 4). KLU breaks ``.noise``, which SAWRAM does not use.
 
 2. Runs both ways
 =================
@@ -99,4 +100,112 @@ and all five of retention passed. The same run stopped at the same time with a
 neither the rail nor the solver is the cause. With xtrtol=3 it passed with 0
 errors in 2139 s, and with trtol 1 (no xtrtol) with 0 errors in 3058 s (each
 ``signoff sim signoff/sawram.toml rw --corner sf_hot`` on a copy of that
-commit). rw now uses xtrtol=3 and retention keeps 7.
+commit). rw then used xtrtol=3 and retention kept 7, until the settings of
+section 4.
+
+4. Second round on the extracted blocks
+=======================================
+
+With xtrtol=3 in rw the sign-off run cost about 340 core-minutes, over the
+budget of 300. Each deck below was written by ``signoff sim`` from commit
+a5c2c5a (extracted tile, switches and CTRL driver) and rerun by hand with
+ngspice under ``/usr/bin/time`` with one thread, with only the option line,
+the step limit or the clock source changed, on 2026-12-23. The times are CPU
+seconds; three to eight runs shared the 8 cores. Time points are accepted plus
+rejected, with the rejected ones in parentheses.
+
+ngspice spends 85 to 90 % of its time loading the 4,240 PSP transistors, about
+24 ms an iteration, and needs four to five iterations a time point. A time step
+is set by the edges of the clock, the inputs and the circuit, so the cost
+follows the number of time points.
+
+The access time at sf_hot is the figure most sensitive to the settings, so it
+was used to sort the options out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - access, sf_hot
+     - t_access_ns
+     - CPU s
+     - time points
+   * - trtol 1 (the access deck as signed off)
+     - 2.41631
+     - 265
+     - 2761 (661)
+   * - ``xtrtol=3``
+     - 2.43709 (+0.9 %)
+     - 192
+     - 1862 (337)
+   * - ``xtrtol=7``
+     - 2.46822 (+2.1 %)
+     - 157
+     - 1424 (218)
+   * - ``xtrtol=10``
+     - 2.43179 (+0.6 %)
+     - 148
+     - 1269 (154)
+   * - ``xtrtol=7 reltol=2e-3``
+     - 2.41234 (-0.2 %)
+     - 139
+     - 1151 (116)
+   * - ``xtrtol=7``, maximum step 1 ns
+     - 2.4682 (+2.1 %)
+     - 153
+     - 1324 (221)
+   * - ``xtrtol=7 chgtol=1e-13``
+     - 2.27719 (-5.8 %)
+     - 121
+     - 854 (18)
+   * - ``method=trap``, trtol 1
+     - 2.42291 (+0.3 %)
+     - 211
+     - 2066 (407)
+   * - ``xtrtol=7``, clock as a smooth source without breakpoints
+     - 2.32274 (-3.9 %)
+     - 197
+     - 1180 (283)
+
+At slow_cold, the corner of the access row, ``xtrtol=7 reltol=2e-3`` gave
+2.75493 ns against 2.68501 ns with trtol 1 (+2.6 %, 149 s of CPU time), so the
+close agreement at sf_hot was a coincidence and the access deck keeps trtol 1.
+
+``abstol=1e-10``, ``vntol=1e-5``, ``itl4=30`` and ``maxord=3``, each on top of
+``xtrtol=7``, left the time points and the access time exactly as they were
+(153 to 170 s), so the iterations are not limited by the convergence
+tolerances. The smooth clock took fewer time points but more iterations, and
+``chgtol`` moved the access time by 5.8 %; neither was taken up.
+
+The benches that the previous settings were proven on were then run both
+ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Previous setting
+     - New setting
+   * - rw, sf_hot: errors
+     - 0 with ``xtrtol=3`` (2370 s, 20843 (4959) points)
+     - 0 (1421 s, 9813 (1626) points)
+   * - retention, slow_cold: errors, t_wake_ns
+     - 0, 52.7468 with ``xtrtol=7`` (1409 s, 12790 (1466) points)
+     - 0, 52.6735, -0.14 % (1279 s, 9778 (1279) points)
+   * - retention, slow_cold: V_FB, VDDV, VSSV errors (mV)
+     - 0.099, 1.238, 0.450
+     - 0.204, 1.223, 0.450
+   * - power, tt: errors, avg_power_mw
+     - 0, 0.305304 with trtol 1 (569 s, 5575 (1482) points)
+     - 0, 0.306538, +0.40 % with ``xtrtol=7`` (322 s, 2634 (458) points)
+
+The steps in between were also run. rw at sf_hot with ``xtrtol=7`` alone
+stopped again at 971.614 ns on a time step of 6.25e-22 s at node vddl (1610 s),
+after 1,313 iterations at the last time point, so the failure is a Newton
+iteration that does not converge rather than a truncation limit. With
+``xtrtol=7 reltol=2e-3`` and the 0.5 ns step it passed with 0 errors in 1462 s.
+Retention with ``xtrtol=7 reltol=2e-3`` and the 0.5 ns step gave 0 errors and
+t_wake_ns 52.7529 in 1329 s. The four other corners of rw and retention on the
+new setting are in the sign-off run named in the README.
+
+The leakage, hold and margin decks have no XSPICE device and were not changed.
+

@@ -176,9 +176,10 @@ README.
        retention runs, because ngspice cuts trtol to 1 with XSPICE devices
        and Sparse 1.3 runs although KLU is built in.
      - Breaks CI on small machines
-     - KLU for every bench, xtrtol=7 in the rw and retention decks; access
-       and power keep trtol 1.
-     - Runs both ways on rw, retention, access, leakage and hold
+     - KLU for every bench; xtrtol=7, reltol=2e-3 and a 2 ns step limit in
+       the rw and retention decks, xtrtol=7 in the power deck; access keeps
+       trtol 1.
+     - Runs both ways on rw, retention, access, power, leakage and hold
        (doc/ci-options.rst); CI cost by bench in the README.
    * - D2
      - The bitlines were counted in retention through the clamps but left out

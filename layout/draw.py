@@ -6,23 +6,17 @@
 import os
 
 import klayout.db as db
-import pya
 
 OUT = "build/layout"
 DEV_LIB = "SG13_dev"
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
 
 LAYERS = {
     "Activ":   (1, 0),  "GatPoly": (5, 0),  "Cont":    (6, 0),
     "Metal1":  (8, 0),  "Metal2":  (10, 0), "Metal3":  (30, 0),
     "Metal4":  (50, 0), "Via1":    (19, 0), "Via2":    (29, 0),
     "Via3":    (49, 0), "pSD":     (14, 0), "NWell":   (31, 0),
-    "Substrate": (40, 0),
+    "Substrate": (40, 0), "ThickGateOx": (44, 0),
 }
-LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
@@ -35,10 +29,22 @@ CUT = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19}
 # ----------------------------------------------------------------------------
 # helpers
 # ----------------------------------------------------------------------------
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def draw(cell, layer, box):
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
+
+
 def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(LAYER[layer]).insert(pya.DBox(x1, y1, x2, y2))
+    draw(cell, layer, db.DBox(x1, y1, x2, y2))
 
 
+layout = new_layout()
 _variants = {}
 
 
@@ -49,10 +55,10 @@ def transistor(cell, kind, w, l, x, y):
     if key not in _variants:
         _variants[key] = layout.create_cell(kind, DEV_LIB, {"w": w, "l": l, "ng": 1})
     device = _variants[key]
-    gate = next(device.each_shape(LAYER["GatPoly"])).dbox
-    metal = sorted((shape.dbox for shape in device.each_shape(LAYER["Metal1"])), key=lambda box: box.left)
-    shift = pya.DTrans(x - gate.left, y)
-    cell.insert(pya.DCellInstArray(device.cell_index(), shift))
+    gate = next(device.each_shape(layout.layer(*LAYERS["GatPoly"]))).dbox
+    metal = sorted((shape.dbox for shape in device.each_shape(layout.layer(*LAYERS["Metal1"]))), key=lambda box: box.left)
+    shift = db.DTrans(x - gate.left, y)
+    cell.insert(db.DCellInstArray(device.cell_index(), shift))
     return {"gate": shift * gate, "source": shift * metal[0], "drain": shift * metal[-1]}
 
 
@@ -66,8 +72,8 @@ def via(cell, cut, x, y, below=(0.05, 0.05), above=(0.05, 0.05)):
 
 
 def label(cell, metal, text, x, y):
-    cell.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(text, pya.DTrans(x, y)))
-    cell.shapes(layout.layer(*PIN[metal])).insert(pya.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
+    cell.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, db.DTrans(x, y)))
+    cell.shapes(layout.layer(*PIN[metal])).insert(db.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
 
 
 # ----------------------------------------------------------------------------
@@ -145,8 +151,8 @@ def tile_half():
 
 def tile_cell(half):
     cell = layout.create_cell("sram10t")
-    cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, 0)))
-    cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, CELL_W, 0)))
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(0, 0)))
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, CELL_W, 0)))
 
     # cross coupling: each output to the other half's gate line
     right_gate = CELL_W - GATE_X
@@ -209,9 +215,9 @@ def tile2x4():
             mirror_x, mirror_y = col % 2 == 1, row == 1
             x = (col + 1) * CELL_W if mirror_x else col * CELL_W
             y = 2 * CELL_H if mirror_y else 0
-            rotation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
-                        (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[(mirror_x, mirror_y)]
-            tile.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
+            rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                        (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(mirror_x, mirror_y)]
+            tile.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, x, y)))
 
     # ports
     mid = CELL_H
@@ -234,20 +240,6 @@ def tile2x4():
 # power switches and CTRL driver: technology
 # -----------------------------------------------------------------------------
 
-POWER_LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Via1":        (19, 0),
-    "Metal2":      (10, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "NWell":       (31, 0),
-    "ThickGateOx": (44, 0),
-}
-POWER_PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
-
 VIA         = 0.19
 PITCH       = 0.62     # channel track pitch
 TRACK       = 0.30     # channel track width
@@ -255,25 +247,13 @@ ROW_GAP     = 1.20     # channel edge to the nearest active
 THICK_GATE  = {"nmosHV", "pmosHV"}
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    return layout
-
-
 def grid(value):
     return round(value / 0.005) * 0.005
 
 
-def draw(cell, layer, box):
-    layout = cell.layout()
-    cell.shapes(layout.layer(*POWER_LAYERS[layer])).insert(box)
-
-
 def track_label(cell, layer, x, y, text):
     layout = cell.layout()
-    pin = layout.layer(*POWER_PINS[layer])
+    pin = layout.layer(*PIN[layer])
     cell.shapes(pin).insert(db.DBox(x - 0.15, y - 0.1, x + 0.15, y + 0.1))
     cell.shapes(pin).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -339,7 +319,7 @@ class Channel:
 
 def shapes_of(pcell, layer):
     layout = pcell.layout()
-    merged = db.Region(pcell.shapes(layout.layer(*POWER_LAYERS[layer]))).merged()
+    merged = db.Region(pcell.shapes(layout.layer(*LAYERS[layer]))).merged()
     return sorted(polygon.bbox().to_dtype(layout.dbu) for polygon in merged.each())
 
 

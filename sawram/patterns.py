@@ -249,7 +249,7 @@ XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDDA
 
 
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
-         trtol=None):
+         options=None, max_step=0.5):
     inputs = []
     for pin, levels in input_levels(program).items():
         inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
@@ -264,22 +264,21 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
         inputs="\n".join(inputs), address=" ".join(f"A{bit}" for bit in range(4)), data=" ".join(f"D{bit}" for bit in range(BITS)),
         outputs=" ".join(f"Q{bit}" for bit in range(BITS)), loads="\n".join(loads))
     waves = ["v(clk)", *(f"v(qo{bit})" for bit in range(BITS)), *saved]
-    options = ""
-    if trtol:
-        options = ("\n* The sequencer's bridges make ngspice cut trtol to 1, which doubles the time\n"
-                   "* steps. rw at sf_hot stopped on a time step too small with 7 and passed with\n"
-                   "* 3; retention kept 7 at every corner; access and power keep 1\n"
-                   "* (doc/ci-options.rst).\n"
-                   f".option xtrtol={trtol}\n")
-    text += f"""{options}
+    lines = ""
+    if options:
+        lines = ("\n* The sequencer's bridges make ngspice cut trtol to 1, which doubles the time\n"
+                 "* steps; these options were run both ways (doc/ci-options.rst).\n"
+                 f".option {options}\n")
+    text += f"""{lines}
 * The whole macro's operating point takes minutes of gmin stepping, while the
 * cells start from .ic anyway, so the run starts from initial conditions.
-.tran 0.1n {end:.6g}n 0 0.5n uic
+.tran 0.1n {end:.6g}n 0 {max_step:g}n uic
 .control
 set wr_singlescale
 set wr_vecnames
 save {' '.join(waves)}
 run
+rusage all > rusage.txt
 {analysis}wrdata waves.txt {' '.join(waves)}
 .endc
 .end
@@ -298,9 +297,13 @@ def write_all(folder):
     folder.mkdir(parents=True, exist_ok=True)
     benches = {}
 
+    # Both long decks: ngspice's usual trtol, reltol 2e-3 and a 2 ns step limit. With trtol 7 alone, rw at sf_hot
+    # stopped on a time step too small. access keeps the tight defaults, because trtol 7 moved it by 2 %.
+    long_run = {"options": "xtrtol=7 reltol=2e-3", "max_step": 2}
+
     program = rw_program()
     benches["rw"] = (program, deck("rw", "SAWRAM write and read-back of three patterns", "checkerboard, inverse and walking one",
-                                   program, edge(program.cycles), trtol=3), expectation(program))
+                                   program, edge(program.cycles), **long_run), expectation(program))
 
     program = access_program()
     benches["access"] = (program, deck("access", "SAWRAM read access, clock edge to latched data", "one timed read that toggles every bit",
@@ -313,7 +316,7 @@ def write_all(folder):
                 "let avg_power_mw = power_w * 1000\nprint avg_power_mw\n")
     benches["power"] = (program, deck("power", "SAWRAM average power, alternating read and write at 100 MHz", "alternating read and write",
                                       program, edge(program.cycles), saved=("i(vdd)", "i(vdda)", "i(vddls)", "i(vsshs)", "v(vdd)", "v(vdda)", "v(vddls)", "v(vsshs)"),
-                                      analysis=analysis), expectation(program))
+                                      analysis=analysis, options="xtrtol=7"), expectation(program))
 
     plan = RetentionPlan()
     program, window = retention_program(plan)
@@ -322,7 +325,7 @@ def write_all(folder):
         "retention", "SAWRAM retention under rail bounce, wake and read-back", "256 bits through retention, wake and read",
         program, edge(program.cycles), vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
         saved=("v(ret)", "v(s1)", "v(s2)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)"),
-        trtol=7),
+        **long_run),
         expectation(program, **window))
 
     for name, (program, text, expected) in benches.items():
