@@ -106,8 +106,8 @@ section 4.
 4. Second round on the extracted blocks
 =======================================
 
-With xtrtol=3 in rw the sign-off run cost about 340 core-minutes, over the
-budget of 300. Each deck below was written by ``signoff sim`` from commit
+With xtrtol=3 in rw the sign-off run was estimated at about 340 core-minutes,
+over the budget of 300. Each deck below was written by ``signoff sim`` from commit
 a5c2c5a (extracted tile, switches and CTRL driver) and rerun by hand with
 ngspice under ``/usr/bin/time`` with one thread, with only the option line,
 the step limit or the clock source changed, on 2026-12-23. The times are CPU
@@ -208,4 +208,6 @@ t_wake_ns 52.7529 in 1329 s. The four other corners of rw and retention on the
 new setting are in the sign-off run named in the README.
 
 The leakage, hold and margin decks have no XSPICE device and were not changed.
+The sign-off run on the new settings cost 265.5 core-minutes (README, section
+6).
 

@@ -44,11 +44,11 @@ The table below gives each locked row with its limit and the worst value over it
 | row | limit | value | corner of the value | source |
 |-----|-------|-------|---------------------|--------|
 | function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches and CTRL driver |
-| patterns: the same at every corner | 0 | 0 at every corner (sf_hot in the second run) | all five | extracted array, switches and CTRL driver |
+| patterns: the same at every corner | 0 | 0 at every corner | all five | extracted array, switches and CTRL driver |
 | access: clock edge to latched data | at most 5 ns | 2.685 ns | slow_cold | extracted tile loads |
 | retention: 256 bits after 1 us under bounce | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
-| wake: wake request to first correct read | at most 100 ns | 52.75 ns | slow_cold | extracted array, switches and CTRL driver |
-| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.305 mW | tt | extracted array, switches and CTRL driver |
+| wake: wake request to first correct read | at most 100 ns | 52.67 ns | slow_cold | extracted array, switches and CTRL driver |
+| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.307 mW | tt | extracted array, switches and CTRL driver |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage ratio, retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
 | stretch: leakage ratio at fast_hot, 85 C | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
@@ -79,7 +79,7 @@ The margin rows of the project's own, each at its worst corner with 40 samples, 
 
 The drawn blocks pass their own configurations: tile2x4 (DRC clean, LVS matched, bitline split at least 392.5 mV at slow_cold), pswitch (switch drop at most 28.8 mV at fast_hot, limit 50 mV) and ctrldrv (V_FB settling 22.6 ns at slow_cold, limit 200 ns), each ending SIGNOFF PASS. The leakage ratio per corner at 85 C is 3.9 % at tt, 16.0 % at slow_cold, 2.2 % at fast_hot, 7.1 % at sf_hot and 3.0 % at fs_hot, with the bitlines inside the array's boundary (doc/leakage.rst).
 
-All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-23, first of commit f06112c and then of commit d96d665. The first run ended SIGNOFF FAIL because rw at sf_hot stopped on a time step too small (doc/notes-macro.md, note 14); the second differs from it only in the rw deck's xtrtol.
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-23, of commit 2a86937. It ended SIGNOFF OPEN for sawram, with only rows of signoff/pending failing, and SIGNOFF PASS for tile2x4, pswitch and ctrldrv.
 
 ## 3. Use
 
@@ -125,18 +125,20 @@ signoff/pending lists every row not yet met and every part not built yet: the re
 
 ## 6. CI time
 
-The cost of the first sign-off run above (commit f06112c, 8 cores, signoff with 10 slots) is listed by bench below. Each figure is the sum of the wall time of that bench's ngspice runs, taken from the files of each run. While the ten whole-macro runs shared 8 cores, each had about 0.8 of a core, so the CPU time is somewhat lower than these sums.
+The cost of the sign-off run named in section 2 is listed by bench below. signoff ran with one slot a core (eight here), so each ngspice run had a core to itself and its wall time is its CPU time. Each figure is the sum over the bench's runs, taken from the rusage record that each whole-macro run writes and from the file times of every other run.
 
-| bench | runs | run-minutes |
-|-------|------|-------------|
-| rw (xtrtol 7, sf_hot stopped at 971.6 ns) | 5 | 170 |
-| retention | 5 | 137 |
-| hold | 320 | 24.7 |
-| leakage | 5 | 11.4 |
-| power | 1 | 10.4 |
-| access | 1 | 6.0 |
-| read_margin, write_margin, sa_offset | 120 | 10.4 |
-| blk_senseamp | 1 | 0.6 |
-| tile2x4, pswitch and ctrldrv configurations (DRC, LVS, extraction, rows, fault) | 3 | 0.7 |
+| bench | runs | core-minutes | longest run, minutes |
+|-------|------|--------------|----------------------|
+| rw | 5 | 120.8 | 26.4 |
+| retention | 5 | 90.4 | 20.2 |
+| hold | 320 | 19.4 | 0.1 |
+| leakage | 5 | 10.0 | 4.6 |
+| access | 1 | 5.7 | 5.7 |
+| power | 1 | 4.5 | 4.5 |
+| read_margin, write_margin, sa_offset | 120 | 9.3 | 0.1 |
+| blk_senseamp | 1 | 0.8 | 0.8 |
+| tile2x4, pswitch and ctrldrv rows | 11 | 2.0 | 0.4 |
+| DRC, LVS, extraction, planted faults and signoff itself | | 2.6 | |
+| whole sign-off run | | 265.5 | 26.4 |
 
-The sawram configuration took 38 minutes of wall time on 8 cores, so the whole run cost at most about 305 core-minutes. rw now runs at xtrtol 3, which took 2139 s at sf_hot against 1540 s at xtrtol 7 (doc/ci-options.rst), so the run is estimated at about 340 core-minutes. This is over the budget of 300 core-minutes and well over the aim of 200, and it leaves no room for the model and the sequencer flow. With the longest single run at about 36 minutes, the run fits CI's 120 minutes on 5 cores or more (340 / 5 + 36 = 104 minutes), and not on 2.
+The whole run took 265.5 core-minutes of CPU time (264.9 user and 0.6 system, printed by `times` at the end of `make signoff`), and .ci/run took 38.7 minutes of wall time on 8 cores. This is within the budget of 300 core-minutes and leaves 34.5 for the model bench and the sequencer's flow, but misses the aim of 200; rw and retention are 80 % of it, and their options are recorded in doc/ci-options.rst. Core-minutes over cores plus the longest run gives 115 minutes on 3 cores (265.5 / 3 + 26.4) and 93 minutes on 4, so the run fits CI's 120 minutes on 3 cores with little to spare and not on 2.

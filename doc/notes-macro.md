@@ -40,7 +40,7 @@ Lengthening the lower driver to 0.3 um and 0.5 um in the rails sweep raised the 
 
 ## 10. rw stopped at its time limit in the sign-off run
 
-In the first whole `signoff run`, twelve runs shared eight cores, so each rw run had about 0.7 of a core and reached only 66 CPU minutes in its 90-minute limit. rw now has 115 minutes and signoff gets ten slots, one for each whole-macro run. A run of 12 idle cycles took 671 time steps without the sequencer's bridges and 1,271 with them, so the co-simulation itself costs about 25 time steps a cycle; a digital clock source in place of the clock's adc_bridge did not change that.
+In the first whole `signoff run`, twelve runs shared eight cores, so each rw run had about 0.7 of a core and reached only 66 CPU minutes in its 90-minute limit. rw was given 115 minutes and signoff ten slots, one for each whole-macro run. Since the options of note 14, rw takes under 30 CPU minutes and signoff has one slot a core, so that each run's wall time is its CPU time. A run of 12 idle cycles took 671 time steps without the sequencer's bridges and 1,271 with them, so the co-simulation itself costs about 25 time steps a cycle; a digital clock source in place of the clock's adc_bridge did not change that.
 
 ## 11. The planted fault crashed the hold measure
 
@@ -56,4 +56,4 @@ The leakage bench counted the clamps' current into the bitlines in retention, bu
 
 ## 14. rw stopped on a time step too small at sf_hot
 
-With the tile, switches and CTRL driver extracted and xtrtol=7 in the rw deck, rw at sf_hot stopped at 971.6 ns with 'Timestep too small' at node vddl, where the schematic had passed with the same options. A 1 pF capacitor on each retention rail and Sparse 1.3 in place of KLU stopped at the same instant, so the step sequence and not the rail or the solver was at fault. The rw deck then used xtrtol=3, which passed with 0 errors in 2139 s against 3058 s for the tight default (doc/ci-options.rst, section 3). A later rerun stopped at 971.614 ns again, on a step of 6.25e-22 s after 1,313 iterations at the last time point, while V_FB rang by about 8 mV around 0 V at each read; the Newton iteration stopped converging, not the truncation error. rw and retention now run with xtrtol=7 and reltol=2e-3, which passed rw at sf_hot with 0 errors in 1421 s of CPU time (section 4 of doc/ci-options.rst).
+With the tile, switches and CTRL driver extracted and xtrtol=7 in the rw deck, rw at sf_hot stopped at 971.6 ns with 'Timestep too small' at node vddl, where the schematic had passed with the same options. A 1 pF capacitor on each retention rail and Sparse 1.3 in place of KLU stopped at the same instant, so the step sequence and not the rail or the solver was at fault. The rw deck then used xtrtol=3, which passed with 0 errors in 2139 s against 3058 s for the tight default (doc/ci-options.rst, section 3). A later rerun with xtrtol=7 stopped at 971.614 ns again, on a step of 6.25e-22 s after 1,313 iterations at the last time point, while V_FB rang by about 8 mV around 0 V at each read; the Newton iteration stopped converging, not the truncation error. rw and retention now run with xtrtol=7, reltol=2e-3 and a 2 ns step limit, which passed rw at sf_hot with 0 errors in 1421 s of CPU time (section 4 of doc/ci-options.rst).
