@@ -298,7 +298,7 @@ def write_all(folder):
     benches = {}
 
     # Both long decks: ngspice's usual trtol, reltol 2e-3 and a 2 ns step limit. With trtol 7 alone, rw at sf_hot
-    # stopped on a time step too small. access keeps the tight defaults, because trtol 7 moved it by 2 %.
+    # stopped on a time step too small. access keeps the tight defaults, because trtol 7 moved it by 2 to 3 %.
     long_run = {"options": "xtrtol=7 reltol=2e-3", "max_step": 2}
 
     program = rw_program()
