@@ -10,7 +10,7 @@ DRAWN    := signoff/tile2x4.toml signoff/pswitch.toml signoff/ctrldrv.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 # one slot a core, so that each run's wall time is its CPU time
-SIGNOFF_JOBS ?= $(shell nproc)
+SIGNOFF_JOBS ?= $(JOBS)
 
 include Makefile.rtl
 
