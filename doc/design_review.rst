@@ -87,8 +87,9 @@ is not built yet says so, and stands in ``signoff/pending``.
        driver is half the upper width; PS1, PS3 and the CTRL pull-down are
        thick oxide.
      - ``make rails`` (recorded in doc/rails.rst); ``leakage`` at every
-       corner. The row is not yet met at fs_hot and stands in
-       ``signoff/pending``.
+       corner. In the sign-off run named in the README (extracted switches
+       and CTRL driver) fs_hot gives 3.0 %, and the row stands in
+       ``signoff/pending`` for slow_cold, at 16.0 %.
    * - R8
      - One whole run of rw, 96 cycles of about 4100 PSP instances, takes 20 to
        40 minutes a corner, past the 30-minute aim.
