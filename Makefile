@@ -71,7 +71,7 @@ rails:
 
 # rw with 40 mismatch samples at tt, about 40 runs of the whole macro
 rw-mismatch: all
-	$(SIGNOFF) sim $(CONFIG) rw --corner tt --samples 40 --out build/rw-mismatch
+	$(SIGNOFF) sim $(CONFIG) rw --corner tt --samples 40 -j $(JOBS) --out build/rw-mismatch
 
 # one block bench at a corner: make block BENCH=blk_ctrldrv CORNER=slow_cold
 block: all
