@@ -1,0 +1,258 @@
+// =============================================================================
+// sawram_model.sv  real-number model of the SAWRAM macro
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+module sawram_model #(
+    // supplies (V)
+    parameter real VDDA_V            = 1.2,
+    parameter real VDDL_V            = 0.65,
+    parameter real VSSH_V            = 0.35,
+
+    // timing (ns)
+    parameter real T_ACCESS_NS       = 1.9,
+    parameter real T_VFB_ENTRY_NS    = 5.0,
+    parameter real T_RAIL_WAKE_NS    = 5.0,
+    parameter real T_FLOAT_NS        = 15.0,
+
+    // one cell, current drawn from each rail by stored value (A)
+    parameter real CELL_IDLE_VDDV_0  = 0.0,
+    parameter real CELL_IDLE_VDDV_1  = 0.0,
+    parameter real CELL_IDLE_VNW_0   = 0.0,
+    parameter real CELL_IDLE_VNW_1   = 0.0,
+    parameter real CELL_IDLE_BIT_0   = 0.0,
+    parameter real CELL_IDLE_BIT_1   = 0.0,
+    parameter real CELL_RET_VDDV_0   = 0.0,
+    parameter real CELL_RET_VDDV_1   = 0.0,
+    parameter real CELL_RET_VSSV_0   = 0.0,
+    parameter real CELL_RET_VSSV_1   = 0.0,
+    parameter real CELL_RET_VFB_0    = 0.0,
+    parameter real CELL_RET_VFB_1    = 0.0,
+    parameter real CELL_RET_VNW_0    = 0.0,
+    parameter real CELL_RET_VNW_1    = 0.0,
+    parameter real CELL_RET_BIT_0    = 0.0,
+    parameter real CELL_RET_BIT_1    = 0.0,
+
+    // switches PS1 to PS4, current drawn from each port (A)
+    parameter real SWITCH_IDLE_VDDA  = 0.0,
+    parameter real SWITCH_IDLE_VDDV  = 0.0,
+    parameter real SWITCH_IDLE_VDD   = 0.0,
+    parameter real SWITCH_RET_VDDA   = 0.0,
+    parameter real SWITCH_RET_VDDV   = 0.0,
+    parameter real SWITCH_RET_VSSV   = 0.0,
+    parameter real SWITCH_RET_VDDL   = 0.0,
+    parameter real SWITCH_RET_VSSH   = 0.0,
+    parameter real SWITCH_RET_VDD    = 0.0,
+
+    // CTRL driver, current drawn from each port (A)
+    parameter real CTRL_IDLE_VDDL    = 0.0,
+    parameter real CTRL_IDLE_VNW     = 0.0,
+    parameter real CTRL_IDLE_VDD     = 0.0,
+    parameter real CTRL_RET_VDDL     = 0.0,
+    parameter real CTRL_RET_VNW      = 0.0,
+    parameter real CTRL_RET_VDD      = 0.0,
+
+    // one column's precharge and clamps, outside the array (A)
+    parameter real COLUMN_IDLE_VDD   = 0.0,
+    parameter real COLUMN_RET_VDD    = 0.0,
+    parameter real COLUMN_RET_VSSH   = 0.0,
+
+    // switches and CTRL driver with the array as load (pJ)
+    parameter real E_ENTRY_PJ        = 0.0,
+    parameter real E_WAKE_PJ         = 0.0
+) (
+    input  logic        clk,
+    input  logic        ce,
+    input  logic        we,
+    input  logic [3:0]  a,
+    input  logic [15:0] d,
+    output logic [15:0] q,
+
+    // sequencer outputs
+    input  logic        ready,
+    input  logic        wl_en,
+    input  logic        clamp,
+    input  logic        s1,
+    input  logic        s2,
+    input  logic        s3,
+    input  logic        s4,
+    input  logic        st,
+
+    // power view
+    output real         array_nw,
+    output real         periphery_nw,
+    output real         energy_pj,
+    output logic        retained,
+    output logic        lost
+);
+
+    localparam int WORDS = 16;
+    localparam int BITS  = 16;
+    localparam int CELLS = WORDS * BITS;
+
+    // ------------------------------------------------------------------------
+    // contents
+    // ------------------------------------------------------------------------
+    logic [BITS-1:0] memory [WORDS];
+    logic [WORDS-1:0] written;
+    int               changes;
+
+    initial begin
+        written   = '0;
+        changes   = 0;
+        lost      = 1'b0;
+        energy_pj = 0.0;
+        q         = 'x;
+    end
+
+    // ------------------------------------------------------------------------
+    // rails and feedback bias
+    // ------------------------------------------------------------------------
+    logic full, low, shorted, floating;
+    realtime st_rise, full_since, float_since;
+
+    assign full     = s1 && s3 && !s2 && !s4;
+    assign low      = s2 && s4 && !s1 && !s3;
+    assign shorted  = (s1 && s2) || (s3 && s4);
+    assign floating = !s1 && !s2 && !s3 && !s4;
+    assign retained = low;
+
+    initial begin
+        st_rise     = 0;
+        full_since  = 0;
+        float_since = 0;
+    end
+
+    always @(posedge st) st_rise = $realtime;
+    always @(posedge full) full_since = $realtime;
+    always @(posedge floating) float_since = $realtime;
+
+    // V_FB is at VDDL once the CTRL driver has settled
+    function automatic logic vfb_high();
+        return st && ($realtime - st_rise >= T_VFB_ENTRY_NS * 1000.0);
+    endfunction
+
+    function automatic logic rails_settled();
+        return full && ($realtime - full_since >= T_RAIL_WAKE_NS * 1000.0);
+    endfunction
+
+    // A loss with nothing stored is no loss, as at power-up.
+    task automatic lose(input string why);
+        if (written != '0) begin
+            $display("%t sawram_model: contents lost, %s", $realtime, why);
+            lost    = 1'b1;
+            written = '0;
+            changes = changes + 1;
+        end
+    endtask
+
+    // The cell has no margin at the retention voltage as a normal inverter, so
+    // the rails may leave the full supply only in Schmitt-trigger mode.
+    always @(negedge full)
+        if (!vfb_high()) lose("rails left the full supply before V_FB reached VDDL");
+
+    always @(negedge st)
+        if (!rails_settled()) lose("V_FB left VDDL before the rails settled at the full supply");
+
+    always @(posedge shorted) lose("a header or footer pair conducted together");
+
+    always @(negedge floating)
+        if ($realtime - float_since > T_FLOAT_NS * 1000.0)
+            lose("the virtual rails floated too long");
+
+    always @(posedge low or negedge clamp)
+        if (low && !clamp) lose("bitlines unclamped in retention");
+
+    // ------------------------------------------------------------------------
+    // access, from the gated clock
+    // ------------------------------------------------------------------------
+    function automatic logic accessible();
+        return ready && wl_en && !clamp && !st && rails_settled();
+    endfunction
+
+    always @(posedge clk)
+        if (ce === 1'b1) begin
+            if (!accessible()) begin
+                if (we !== 1'b1)
+                    q <= #(T_ACCESS_NS * 1000.0) 'x;
+            end else if (we === 1'b1) begin
+                memory[a]  = d;
+                written[a] = 1'b1;
+                changes    = changes + 1;
+            end else if (we === 1'b0 && written[a])
+                q <= #(T_ACCESS_NS * 1000.0) memory[a];
+            else
+                q <= #(T_ACCESS_NS * 1000.0) 'x;
+        end
+
+    // ------------------------------------------------------------------------
+    // leakage
+    // ------------------------------------------------------------------------
+    // Cells of an unwritten word are counted half in each state.
+    function automatic real ones();
+        real count;
+        count = 0.0;
+        for (int word = 0; word < WORDS; word++)
+            for (int bit_index = 0; bit_index < BITS; bit_index++)
+                if (!written[word])
+                    count += 0.5;
+                else if (memory[word][bit_index])
+                    count += 1.0;
+        return count;
+    endfunction
+
+    function automatic real delivered(input real current);
+        return (current > 0.0) ? current : 0.0;
+    endfunction
+
+    function automatic real cells(input real zero, input real one, input real count_one);
+        return (CELLS - count_one) * zero + count_one * one;
+    endfunction
+
+    // Idle counts VDDA into the array and PS2's leakage from VDDV, the CTRL
+    // driver on VDDL, and the bitlines at VDD. PS2 and PS4 leakage into the
+    // retention rails is left out.
+    function automatic real idle_power(input real count_one);
+        real vdda, vddl, bit_lines;
+        vdda      = cells(CELL_IDLE_VDDV_0, CELL_IDLE_VDDV_1, count_one)
+                  + cells(CELL_IDLE_VNW_0, CELL_IDLE_VNW_1, count_one)
+                  + SWITCH_IDLE_VDDA + SWITCH_IDLE_VDDV + CTRL_IDLE_VNW;
+        vddl      = CTRL_IDLE_VDDL;
+        bit_lines = cells(CELL_IDLE_BIT_0, CELL_IDLE_BIT_1, count_one);
+        return VDDA_V * delivered(vdda) + VDDL_V * delivered(vddl) + VDDA_V * delivered(bit_lines);
+    endfunction
+
+    // In retention PS2 carries what the cells draw from VDDV less PS1's
+    // leakage, and the CTRL driver carries the cells' V_FB current. The cells
+    // push current into VSSV, so VSSH delivers only where PS3 draws more.
+    function automatic real retention_power(input real count_one);
+        real vdda, vddl, vssh, bit_lines;
+        vdda      = cells(CELL_RET_VNW_0, CELL_RET_VNW_1, count_one)
+                  + SWITCH_RET_VDDA + CTRL_RET_VNW;
+        vddl      = cells(CELL_RET_VDDV_0, CELL_RET_VDDV_1, count_one) + SWITCH_RET_VDDV + SWITCH_RET_VDDL
+                  + cells(CELL_RET_VFB_0, CELL_RET_VFB_1, count_one) + CTRL_RET_VDDL;
+        vssh      = cells(CELL_RET_VSSV_0, CELL_RET_VSSV_1, count_one) + SWITCH_RET_VSSV + SWITCH_RET_VSSH;
+        bit_lines = cells(CELL_RET_BIT_0, CELL_RET_BIT_1, count_one);
+        return VDDA_V * delivered(vdda) + VDDL_V * delivered(vddl)
+             + VSSH_V * delivered(vssh) + VSSH_V * delivered(bit_lines);
+    endfunction
+
+    always @(low or changes) begin
+        if (low) begin
+            array_nw     = 1e9 * retention_power(ones());
+            periphery_nw = 1e9 * (VDDA_V * (SWITCH_RET_VDD + CTRL_RET_VDD + BITS * COLUMN_RET_VDD)
+                                  + VSSH_V * delivered(BITS * COLUMN_RET_VSSH));
+        end else begin
+            array_nw     = 1e9 * idle_power(ones());
+            periphery_nw = 1e9 * VDDA_V * (SWITCH_IDLE_VDD + CTRL_IDLE_VDD + BITS * COLUMN_IDLE_VDD);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // entry and wake energy
+    // ------------------------------------------------------------------------
+    always @(posedge low) energy_pj = energy_pj + E_ENTRY_PJ;
+    always @(posedge full) if ($realtime > 0) energy_pj = energy_pj + E_WAKE_PJ;
+
+endmodule
