@@ -1,0 +1,663 @@
+// =============================================================================
+// tb_seq.sv  self-checking sequencer testbench around the macro model
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+module tb_seq;
+
+    // The wait is the documented one, and the sequencer keeps its own default,
+    // so a changed default fails here as it does in blk_seq.
+    localparam int  WAIT_CYCLES   = 8;
+    localparam time PERIOD        = 10_000;
+    localparam time READ_STROBE   = 3_000;    // after the model's 1.9 ns access
+    localparam int  CASE_CYCLES   = 6_000;
+    localparam int  RANDOM_STEPS  = 1_500;
+    localparam int  OBSERVE       = WAIT_CYCLES + 30;
+    localparam int  ENTRY_EDGES   = WAIT_CYCLES + 5;
+    localparam int  WAKE_EDGES    = 5;
+    localparam int  RELEASE_EDGES = 7;
+
+    // output vector bits
+    localparam int READY = 7;
+    localparam int WL_EN = 6;
+    localparam int CLAMP = 5;
+    localparam int S1    = 4;
+    localparam int S2    = 3;
+    localparam int S3    = 2;
+    localparam int S4    = 1;
+    localparam int ST    = 0;
+
+    localparam logic [7:0] RESET_OUTPUTS = 8'b0_0_1_0_0_0_0_1;
+
+    // state indices, in the order of the sequencer's enum
+    localparam int RESET   = 0;
+    localparam int ACTIVE  = 1;
+    localparam int GATE    = 2;
+    localparam int ISOLATE = 3;
+    localparam int SCHMITT = 4;
+    localparam int CUT     = 5;
+    localparam int RETAIN  = 6;
+    localparam int RELEASE = 7;
+    localparam int RESTORE = 8;
+    localparam int SETTLE  = 9;
+    localparam int NORMAL  = 10;
+
+    string state_names [11] = '{"RESET", "ACTIVE", "GATE", "ISOLATE", "SCHMITT", "CUT",
+                                "RETAIN", "RELEASE", "RESTORE", "SETTLE", "NORMAL"};
+
+    // -------------------------------------------------------------------------
+    // Design and model
+    // -------------------------------------------------------------------------
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        ret;
+    logic        ready, wl_en, clamp, s1, s2, s3, s4, st;
+    logic        ce, we;
+    logic [3:0]  a;
+    logic [15:0] d, q;
+    real         array_nw, periphery_nw, energy_pj;
+    logic        retained, lost;
+    logic        clock_enable = 1'b0;
+    logic        gated_clk;
+    logic [7:0]  outputs;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    sawram_seq dut (
+        .clk, .rst_n, .ret, .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
+    );
+
+    sawram_model model (
+        .clk(gated_clk), .ce, .we, .a, .d, .q,
+        .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st,
+        .array_nw, .periphery_nw, .energy_pj, .retained, .lost
+    );
+
+    // latch-based clock gate, transparent while clk is low
+    always @(clk or ready)
+        if (!clk) clock_enable = ready;
+
+    assign gated_clk = clk & clock_enable;
+    assign outputs   = {ready, wl_en, clamp, s1, s2, s3, s4, st};
+
+    // -------------------------------------------------------------------------
+    // Failure count
+    // -------------------------------------------------------------------------
+    string case_name = "";
+    int    failures  = 0;
+    int    cycles    = 0;
+    bit    aborted   = 1'b0;
+
+    function automatic void fail(input string check, input string message);
+        failures++;
+        $display("seq_tb: FAIL %0.3f ns %s %s: %s", $realtime / 1000.0, case_name, check, message);
+    endfunction
+
+    function automatic string show(input logic [7:0] value);
+        return $sformatf("ready %b wl_en %b clamp %b s1 %b s2 %b s3 %b s4 %b st %b",
+                         value[READY], value[WL_EN], value[CLAMP], value[S1],
+                         value[S2], value[S3], value[S4], value[ST]);
+    endfunction
+
+    function automatic logic header_on(input logic [7:0] value);
+        return value[S1] | value[S3];
+    endfunction
+
+    function automatic logic footer_on(input logic [7:0] value);
+        return value[S2] | value[S4];
+    endfunction
+
+    function automatic logic rails_full(input logic [7:0] value);
+        return value[S1] & value[S3] & !value[S2] & !value[S4];
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Output edges
+    // -------------------------------------------------------------------------
+    realtime fall_time  = -1.0;
+    realtime reset_time = -1.0;
+
+    always @(negedge clk) fall_time = $realtime;
+    always @(negedge rst_n) reset_time = $realtime;
+
+    always @(outputs)
+        if ($realtime > 0 && $realtime != fall_time && $realtime != reset_time)
+            fail("edge", $sformatf("outputs changed off the falling edge to %s", show(outputs)));
+
+    // -------------------------------------------------------------------------
+    // Order checks on every falling edge
+    // -------------------------------------------------------------------------
+    logic [7:0] previous      = RESET_OUTPUTS;
+    logic [7:0] current;
+    bit         sampled       = 1'b0;
+    realtime    st_since, full_since;
+    int         entry_edges   = -1;
+    int         wake_edges    = -1;
+    int         release_edges = -1;
+    string      events        = "";
+
+    // vector checks, also run at reset assertion
+    function automatic void check_vector(input logic [7:0] value);
+        if ($isunknown(value))
+            fail("reset", $sformatf("unknown output, %s", show(value)));
+        if ((value[S1] & value[S2]) | (value[S3] & value[S4]))
+            fail("bbm", $sformatf("header and footer on together, %s", show(value)));
+        if (value[S1] != value[S3] || value[S2] != value[S4])
+            fail("bbm", $sformatf("switch pair split, %s", show(value)));
+        if (value[READY] && (value[ST] || !rails_full(value) || !value[WL_EN] || value[CLAMP]))
+            fail("ready", $sformatf("ready high outside access, %s", show(value)));
+        if (value[CLAMP] && (value[WL_EN] || value[READY]))
+            fail("clamp", $sformatf("bitlines clamped with the wordlines enabled, %s", show(value)));
+        if (!rails_full(value) && !value[CLAMP])
+            fail("clamp", $sformatf("bitlines unclamped off the full supply, %s", show(value)));
+        if (!rails_full(value) && !value[ST])
+            fail("wait", $sformatf("V_FB at 0 off the full supply, %s", show(value)));
+    endfunction
+
+    function automatic void check_step(input logic [7:0] earlier, input logic [7:0] later);
+        realtime st_held   = earlier[ST] ? $realtime - st_since : 0.0;
+        realtime full_held = rails_full(earlier) ? $realtime - full_since : 0.0;
+
+        if (earlier[ST] != later[ST] && (earlier[READY] | earlier[WL_EN] | later[READY] | later[WL_EN]))
+            fail("order", $sformatf("st moved with ready or wl_en high, %s", show(later)));
+        if (earlier[WL_EN] && !later[WL_EN] && earlier[READY])
+            fail("order", "wl_en fell with ready");
+
+        if (header_on(earlier) && !header_on(later) && !(later[ST] && st_held >= (WAIT_CYCLES + 1) * PERIOD))
+            fail("wait", $sformatf("PS1/PS3 opened with st high for %0.1f ns", st_held / 1000.0));
+        if (earlier[ST] && !later[ST] && !(rails_full(later) && full_held >= 2 * PERIOD))
+            fail("wait", $sformatf("st fell with the rails full for %0.1f ns", full_held / 1000.0));
+
+        if ((header_on(later) && footer_on(earlier)) || (footer_on(later) && header_on(earlier)))
+            fail("bbm", "no all-off step between the header and footer pairs");
+    endfunction
+
+    // st and full supply timestamps, events and step counts
+    function automatic void track(input logic [7:0] earlier, input logic [7:0] later);
+        if (later[ST] && !earlier[ST]) st_since = $realtime;
+        if (rails_full(later) && !rails_full(earlier)) full_since = $realtime;
+
+        if (later[S2] && !earlier[S2]) events = {events, "R"};
+        if (later[READY] && !earlier[READY]) events = {events, "A"};
+
+        if (entry_edges >= 0) begin
+            entry_edges++;
+            if (later[S2] && !earlier[S2]) begin
+                if (entry_edges != ENTRY_EDGES)
+                    fail("timing", $sformatf("PS2/PS4 closed %0d falling edges after ret, not %0d",
+                                             entry_edges, ENTRY_EDGES));
+                entry_edges = -1;
+            end else if (entry_edges > ENTRY_EDGES) begin
+                fail("timing", $sformatf("no PS2/PS4 within %0d falling edges of ret", ENTRY_EDGES));
+                entry_edges = -1;
+            end
+        end
+
+        if (wake_edges >= 0) begin
+            wake_edges++;
+            if (later[READY] && !earlier[READY]) begin
+                if (wake_edges != WAKE_EDGES)
+                    fail("timing", $sformatf("ready rose %0d falling edges after ret fell, not %0d",
+                                             wake_edges, WAKE_EDGES));
+                wake_edges = -1;
+            end else if (wake_edges > WAKE_EDGES) begin
+                fail("timing", $sformatf("no ready within %0d falling edges of ret falling", WAKE_EDGES));
+                wake_edges = -1;
+            end
+        end
+
+        if (release_edges >= 0) begin
+            release_edges++;
+            if (later[READY] && !earlier[READY]) begin
+                if (release_edges != RELEASE_EDGES)
+                    fail("timing", $sformatf("ready rose %0d falling edges after reset release, not %0d",
+                                             release_edges, RELEASE_EDGES));
+                release_edges = -1;
+            end else if (release_edges > RELEASE_EDGES) begin
+                fail("timing", $sformatf("no ready within %0d falling edges of reset release", RELEASE_EDGES));
+                release_edges = -1;
+            end
+        end
+    endfunction
+
+    always @(negedge clk) begin
+        #1;
+        current = outputs;
+        cycles++;
+        check_vector(current);
+        if (!rst_n) begin
+            if (current !== RESET_OUTPUTS)
+                fail("reset", $sformatf("outputs in reset, %s", show(current)));
+        end else if (sampled)
+            check_step(previous, current);
+        track(previous, current);
+        previous = current;
+        sampled  = 1'b1;
+    end
+
+    // the switches open and V_FB moves at once, outside the order
+    always @(negedge rst_n) begin
+        #1;
+        current = outputs;
+        if (current !== RESET_OUTPUTS)
+            fail("reset", $sformatf("outputs at reset assertion, %s", show(current)));
+        check_vector(current);
+        entry_edges   = -1;
+        wake_edges    = -1;
+        release_edges = -1;
+        if (current[ST] && !previous[ST]) st_since = $realtime;
+        previous = current;
+    end
+
+    always @(posedge rst_n)
+        if ($realtime > 0) release_edges = 0;
+
+    // ret sampled in ACTIVE (the only state with ready) or in RETAIN (with PS2)
+    always @(posedge clk)
+        if (rst_n === 1'b1) begin
+            if (ready && ret === 1'b1 && entry_edges < 0) entry_edges = 0;
+            if (s2 && ret === 1'b0 && wake_edges < 0) wake_edges = 0;
+        end
+
+    // -------------------------------------------------------------------------
+    // Lost contents
+    // -------------------------------------------------------------------------
+    bit setup_done   = 1'b0;
+    bit lost_allowed = 1'b0;
+
+    always @(negedge rst_n)
+        if (setup_done) lost_allowed = 1'b1;
+
+    always @(posedge lost)
+        if (!lost_allowed) fail("lost", "the model lost its contents in a legal sequence");
+
+    // -------------------------------------------------------------------------
+    // Accesses through the gated clock
+    // -------------------------------------------------------------------------
+    logic [15:0] shadow [16];
+    logic [15:0] valid = '0;
+    logic [15:0] stale = '0;
+    int          reads      = 0;
+    int          kept_words = 0;
+    int          lost_words = 0;
+    int          last_read  = -1;
+
+    // A reset may or may not keep the contents, so words written before it
+    // are read once for the record and not judged.
+    always @(negedge rst_n) begin
+        stale = stale | valid;
+        valid = '0;
+    end
+
+    always @(posedge gated_clk)
+        if (ce === 1'b1 && we === 1'b1) begin
+            shadow[a] = d;
+            valid[a]  = 1'b1;
+            stale[a]  = 1'b0;
+        end else if (ce === 1'b1 && we === 1'b0)
+            check_read(a);
+
+    task automatic check_read(input logic [3:0] address);
+        logic [15:0] expected = shadow[address];
+        bit          judged   = valid[address];
+        bit          counted  = stale[address];
+
+        #(READ_STROBE);
+        reads++;
+        last_read = address;
+        if (judged) begin
+            if (q !== expected)
+                fail("data", $sformatf("word %0d read %h, expected %h", address, q, expected));
+        end else if (counted) begin
+            stale[address] = 1'b0;
+            if (q === expected) kept_words++;
+            else lost_words++;
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Stimulus
+    // -------------------------------------------------------------------------
+    int seed = 1;
+
+    // inputs move 2 ps after the falling edge, in the precharge phase
+    task automatic next_cycle();
+        @(negedge clk);
+        #2;
+    endtask
+
+    task automatic cycles_of(input int count);
+        repeat (count) next_cycle();
+    endtask
+
+    function automatic bit in_retention();
+        return s2 && s4 && st && !s1 && !s3;
+    endfunction
+
+    task automatic wait_ready(input int limit);
+        int count = 0;
+        if (aborted) return;
+        while (ready !== 1'b1) begin
+            if (count == limit) begin
+                fail("serve", $sformatf("no ready within %0d cycles", limit));
+                aborted = 1'b1;
+                return;
+            end
+            next_cycle();
+            count++;
+        end
+    endtask
+
+    task automatic wait_retention(input int limit);
+        int count = 0;
+        if (aborted) return;
+        while (!in_retention()) begin
+            if (count == limit) begin
+                fail("serve", $sformatf("no retention within %0d cycles", limit));
+                aborted = 1'b1;
+                return;
+            end
+            next_cycle();
+            count++;
+        end
+    endtask
+
+    task automatic idle_read(input int address);
+        ce = 1'b1;
+        we = 1'b0;
+        a  = address;
+    endtask
+
+    // The state is read inside the sequencer only to confirm that the
+    // stimulus landed where the case says.
+    task automatic expect_state(input int index);
+        if (dut.state !== index)
+            fail("coverage", $sformatf("stimulus met %s, not %s", dut.state.name(), state_names[index]));
+    endtask
+
+    // ret changes here and is sampled on the next rising edge in the given state
+    task automatic change_ret(input logic level, input int index);
+        ret = level;
+        @(posedge clk);
+        #1;
+        expect_state(index);
+    endtask
+
+    task automatic release_reset();
+        @(posedge clk);
+        #2;
+        rst_n = 1'b1;
+    endtask
+
+    task automatic write_all();
+        for (int address = 0; address < 16; address++) begin
+            ce = 1'b1;
+            we = 1'b1;
+            a  = address;
+            d  = $random(seed);
+            next_cycle();
+        end
+        idle_read(15);
+    endtask
+
+    task automatic setup();
+        rst_n = 1'b0;
+        ret   = 1'b0;
+        ce    = 1'b0;
+        we    = 1'b0;
+        a     = '0;
+        d     = '0;
+        cycles_of(3);
+        release_reset();
+        wait_ready(WAKE_EDGES + 5);
+        next_cycle();
+        write_all();
+        setup_done = 1'b1;
+    endtask
+
+    task automatic read_back();
+        int reads_at_start = reads;
+        ret = 1'b0;
+        wait_ready(2 * ENTRY_EDGES + 2 * WAKE_EDGES);
+        for (int address = 15; address >= 0; address--) begin
+            idle_read(address);
+            next_cycle();
+        end
+        idle_read(15);
+        cycles_of(2);
+        if (!aborted && reads - reads_at_start < 16)
+            fail("data", $sformatf("%0d of 16 read-back accesses taken", reads - reads_at_start));
+    endtask
+
+    function automatic void expect_events(input string expected);
+        string seen = events;
+        if (seen == "") seen = "none";
+        if (events != expected)
+            fail("serve", $sformatf("mode events %s, expected %s (R retention, A ready)", seen, expected));
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+    // falling edges from ret sampled to the state, on entry and on wake
+    function automatic int entry_offset(input int index);
+        case (index)
+            GATE:    return 1;
+            ISOLATE: return 2;
+            SCHMITT: return 3 + WAIT_CYCLES / 2;
+            default: return WAIT_CYCLES + 4;
+        endcase
+    endfunction
+
+    // Leaves the sequencer at the stimulus point, from which the next rising
+    // edge is taken in the given state, with ret at the level it has there.
+    task automatic go_to(input int index);
+        case (index)
+            ACTIVE: ;
+            GATE, ISOLATE, SCHMITT, CUT: begin
+                change_ret(1'b1, ACTIVE);
+                cycles_of(entry_offset(index));
+            end
+            RETAIN: begin
+                ret = 1'b1;
+                wait_retention(2 * ENTRY_EDGES);
+                cycles_of(3);
+            end
+            default: begin
+                ret = 1'b1;
+                wait_retention(2 * ENTRY_EDGES);
+                cycles_of(3);
+                change_ret(1'b0, RETAIN);
+                cycles_of(index - RETAIN);
+            end
+        endcase
+    endtask
+
+    // ret pulse of one cycle or ret held, arriving in the given state
+    task automatic ret_case(input int index, input bit pulse);
+        logic  level;
+        string expected;
+
+        setup();
+        if (index == RESET) begin
+            rst_n = 1'b0;
+            next_cycle();
+            change_ret(1'b1, RESET);
+            if (pulse) begin
+                next_cycle();
+                change_ret(1'b0, RESET);
+            end
+            cycles_of(2);
+            events = "";
+            release_reset();
+        end else begin
+            go_to(index);
+            level = (index >= GATE && index <= RETAIN) ? 1'b0 : 1'b1;
+            events = "";
+            change_ret(level, index);
+            if (pulse) begin
+                next_cycle();
+                ret = !level;
+            end
+        end
+        cycles_of(OBSERVE);
+
+        case (index)
+            RESET:                       expected = pulse ? "A"  : "AR";
+            ACTIVE:                      expected = pulse ? "RA" : "R";
+            GATE, ISOLATE, SCHMITT, CUT: expected = pulse ? "R"  : "RA";
+            RETAIN:                      expected = pulse ? "AR" : "A";
+            default:                     expected = pulse ? "A"  : "AR";
+        endcase
+        if (!aborted) expect_events(expected);
+        read_back();
+    endtask
+
+    // reset asserted in the middle of the low phase of the given state
+    task automatic reset_case(input int index);
+        setup();
+        go_to(index);
+        #(PERIOD / 2 - 2000);
+        expect_state(index);
+        rst_n = 1'b0;
+        cycles_of(3);
+        events = "";
+        release_reset();
+        cycles_of(OBSERVE);
+        if (!aborted) expect_events(ret ? "AR" : "A");
+        read_back();
+    endtask
+
+    // R2: the access taken on the edge that samples ret completes
+    task automatic edge_case(input bit write);
+        logic [15:0] word = 16'h5A3C;
+        int          reads_at_start;
+
+        setup();
+        if (write) begin
+            ce = 1'b1;
+            we = 1'b1;
+            a  = 4'd15;
+            d  = word;
+        end else
+            idle_read(7);
+        reads_at_start = reads;
+        change_ret(1'b1, ACTIVE);
+        next_cycle();
+        if (write && shadow[15] !== word)
+            fail("data", "write on the ret edge not taken");
+        if (!write && reads != reads_at_start + 1)
+            fail("data", "read on the ret edge not taken");
+        idle_read(write ? 15 : 7);
+        wait_retention(2 * ENTRY_EDGES);
+        cycles_of(20);
+
+        reads_at_start = reads;
+        ret    = 1'b0;
+        wait_ready(2 * WAKE_EDGES);
+        @(posedge clk);
+        #(READ_STROBE + 1);
+        if (!aborted && (reads != reads_at_start + 1 || last_read != (write ? 15 : 7)))
+            fail("data", "first read after wake not taken on the first edge with ready");
+        read_back();
+    endtask
+
+    task automatic long_case();
+        setup();
+        ret = 1'b1;
+        wait_retention(2 * ENTRY_EDGES);
+        cycles_of(200);
+        read_back();
+    endtask
+
+    // seeded ret levels of 1 to WAIT_CYCLES + 12 cycles, with random accesses
+    task automatic random_case(input int start_seed, input bit resets);
+        int hold = 0;
+
+        setup();
+        seed = start_seed;
+        for (int step = 0; step < RANDOM_STEPS; step++) begin
+            if (hold == 0) begin
+                ret  = !ret;
+                hold = 1 + {$random(seed)} % (WAIT_CYCLES + 12);
+            end
+            hold--;
+
+            ce = ({$random(seed)} % 4) != 0;
+            we = {$random(seed)} % 2;
+            a  = $random(seed);
+            d  = $random(seed);
+
+            if (resets && {$random(seed)} % 150 == 0) begin
+                #({$random(seed)} % (PERIOD - 10));
+                rst_n = 1'b0;
+                cycles_of(1 + {$random(seed)} % 3);
+                release_reset();
+            end
+            next_cycle();
+        end
+        read_back();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Run one case
+    // -------------------------------------------------------------------------
+    function automatic int state_of(input string name);
+        for (int index = 0; index < 11; index++)
+            if (name == state_names[index]) return index;
+        return -1;
+    endfunction
+
+    initial begin
+        string  state_name, kind;
+        int     index, split;
+        bit     known;
+
+        if (!$value$plusargs("case=%s", case_name)) begin
+            $display("seq_tb: error no +case given");
+            $finish(0);
+        end
+
+        split = -1;
+        for (int position = 0; position < case_name.len(); position++)
+            if (case_name[position] == "_") split = position;
+        state_name = "";
+        kind       = "";
+        if (split > 0) begin
+            state_name = case_name.substr(0, split - 1);
+            kind       = case_name.substr(split + 1, case_name.len() - 1);
+        end
+        index      = state_of(state_name);
+        known      = 1'b1;
+
+        if (index >= 0 && kind == "pulse")                    ret_case(index, 1'b1);
+        else if (index >= 0 && kind == "hold")                ret_case(index, 1'b0);
+        else if (state_name == "reset" && state_of(kind) > 0) reset_case(state_of(kind));
+        else if (case_name == "write_on_ret_edge")            edge_case(1'b1);
+        else if (case_name == "read_on_ret_edge")             edge_case(1'b0);
+        else if (case_name == "long_retention")               long_case();
+        else if (case_name == "random_1")                     random_case(11, 1'b0);
+        else if (case_name == "random_2")                     random_case(23, 1'b0);
+        else if (case_name == "random_reset")                 random_case(37, 1'b1);
+        else known = 1'b0;
+
+        if (kept_words + lost_words > 0)
+            $display("seq_tb: info %s: model kept %0d of %0d words read after reset",
+                     case_name, kept_words, kept_words + lost_words);
+        if (!known)
+            $display("seq_tb: error unknown case %s", case_name);
+        else
+            $display("seq_tb: case %s cycles %0d failures %0d", case_name, cycles, failures);
+        $finish(0);
+    end
+
+    // a hang is a failure
+    initial begin
+        #(CASE_CYCLES * PERIOD);
+        fail("serve", $sformatf("case still running after %0d cycles", CASE_CYCLES));
+        $display("seq_tb: case %s cycles %0d failures %0d", case_name, cycles, failures);
+        $finish(0);
+    end
+
+endmodule
