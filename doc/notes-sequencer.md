@@ -20,19 +20,21 @@ The states and the outputs they drive are listed in the following table.
 | SETTLE  | 0     | 0     | 1     | 1      | 0      | 1  | NORMAL                                       |
 | NORMAL  | 0     | 0     | 0     | 1      | 0      | 0  | ACTIVE                                       |
 
-Only ACTIVE and RETAIN look at ret. A request that changes during entry or wake is therefore served after the sequence in progress has finished. The release of reset enters the wake sequence at RELEASE, whose outputs equal those of RESET, so break-before-make holds from any state.
+Only ACTIVE and RETAIN look at ret. A request that changes during entry or wake is therefore served after the sequence in progress has finished, and a ret pulse that ends before then is not seen. The release of reset enters the wake sequence at RELEASE, whose outputs equal those of RESET, so break-before-make holds from any state.
+
+In every state s1 equals s3 and s2 equals s4, so synthesis merges each pair into one register. A generic yosys `synth` of the sequencer gives `s3 = s1` and `s4 = s2`. Each switch pair is therefore driven from one flip-flop, and any skew inside a pair comes from the drivers alone.
 
 ## 2. Timing
 
-Steps are counted in falling edges after the rising edge that samples ret. The entry sequence is given in the following table for the default WAIT_CYCLES of 40.
+Steps are counted in falling edges after the rising edge that samples ret. The entry sequence is given in the following table for the default WAIT_CYCLES of 8.
 
 | Entry step            | Falling edge           |
 |-----------------------|------------------------|
 | ready low             | 1                      |
 | wl_en low, clamp high | 2                      |
 | st high               | 3                      |
-| s1, s3 low            | WAIT_CYCLES + 4 (44)   |
-| s2, s4 high           | WAIT_CYCLES + 5 (45)   |
+| s1, s3 low            | WAIT_CYCLES + 4 (12)   |
+| s2, s4 high           | WAIT_CYCLES + 5 (13)   |
 
 The wake sequence is given in the following table.
 
@@ -43,7 +45,7 @@ The wake sequence is given in the following table.
 | st low, clamp low     | 4            |
 | wl_en, ready high     | 5            |
 
-The first read after wake is taken on the fifth rising edge after the one that sampled ret low. The cell stays in Schmitt-trigger mode for WAIT_CYCLES + 1 periods before PS1 and PS3 open, and this time must cover the settling of V_FB at slow_cold.
+The first read after wake is taken on the fifth rising edge after the one that sampled ret low. After a reset, ready rises on the seventh falling edge after rst_n rises. The cell stays in Schmitt-trigger mode for WAIT_CYCLES + 1 periods before PS1 and PS3 open, and this time must cover the settling of V_FB at slow_cold.
 
 ## 3. Co-simulation
 
@@ -82,39 +84,163 @@ Every output is driven by a kit `sg13g2_buf_1` on VDD and VSS. The bridge settin
 
 The bench `bench/blocks/blk_seq.sp` drives seqio from a 100 MHz clock through a kit buffer and loads every output with 20 fF. It runs a normal entry and wake, a ret that falls during entry, a ret that rises during wake, and a reset in retention with ret held high. The bench samples the outputs on every rising edge and compares them with a reference order, and it checks the switch overlap and the Schmitt-trigger mode at full time resolution. The variable hold in the bench must equal WAIT_CYCLES.
 
-The figures that blk_seq printed at tt are listed in the following table.
+The figures that blk_seq printed at tt with hold = 8 are listed in the following table. They come from `signoff sim signoff/sawram.toml blk_seq --corner tt -j 1` on the sequencer of commit 8864c3b. The table given before it held entry_cycles = 45 and hold_cycles = 41, which belong to a wait of 40 cycles.
 
 | Figure       | Value     | Meaning                                                      |
 |--------------|-----------|--------------------------------------------------------------|
 | order_errors | 0         | samples off the reference order, plus overlap and mode faults |
 | output_edges | 84        | output transitions outside reset                             |
-| align_min    | 0.158 ns  | earliest output crossing after the falling clock edge        |
-| align_max    | 0.193 ns  | latest output crossing after the falling clock edge          |
+| align_min    | 0.188 ns  | earliest output crossing after the falling clock edge        |
+| align_max    | 0.414 ns  | latest output crossing after the falling clock edge          |
 | bbm_entry    | 10.004 ns | s1 or s3 falling to s2 or s4 rising                          |
-| bbm_wake     | 10.005 ns | s2 or s4 falling to s1 or s3 rising                          |
-| entry_cycles | 45        | falling edges from ret sampled high to s2 high               |
-| hold_cycles  | 41        | periods from st high to s1 low                               |
+| bbm_wake     | 10.004 ns | s2 or s4 falling to s1 or s3 rising                          |
+| entry_cycles | 13        | falling edges from ret sampled high to s2 high               |
+| hold_cycles  | 9         | periods from st high to s1 low                               |
 | wake_cycles  | 5         | falling edges from ret sampled low to ready high             |
-| reset_delay  | 0.200 ns  | rst_n falling to s2 and s4 low                               |
+| reset_delay  | 0.199 ns  | rst_n falling to s2 and s4 low                               |
 
-## 5. Failures Met
+The earlier table gave align_max = 0.193 ns. The cause of the difference was not looked into.
 
-### 5.1 Two steps for each clock edge
+## 5. Logic Testbench
+
+The testbench `bench/seq/tb_seq.sv` runs the sequencer with the real-number model of the macro (`model/sawram_model.sv`, default parameters) under Icarus. The model is clocked through a latch-based clock gate that ready enables, as in the macro, so an access is taken only on a rising edge of the gated clock. After reset the testbench writes all 16 words and then keeps a read pending, so every rising edge with ready high is a read that is checked. The expected words are kept in a shadow copy, and each read is compared 3 ns after its edge, after the model's 1.9 ns access time.
+
+Each case is its own vvp run (`+case=NAME`) with a fresh model, because the model's lost flag is never cleared. Every wait for ready or for retention is bounded, and a case that is still running after 6000 cycles fails. The testbench expects WAIT_CYCLES = 8 and leaves the sequencer at its default, so a changed default fails the timing checks until the testbench follows, as with hold in blk_seq.
+
+### 5.1 Cases
+
+A ret case toggles ret so that the change is first sampled in the state that the case names, either for one rising edge (STATE_pulse) or for good (STATE_hold). The change in SCHMITT is sampled seven rising edges after the one that samples ret high, in the middle of the wait. The mode events that must follow are listed in the following table, where R is PS2 and PS4 closing and A is ready rising.
+
+| State at the sampling edge       | ret change                         | Events after a pulse | Events after a hold |
+|----------------------------------|------------------------------------|----------------------|---------------------|
+| RESET                            | rises while rst_n is low           | A                    | AR                  |
+| ACTIVE                           | rises                              | RA                   | R                   |
+| GATE, ISOLATE, SCHMITT, CUT      | falls (released during entry)      | R                    | RA                  |
+| RETAIN                           | falls                              | AR                   | A                   |
+| RELEASE, RESTORE, SETTLE, NORMAL | rises (request during wake)        | A                    | AR                  |
+
+Every case then lowers ret, waits for ready and reads the 16 words back, the first on the first rising edge with ready high. The other cases are listed in the following table.
+
+| Case              | Stimulus                                                                                       | Events   |
+|-------------------|------------------------------------------------------------------------------------------------|----------|
+| reset_STATE       | rst_n low 3 ns into the low phase of STATE (every state but RESET), for 3 cycles, released 2 ps after a rising edge | A, or AR where ret is high |
+| write_on_ret_edge | write of word 15 on the rising edge that samples ret, 20 cycles of retention, word 15 read first after wake | |
+| read_on_ret_edge  | read of word 7 on the rising edge that samples ret, 20 cycles of retention, word 7 read first after wake | |
+| long_retention    | ret held for 200 cycles of retention                                                           |          |
+| random_1          | 1500 cycles of ret levels lasting 1 to WAIT_CYCLES + 12 cycles, with random reads and writes, seed 11 | |
+| random_2          | as random_1, seed 23                                                                           |          |
+| random_reset      | as random_1 with resets of 1 to 3 cycles at random times, seed 37                              |          |
+
+### 5.2 Checks
+
+The checks below run on every cycle of every case. The outputs are sampled 1 ps after each falling edge of clk and 1 ps after rst_n falls, and a step check compares a sample with the one before it.
+
+| Check    | Rule                                                                                                   |
+|----------|--------------------------------------------------------------------------------------------------------|
+| edge     | Outputs change only at a falling edge of clk or when rst_n falls.                                      |
+| bbm      | s1 and s2, or s3 and s4, are never high together. s1 equals s3 and s2 equals s4. A sample with all four switches off lies between the header pair and the footer pair. |
+| order    | st changes only with ready and wl_en low in the samples on both sides. wl_en falls at least one edge after ready. |
+| wait     | PS1 and PS3 open only after st has been high for WAIT_CYCLES + 1 periods. st is high whenever the rails are not at the full supply. st falls only after the rails have been full for 2 periods. |
+| ready    | ready is high only with st low, the rails full, wl_en high and clamp low.                              |
+| clamp    | clamp is high whenever the rails are not full, and never together with wl_en or ready.                 |
+| reset    | From 1 ps after rst_n falls until release, the outputs equal the RESET row. No output is unknown.      |
+| timing   | s2 rises WAIT_CYCLES + 5 falling edges after ret is sampled high in ACTIVE. ready rises 5 falling edges after ret is sampled low in RETAIN, and 7 falling edges after rst_n rises. |
+| lost     | The model does not lose its contents before the first reset that follows the writes of a case.        |
+| data     | Every read taken returns the word of the shadow copy. The access on the ret edge is taken, and the first read after wake is taken on the first rising edge with ready high. |
+| serve    | The mode events after the stimulus are those of the case tables. Ready and retention are reached within their bounded waits. |
+| coverage | The ret change or the reset meets the state that the case names, read from the sequencer's state register. |
+
+A reset may lose the contents, so the words written before a reset are read once after it and counted, not judged (section 5.5).
+
+### 5.3 Reset test
+
+The reset test `bench/seq/tb_reset.sv` holds rst_n low from time zero, with ret unknown and with clk unknown for the first 2.5 ns. It then releases reset, runs one entry and wake, and asserts reset in retention with ret unknown, releasing it with ret held high so that the wake is followed by a new entry. All eight outputs are sampled 1 ps after time zero and 1 ps after every clock edge, and each unknown or high-impedance output sample is counted. In Icarus the initial assignment of rst_n is seen as a falling edge, so the outputs are known from 1 ps (unlike the d_cosim case of section 6.2).
+
+### 5.4 Command bench
+
+`python3 bench/seq/run.py`, run from the project root, compiles both tops with `iverilog -g2012 -Wall`, runs the 38 cases and the reset test with vvp one at a time, and prints the two figures listed in the following table. It works in $SIGNOFF_DIR when that is set and in build/seq_tb otherwise, where it keeps each log and a table (`seq_tb.txt`) of the failures of each case by check.
+
+| Figure          | Meaning                                                       |
+|-----------------|---------------------------------------------------------------|
+| failures        | failed checks, summed over the cases of the testbench         |
+| unknown_outputs | unknown or high-impedance output samples in the reset test    |
+
+A figure is not printed, and the script exits with 2, when its part cannot run. This covers a missing iverilog or vvp, a compile error, a vvp run that exits with an error or takes over 60 s, a log without its summary line, a line that the parser does not know, and a summary that disagrees with the failure lines listed above it. The parser is tested by `tests/test_seq_bench.py` on the hand-written logs `tests/cases/seq_*`.
+
+The bench entry for the sign-off configuration is given below. It was tried in an uncommitted copy of signoff/sawram.toml with `signoff sim signoff/sawram.toml seq_tb -j 1 --out build/seq_tb_try`, which printed failures = 0 and unknown_outputs = 0 and met rows sequencer_bench and sequencer_reset at tt. It is not in signoff/sawram.toml.
+
+```toml
+[[bench]]
+name       = "seq_tb"
+command    = "python3 bench/seq/run.py"
+no_corners = "logic judged by its own simulator, which takes no process corner from here"
+minutes    = 5
+```
+
+### 5.5 Contents after reset
+
+The model keeps no contents across a reset, in any state. Reset opens all four switches at once, and the rails float until RESTORE, four falling edges after rst_n rises, which is well over the model's T_FLOAT_NS of 15 ns. Where the rails were full and V_FB had not settled at VDDL, the model reports the loss at once. The model kept 0 of 16 words in every reset case, for the reasons listed in the following table.
+
+| Reset met in                               | Reason printed by the model                             |
+|--------------------------------------------|---------------------------------------------------------|
+| ACTIVE, GATE, ISOLATE, NORMAL (and the RESET_pulse and RESET_hold cases, reset in ACTIVE) | rails left the full supply before V_FB reached VDDL |
+| SCHMITT, CUT, RETAIN, RELEASE, RESTORE, SETTLE | the virtual rails floated too long                  |
+
+### 5.6 Mutations
+
+Every check was made to fail on a broken copy of `rtl/sawram_seq.sv` in a scratch folder outside the repository, with the command bench run on each copy. The copies are not kept. The mutations and the failures that the bench printed are listed in the following table.
+
+| Mutation               | Change to the sequencer                                     | failures | Failing checks (count)                                    | unknown_outputs |
+|------------------------|-------------------------------------------------------------|---------:|-----------------------------------------------------------|----------------:|
+| ps2_early_cut          | CUT drives the RETAIN outputs (the planted fault)           | 514      | bbm 211, timing 301, serve 2                              | 0  |
+| ps2_in_schmitt         | s2 high in SCHMITT                                          | 7220     | bbm 5802, data 1008, timing 360, lost 33, serve 17        | 0  |
+| wait_short             | SCHMITT leaves at count WAIT_CYCLES - 2                     | 457      | wait 226, timing 226, coverage 3, serve 2                 | 0  |
+| ready_with_st          | ready, wl_en high and clamp low in SETTLE, with st high     | 1273     | order 536, timing 309, ready 269, data 136, serve 23      | 0  |
+| reset_keeps_switches   | reset leaves s1 to s4 unchanged                             | 402      | reset 385, wait 17                                        | 44 |
+| reset_leaves_st        | reset leaves st unchanged                                   | 390      | reset 347, wait 43                                        | 11 |
+| rising_edge_outputs    | state and outputs on the rising edge of clk                 | 2339     | edge 2081, timing 251, coverage 7                         | 0  |
+| wl_en_with_ready       | wl_en low in GATE                                           | 221      | order 221                                                 | 0  |
+| st_in_isolate          | st high in ISOLATE                                          | 219      | order 219                                                 | 0  |
+| clamp_off_retain       | clamp low in RETAIN                                         | 2420     | clamp 1381, data 1008, lost 31                            | 0  |
+| st_low_on_restore      | st and clamp low in RESTORE and SETTLE                      | 1308     | data 1008, wait 271, lost 29                              | 0  |
+| float_in_restore       | RESTORE drives the RESET outputs, so the rails float 20 ns  | 1304     | data 1008, wait 268, lost 28                              | 0  |
+| reset_skips_wake       | RESET goes to ACTIVE on release                             | 201      | order 67, timing 67, wait 67                              | 0  |
+| release_unsynchronised | release taken from the first synchroniser stage             | 66       | timing 66                                                 | 0  |
+| wake_shortcut          | NORMAL goes to GATE when ret is high                        | 71       | timing 59, serve 12                                       | 0  |
+| retain_stuck           | RETAIN never leaves                                         | 808      | timing 749, serve 47, coverage 12                         | 0  |
+| ret_sampled_on_fall    | ret sampled on the falling edge of clk                      | 272      | timing 251, coverage 21                                   | 0  |
+
+### 5.7 Planted fault
+
+`tests/faults/seq_ps2_early.patch` gives CUT the outputs of RETAIN, so PS2 and PS4 close on the edge on which PS1 and PS3 open, one state early, with no all-off step between the pairs. Applied with `patch -p1` to a copy of the project, it made the command bench print failures = 514 (bbm 211, timing 301, serve 2) and unknown_outputs = 0. The model reports no loss for it, because the pairs do not overlap and the rails do not float. Without the patch the same copy printed failures = 0.
+
+### 5.8 Results
+
+The last run of `python3 bench/seq/run.py`, from the project root at commit d5ecf28, printed the figures listed in the following table. `python3 -m pytest -q tests` passed its 32 tests at the same commit.
+
+| Figure          | Value |
+|-----------------|------:|
+| failures        | 0     |
+| unknown_outputs | 0     |
+
+## 6. Failures Met
+
+### 6.1 Two steps for each clock edge
 
 With input thresholds of 0.3 vdd and 0.7 vdd, blk_seq at tt gave order_errors = 158, entry_cycles = 23 and wake_cycles = 3. Between its two thresholds adc_bridge drives X, and Verilog takes 0 to X and X to 1 as two edges, so the sequencer stepped twice on every falling edge. An X on rst_n would also let a flip-flop take its clocked branch. Both thresholds are now placed at vdd/2, which leaves no X band.
 
-### 5.2 No reset at time zero
+### 6.2 No reset at time zero
 
 ivlng writes 0 to the inputs before the always blocks wait on their edges, so a rst_n held low from time zero is not seen as a falling edge. The outputs stay at the d_cosim initial value of 0 until the first falling clock edge, which takes the reset branch while rst_n is low. An unknown state also goes to RESET through the default branch. Benches ignore the outputs before the first falling edge.
 
-### 5.3 Icarus warning on a bit select
+### 6.3 Icarus warning on a bit select
 
 Icarus warned that constant selects in always_* processes are not fully supported, for `release_sync[1]` in the next-state logic. The bit is now taken by a continuous assignment to `released`.
 
-### 5.4 Vector lost after linearize
+### 6.4 Vector lost after linearize
 
 The first blk_seq run reported that the vector hold was not available and flagged most samples. linearize makes a new current plot, in which the vectors of the transient plot are not visible. hold is now set after linearize, and the mismatch count returns to the transient plot through a control variable.
 
-### 5.5 Run time
+### 6.5 Run time
 
 With a maximum step of 10 ps the 4.1 us run of blk_seq took 3 minutes at tt, most of the 5-minute budget of the bench. A maximum step of 50 ps takes about 1 minute. Against the 10 ps run at tt it moves align_min and reset_delay by 20 ps and the other figures by less than 3 ps, because adc_bridge passes a threshold crossing on at the next time point.
