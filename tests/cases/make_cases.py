@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# make_cases.py  writes the waveform cases of the readback tests
+# make_cases.py  writes the generated cases of the readback and model tests
 # ============================================================================
 # Every case has one rising clock edge crossing half supply at 10.05 ns and a
 # falling one at 15.05 ns. Outputs ramp over 0.2 ns, so each crosses half
@@ -68,8 +68,34 @@ def retention_case():
     (HERE / "readback_retention.txt").write_text("\n".join(lines) + "\n")
 
 
+# block currents of the model bench (A), idle and retention of each probe;
+# window 2 of retention reads 1.5 times window 1 on vta alone
+MODEL_BLOCKS = {
+    "vta":  (8e-12,   2.4e-11), "vba":  (-4e-12, -8e-12),   "vfa":  (0,       1.6e-11),
+    "vna":  (8e-13,   1.6e-12), "vtb":  (1.6e-11, 4.8e-11), "vbbt": (-4e-12, -2.4e-11),
+    "vfb":  (0,       3.2e-11), "vnb":  (2.4e-12, 3.2e-12), "vpcd": (1e-11,   4e-12),
+    "vpcs": (0,      -6e-12),   "vswa": (1e-13,   3e-12),   "vswd": (2e-10,   3e-10),
+    "vswl": (-5e-11,  2e-12),   "vswh": (3e-11,  -1e-12),   "vswt": (4e-11,  -5e-12),
+    "vswb": (0,       7e-12),   "vctl": (6e-12,   9e-12),   "vctd": (1e-10,   1.1e-10),
+    "vctn": (5e-13,   6e-13),   "vknown": (0,     3.5e-10), "bit_a": (8e-13, -4e-13),
+    "bit_b": (1.2e-12, 2.4e-12), "bit_all": (2e-12, 2e-12),
+}
+
+
+def model_blocks_case():
+    """The block runs' printed windows, with one of ngspice's meas lines."""
+    lines = ["known_v = 3.500000e-01", "vddl_v = 6.500000e-01", "vssh_v = 3.500000e-01"]
+    for name, (idle, retention) in MODEL_BLOCKS.items():
+        lines.append(f"idle1_{name}           =  {idle:.6e} from=  1.000000e-07 to=  3.004800e-07")
+        second = retention * (1.5 if name == "vta" else 1)
+        for prefix, value in (("idle1", idle), ("idle2", idle), ("ret1", retention), ("ret2", second)):
+            lines.append(f"{prefix}_{name} = {value:.6e}")
+    (HERE / "model_blocks.log").write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     retention_case()
+    model_blocks_case()
     rising = [12.0 + 0.1 * bit for bit in range(16)]
     case("readback_ascending", 0xFF00, 0x00FF, rising, "bit 15 last, at 13.5 ns")
     case("readback_descending", 0xFF00, 0x00FF, rising[::-1], "bit 0 last, at 13.5 ns")

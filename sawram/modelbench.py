@@ -1,0 +1,229 @@
+# ============================================================================
+# modelbench.py  model parameters from block runs, model against transistors
+# ============================================================================
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from sawram import ngspice
+from sawram.ngspice import SimulationError, need
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_PER_TILE = 8
+COLUMNS_PER_RUN = 8
+WORDS = 16
+BITS = 16
+
+# block runs, and the whole array beside them
+DECKS = {
+    "blocks":   "bench/model/blocks.sp",
+    "energy":   "bench/model/energy.sp",
+    "control":  "bench/blocks/blk_control.sp",
+    "senseamp": "bench/blocks/blk_senseamp.sp",
+    "array":    "bench/leakage.sp",
+}
+INCLUDE = re.compile(r"(?im)^(\.include\s+)(bench|design)/(\S+)")
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+
+def checkerboard(word):
+    return 0x5555 if word % 2 == 0 else 0xAAAA
+
+
+def array_ic(folder, vdd):
+    """Initial state of the array holding the checkerboard that the model writes."""
+    lines = ["* checkerboard, written by sawram/modelbench.py"]
+    for word in range(WORDS):
+        for bit in range(BITS):
+            one = (checkerboard(word) >> bit) & 1
+            cell = f"xarr.xt{word // 2}_{bit // 4}.xc{word % 2}_{bit % 4}"
+            q, qb = (vdd, 0) if one else (0, vdd)
+            lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
+    path = Path(folder, "array_ic.inc")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def prepare(deck, header, netlist, initial):
+    """A project deck made ready to run in the run folder: the corner and the
+    cells after its title line, its includes from the project's root, and the
+    checkerboard in place of the array's own initial state."""
+    lines = Path(ROOT, deck).read_text().split("\n")
+    body = "\n".join(lines[1:])
+    body = body.replace(".include bench/array_ic.inc", f".include {initial}")
+    body = body.replace(".include ARRAY_IC", f".include {initial}")
+    body = INCLUDE.sub(lambda match: f"{match[1]}{ROOT}/{match[2]}/{match[3]}", body)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
+
+
+# ---------------------------------------------------------------------------
+# parameters
+# ---------------------------------------------------------------------------
+
+def parameters(blocks, energy, control, senseamp, vdd, window):
+    """Model parameters from the block runs, with the leakage of one window."""
+    def draw(mode, name):
+        return need(blocks, f"{mode}{window}_{name}")[0]
+
+    found = {
+        "VDDA_V": vdd,
+        "VDDL_V": need(blocks, "vddl_v")[0],
+        "VSSH_V": need(blocks, "vssh_v")[0],
+    }
+
+    # one cell in each state, from a tile holding that state
+    for state, tile in ((0, "a"), (1, "b")):
+        rails = {"VDDV": f"vt{tile}", "VSSV": "vba" if tile == "a" else "vbbt", "VFB": f"vf{tile}",
+                 "VNW": f"vn{tile}", "BIT": f"bit_{tile}"}
+        for mode, prefix in (("IDLE", "idle"), ("RET", "ret")):
+            for rail, name in rails.items():
+                if mode == "IDLE" and rail in ("VSSV", "VFB"):
+                    continue
+                found[f"CELL_{mode}_{rail}_{state}"] = draw(prefix, name) / CELLS_PER_TILE
+
+    # switches and CTRL driver
+    for mode, prefix in (("IDLE", "idle"), ("RET", "ret")):
+        found[f"SWITCH_{mode}_VDDA"] = draw(prefix, "vswa")
+        found[f"SWITCH_{mode}_VDDV"] = draw(prefix, "vswt")
+        found[f"SWITCH_{mode}_VDD"] = draw(prefix, "vswd")
+        found[f"CTRL_{mode}_VDDL"] = draw(prefix, "vctl")
+        found[f"CTRL_{mode}_VNW"] = draw(prefix, "vctn")
+        found[f"CTRL_{mode}_VDD"] = draw(prefix, "vctd")
+    found["SWITCH_RET_VSSV"] = draw("ret", "vswb")
+    found["SWITCH_RET_VDDL"] = draw("ret", "vswl")
+    found["SWITCH_RET_VSSH"] = draw("ret", "vswh")
+
+    # one column's precharge and clamps, less what enters the tiles
+    found["COLUMN_IDLE_VDD"] = (draw("idle", "vpcd") - draw("idle", "bit_all")) / COLUMNS_PER_RUN
+    found["COLUMN_RET_VDD"] = draw("ret", "vpcd") / COLUMNS_PER_RUN
+    found["COLUMN_RET_VSSH"] = (draw("ret", "vpcs") - draw("ret", "bit_all")) / COLUMNS_PER_RUN
+
+    # timing and energy
+    clock_to_wlen, wlen_to_sae = need(control, "clk_to_wlen_ps", "sae_after_wlen_ps")
+    sense = max(need(senseamp, "sae_q_rise_ns", "sae_q_fall_ns"))
+    found["T_ACCESS_NS"] = (clock_to_wlen + wlen_to_sae) / 1000 + sense
+    found["T_VFB_ENTRY_NS"], found["T_RAIL_WAKE_NS"] = need(energy, "vfb_entry_ns", "rail_wake_ns")
+    found["E_ENTRY_PJ"], found["E_WAKE_PJ"] = need(energy, "entry_pj", "wake_pj")
+    return found
+
+
+def write_parameters(found, path):
+    """The parameters as one macro of named overrides for the model."""
+    pairs = ", ".join(f".{name}({value:.9g})" for name, value in found.items())
+    Path(path).write_text("// written by sawram/modelbench.py\n"
+                          f"`define SAWRAM_MODEL_PARAMETERS {pairs}\n")
+
+
+# ---------------------------------------------------------------------------
+# model
+# ---------------------------------------------------------------------------
+
+MODEL_FIGURES = ("model_idle_nw", "model_retention_nw", "model_periphery_idle_nw",
+                 "model_periphery_retention_nw", "model_entry_pj", "model_wake_pj",
+                 "model_wake_ns", "model_read_errors")
+
+
+def run_model(folder, name):
+    """Compile and run the figures testbench with folder/name.svh; its figures."""
+    build = Path(folder, name)
+    build.mkdir(parents=True, exist_ok=True)
+    Path(build, "model_params.svh").write_text(Path(folder, f"{name}.svh").read_text())
+    sources = [ROOT / "rtl/sawram_seq.sv", ROOT / "model/sawram_model.sv", ROOT / "bench/model/figures_tb.sv"]
+    compile_step = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(build), "-s", "figures_tb",
+                                   "-o", str(build / "figures.vvp"), *map(str, sources)],
+                                  capture_output=True, text=True)
+    if compile_step.returncode != 0:
+        raise SimulationError(f"model did not compile: {compile_step.stderr.strip()}")
+    simulation = subprocess.run(["vvp", "-n", str(build / "figures.vvp")], capture_output=True, text=True,
+                                timeout=300)
+    text = simulation.stdout + simulation.stderr
+    (build / "figures.log").write_text(text)
+    if simulation.returncode != 0:
+        raise SimulationError(f"model run {name} ended with exit code {simulation.returncode}")
+    found = ngspice.figures(text)
+    need(found, *MODEL_FIGURES)
+    if found["model_read_errors"] != 0:
+        raise SimulationError(f"model run {name} read back {found['model_read_errors']:.0f} wrong words")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+def compare(model, transistors, other_window):
+    """The bench's figures from the model runs and the whole array."""
+    idle, retention = model["model_idle_nw"], model["model_retention_nw"]
+    array_retention = need(transistors, "retention_nw")[0]
+    if array_retention <= 0 or idle <= retention:
+        raise SimulationError(f"no leakage to compare: array {array_retention} nW, model idle {idle} nW, "
+                              f"retention {retention} nW")
+    window = max(abs(other_window[name] - model[name]) / abs(model[name])
+                 for name in ("model_idle_nw", "model_retention_nw"))
+    energy = model["model_entry_pj"] + model["model_wake_pj"]
+    return {
+        "leak_err_pct": 100 * abs(retention - array_retention) / array_retention,
+        "bet_us": 1000 * energy / (idle - retention),
+        "ratio_pct": 100 * retention / idle,
+        "idle_nw": idle,
+        "retention_nw": retention,
+        "array_retention_nw": array_retention,
+        "array_idle_nw": need(transistors, "idle_nw")[0],
+        "periphery_idle_nw": model["model_periphery_idle_nw"],
+        "periphery_retention_nw": model["model_periphery_retention_nw"],
+        "entry_pj": model["model_entry_pj"],
+        "wake_pj": model["model_wake_pj"],
+        "wake_ns": model["model_wake_ns"],
+        "window_pct": 100 * window,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model parameters from block runs, and the model "
+                                                 "against the whole array's retention leakage")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"modelbench: signoff's run settings are missing: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        initial = array_ic(folder, vdd)
+        results = {}
+        for name, deck in DECKS.items():
+            text = ngspice.run(prepare(deck, header, netlist, initial), folder, name, minutes=20)
+            results[name] = ngspice.figures(text)
+        runs = [results[name] for name in ("blocks", "energy", "control", "senseamp")]
+
+        # known answer of the block runs
+        known_v, known_i = need(results["blocks"], "known_v", "ret1_vknown")
+        if abs(known_i - known_v / 1e9) > 0.03 * known_v / 1e9:
+            raise SimulationError(f"the 1 Gohm known answer read {known_i:.4g} A at {known_v:.4g} V")
+
+        models = {}
+        for window in (1, 2):
+            write_parameters(parameters(*runs, vdd, window), folder / f"window{window}.svh")
+            models[window] = run_model(folder, f"window{window}")
+        figures = compare(models[2], results["array"], models[1])
+        if figures["window_pct"] > 1:
+            raise SimulationError(f"the model's leakage differs by {figures['window_pct']:.2f} % between windows")
+    except (SimulationError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
