@@ -4,6 +4,7 @@
 
 `timescale 1ps / 1ps
 
+// Defaults are the typical corner's, from the model bench at tt (2a8cd34).
 module sawram_model #(
     // supplies (V)
     parameter real VDDA_V            = 1.2,
@@ -11,56 +12,58 @@ module sawram_model #(
     parameter real VSSH_V            = 0.35,
 
     // timing (ns)
-    parameter real T_ACCESS_NS       = 1.9,
-    parameter real T_VFB_ENTRY_NS    = 5.0,
-    parameter real T_RAIL_WAKE_NS    = 5.0,
+    parameter real T_ACCESS_NS       = 1.729,
+    parameter real T_VFB_ENTRY_NS    = 8.306,
+    parameter real T_RAIL_WAKE_NS    = 3.237,
+    // A bound of this model, not a block figure: the sequencer leaves the
+    // rails floating for one 10 ns step at most.
     parameter real T_FLOAT_NS        = 15.0,
 
     // one cell, current drawn from each rail by stored value (A)
-    parameter real CELL_IDLE_VDDV_0  = 0.0,
-    parameter real CELL_IDLE_VDDV_1  = 0.0,
-    parameter real CELL_IDLE_VNW_0   = 0.0,
-    parameter real CELL_IDLE_VNW_1   = 0.0,
-    parameter real CELL_IDLE_BIT_0   = 0.0,
-    parameter real CELL_IDLE_BIT_1   = 0.0,
-    parameter real CELL_RET_VDDV_0   = 0.0,
-    parameter real CELL_RET_VDDV_1   = 0.0,
-    parameter real CELL_RET_VSSV_0   = 0.0,
-    parameter real CELL_RET_VSSV_1   = 0.0,
-    parameter real CELL_RET_VFB_0    = 0.0,
-    parameter real CELL_RET_VFB_1    = 0.0,
-    parameter real CELL_RET_VNW_0    = 0.0,
-    parameter real CELL_RET_VNW_1    = 0.0,
-    parameter real CELL_RET_BIT_0    = 0.0,
-    parameter real CELL_RET_BIT_1    = 0.0,
+    parameter real CELL_IDLE_VDDV_0  = 2.02e-11,
+    parameter real CELL_IDLE_VDDV_1  = 2.02e-11,
+    parameter real CELL_IDLE_VNW_0   = 4.774e-14,
+    parameter real CELL_IDLE_VNW_1   = 4.774e-14,
+    parameter real CELL_IDLE_BIT_0   = 6.472e-12,
+    parameter real CELL_IDLE_BIT_1   = 6.472e-12,
+    parameter real CELL_RET_VDDV_0   = 1.138e-13,
+    parameter real CELL_RET_VDDV_1   = 1.138e-13,
+    parameter real CELL_RET_VSSV_0   = -5.979e-13,
+    parameter real CELL_RET_VSSV_1   = -5.979e-13,
+    parameter real CELL_RET_VFB_0    = 4.898e-13,
+    parameter real CELL_RET_VFB_1    = 4.898e-13,
+    parameter real CELL_RET_VNW_0    = 1.252e-14,
+    parameter real CELL_RET_VNW_1    = 1.252e-14,
+    parameter real CELL_RET_BIT_0    = 4.82e-15,
+    parameter real CELL_RET_BIT_1    = 4.82e-15,
 
     // switches PS1 to PS4, current drawn from each port (A)
-    parameter real SWITCH_IDLE_VDDA  = 0.0,
-    parameter real SWITCH_IDLE_VDDV  = 0.0,
-    parameter real SWITCH_IDLE_VDD   = 0.0,
-    parameter real SWITCH_RET_VDDA   = 0.0,
-    parameter real SWITCH_RET_VDDV   = 0.0,
-    parameter real SWITCH_RET_VSSV   = 0.0,
-    parameter real SWITCH_RET_VDDL   = 0.0,
-    parameter real SWITCH_RET_VSSH   = 0.0,
-    parameter real SWITCH_RET_VDD    = 0.0,
+    parameter real SWITCH_IDLE_VDDA  = 4.507e-14,
+    parameter real SWITCH_IDLE_VDDV  = 8.736e-11,
+    parameter real SWITCH_IDLE_VDD   = 2.728e-10,
+    parameter real SWITCH_RET_VDDA   = 2.155e-12,
+    parameter real SWITCH_RET_VDDV   = 6.662e-13,
+    parameter real SWITCH_RET_VSSV   = -1.104e-12,
+    parameter real SWITCH_RET_VDDL   = 2.731e-12,
+    parameter real SWITCH_RET_VSSH   = -3.658e-12,
+    parameter real SWITCH_RET_VDD    = 3.285e-10,
 
     // CTRL driver, current drawn from each port (A)
-    parameter real CTRL_IDLE_VDDL    = 0.0,
-    parameter real CTRL_IDLE_VNW     = 0.0,
-    parameter real CTRL_IDLE_VDD     = 0.0,
-    parameter real CTRL_RET_VDDL     = 0.0,
-    parameter real CTRL_RET_VNW      = 0.0,
-    parameter real CTRL_RET_VDD      = 0.0,
+    parameter real CTRL_IDLE_VDDL    = 3.95e-11,
+    parameter real CTRL_IDLE_VNW     = 5.041e-13,
+    parameter real CTRL_IDLE_VDD     = 4.536e-11,
+    parameter real CTRL_RET_VDDL     = 5.495e-12,
+    parameter real CTRL_RET_VNW      = 9.016e-14,
+    parameter real CTRL_RET_VDD      = 3.751e-11,
 
     // one column's precharge and clamps, outside the array (A)
-    parameter real COLUMN_IDLE_VDD   = 0.0,
-    parameter real COLUMN_RET_VDD    = 0.0,
-    parameter real COLUMN_RET_VSSH   = 0.0,
+    parameter real COLUMN_IDLE_VDD   = 1.833e-11,
+    parameter real COLUMN_RET_VDD    = 3.756e-11,
+    parameter real COLUMN_RET_VSSH   = -3.923e-11,
 
-    // switches and CTRL driver with the array as load (pJ)
-    parameter real E_ENTRY_PJ        = 0.0,
-    parameter real E_WAKE_PJ         = 0.0
+    // switches, CTRL driver and clamps with the array as load (pJ)
+    parameter real E_ENTRY_PJ        = 0.3994,
+    parameter real E_WAKE_PJ         = 1.984
 ) (
     input  logic        clk,
     input  logic        ce,
