@@ -1,7 +1,6 @@
 # ============================================================================
 # test_modelbench.py  model parameters, model equations and figures
 # ============================================================================
-import shutil
 from pathlib import Path
 
 import pytest
@@ -68,7 +67,6 @@ def test_a_missing_block_figure_fails():
 # model equations, run in Icarus
 # ---------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 def test_model_rebuilds_each_supply_from_the_block_currents(tmp_path):
     modelbench.write_parameters(parameters(), tmp_path / "case.svh")
     found = modelbench.run_model(tmp_path, "case")

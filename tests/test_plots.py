@@ -6,8 +6,6 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("matplotlib")
-
 from sawram import plots
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -2,7 +2,6 @@
 # test_seq_bench.py  sequencer bench log parsing and figures
 # ============================================================================
 import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
@@ -70,7 +69,6 @@ def test_a_missing_simulator_prints_no_figure(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus not installed")
 def test_a_compile_error_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(seq_run, "SEQUENCER", str(CASES / "seq_broken.sv"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
