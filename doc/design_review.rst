@@ -39,7 +39,9 @@ is not built yet says so, and stands in ``signoff/pending``.
        only ready, which the kit's latch-based clock gate applies from the
        next edge; wl_en falls one step later.
      - ``retention`` at every corner (that write is read back first after
-       wake); ``blk_seq`` (ret on the edge of an access).
+       wake); ``blk_seq`` (ret on the edge of an access); ``seq_tb`` cases
+       write_on_ret_edge and read_on_ret_edge (the access on the ret edge
+       is taken and read back first after wake).
    * - R3
      - At slow_cold the CTRL pMOS and a pMOS PS2 sit in weak inversion, so
        V_FB and VDDV take microseconds to settle, and PS1/PS3 opened with the
@@ -70,7 +72,10 @@ is not built yet says so, and stands in ``signoff/pending``.
        periphery leakage is printed apart; a 100 Mohm replica load must read
        within 3 % and the two averaging windows must agree within 1 %, or
        ratio_pct is printed as failed.
-     - ``leakage`` at every corner at 85 C.
+     - ``leakage`` at every corner at 85 C; the model bench at tt, which
+       compares the model's retention leakage, built from one-tile, switch
+       and CTRL driver runs, with the whole array in transistors
+       (model_leakage).
    * - R6
      - A floating bitline drifts low in a long retention and faces the high
        node through a pass gate with almost no margin; a hold bench without
@@ -105,7 +110,10 @@ is not built yet says so, and stands in ``signoff/pending``.
      - Reset opens all four switches and sets V_FB to VDDL; the wake
        sequence runs when rst_n rises.
      - ``blk_pswitch`` (reset during retention, peak current back into
-       VDDL); ``blk_seq``; the sequencer's own bench is not built yet.
+       VDDL); ``blk_seq``; ``seq_tb`` cases reset_STATE in every state, with
+       the bbm check (PS1/PS3 and PS2/PS4 never on together, an all-off
+       step between the pairs) and the reset check on every sample, and the
+       reset test (unknown outputs after reset, sequencer_reset).
 
 2. Cases of the second review
 =============================
@@ -142,10 +150,10 @@ was run on the shortest bench that shows it.
      - Reading and writing are never checked with mismatch, and the leakage
        lever weakens the read pull-down.
      - Read and write margins and the sense amplifier's offset are now rows
-       with 40 samples (section 3, D4). The 40-sample rw run is a make target
-       not yet run.
-     - Margin rows of signoff/sawram.toml; rw-mismatch listed in
-       ``signoff/pending``.
+       with 40 samples (section 3, D4), and rw ran once through the whole
+       macro with 40 fixed-seed samples at tt.
+     - Margin rows of signoff/sawram.toml; ``make rw-mismatch``, recorded
+       in doc/rw-mismatch.rst.
    * - 4
      - The first read after wake can pass on the word the output latch
        already holds.
@@ -241,8 +249,10 @@ README.
      - A planted fault cannot be caught
      - A binding row on a figure that the model computes from block
        parameters alone.
-     - Part of the model's work; listed as fault-model in
-       ``signoff/pending``.
+     - Row model_ratio_tt (the model's retention-over-idle ratio at tt, at
+       most 10 %), met at 1.36 %; the planted fault precharge_clamp_vss
+       (clamp sources tied to VSS) moves it to 14.6 % at tt while
+       leak_err_pct stays at 0.72 % (doc/notes-model.md).
    * - P3
      - Higher retention rails starve PS4, the clamps and the CTRL pMOS of gate
        drive.
@@ -258,8 +268,7 @@ README.
      - A requirement unbuilt
      - Margin rows against the budgets' own bars (5 sigma + 25 mV for the
        split); rw with 40 samples at tt as a recorded make target.
-     - D4 rows; ``make rw-mismatch``, listed as rw-mismatch in
-       ``signoff/pending``.
+     - D4 rows; ``make rw-mismatch``, recorded in doc/rw-mismatch.rst.
    * - P5
      - 300 core-minutes on 2 cores is 150 minutes, over CI's limit.
      - Breaks CI on small machines

@@ -67,7 +67,7 @@ The model's own ratio is held by the row model_ratio_tt (at most 10 % at tt). A 
 
 ## 4. Figures
 
-The runs below are `signoff sim signoff/sawram.toml model --corner C -j 1` on the tree of 2a8cd34 before its commit, with the drawn blocks extracted. The figures of the sign-off run are in the README.
+The runs below are `signoff sim signoff/sawram.toml model --corner C -j 1`, at tt on commit e42ece3 and at fast_hot on the tree of 2a8cd34 before its commit, with the drawn blocks extracted. The figures of the sign-off run are in the README and the datasheet.
 
 | figure | tt | fast_hot |
 |--------|----|----------|
@@ -76,10 +76,12 @@ The runs below are `signoff sim signoff/sawram.toml model --corner C -j 1` on th
 | array_retention_nw | 0.1132 | 16.82 |
 | leak_err_pct | 0.0003 | 0.016 |
 | ratio_pct | 1.36 | 2.21 |
+| entry_pj | 0.399 | 0.608 |
+| wake_pj | 1.984 | 2.755 |
+| bet_us | 289.7 | 4.52 |
 | wake_ns | 51.73 | 51.40 |
-| bet_us | see below | 4.52 |
 
-The model agrees with the whole array to well within a percent, because the array is 32 copies of the same extracted tile on rails that carry nanoamperes, so its currents add. The tt run was made before the testbench's energy fix (note 3 below), so its entry energy and break-even time are not given here.
+The model agrees with the whole array to well within a percent, because the array is 32 copies of the same extracted tile on rails that carry nanoamperes, so its currents add. Break-even is long at tt because idle leakage at 27 C is only 8.3 nW. The periphery leaks more in retention than in idle (1.16 against 0.73 nW at tt, 114 against 31.5 nW at fast_hot), mainly through the precharge pMOS into the clamped bitlines. The break-even time follows the array's definition and leaves this out; counted in, the saving at fast_hot falls from 744 to 662 nW.
 
 ## 5. Design failures
 

@@ -167,7 +167,7 @@ The reset test `bench/seq/tb_reset.sv` holds rst_n low from time zero, with ret 
 
 A figure is not printed, and the script exits with 2, when its part cannot run. This covers a missing iverilog or vvp, a compile error, a vvp run that exits with an error or takes over 60 s, a log without its summary line, a line that the parser does not know, and a summary that disagrees with the failure lines listed above it. The parser is tested by `tests/test_seq_bench.py` on the hand-written logs `tests/cases/seq_*`.
 
-The bench entry for the sign-off configuration is given below. It was tried in an uncommitted copy of signoff/sawram.toml with `signoff sim signoff/sawram.toml seq_tb -j 1 --out build/seq_tb_try`, which printed failures = 0 and unknown_outputs = 0 and met rows sequencer_bench and sequencer_reset at tt. It is not in signoff/sawram.toml.
+The bench entry of signoff/sawram.toml is given below. Before it was added there, it was tried in a copy of that file with `signoff sim signoff/sawram.toml seq_tb -j 1 --out build/seq_tb_try`, which printed failures = 0 and unknown_outputs = 0 and met rows sequencer_bench and sequencer_reset.
 
 ```toml
 [[bench]]

@@ -1,0 +1,222 @@
+# SAWRAM datasheet
+
+16-word by 16-bit synchronous retention SRAM macro, IHP SG13G2, 1.2 V
+
+## 1. Description
+
+SAWRAM is a 256-bit synchronous SRAM macro for power-gated scratchpads. It reads and writes at 1.2 V with a 100 MHz clock. When its domain gates off, the array is moved from the full supply to a lowered supply VDDL (0.65 V) and a raised ground VSSH (0.35 V), and every cell is switched into a Schmitt trigger, so that all 256 bits are kept at a cell voltage of 0.30 V. The cell is the dual-mode 10T Schmitt-trigger cell of "Ultralow-Voltage Retention SRAM With a Power Gating Cell Architecture Using Header and Footer Power-Switches" (Section III). Four power switches PS1 to PS4 move the array's virtual rails VDDV and VSSV, and a CTRL driver moves the feedback bias V_FB. A mode sequencer (rtl/sawram_seq.sv) orders entry and wake.
+
+The main figures are listed below. Each comes from the sign-off run named in section 6.
+
+| figure | value | condition |
+|--------|-------|-----------|
+| read access, clock edge to latched data | 2.685 ns | ss, 1.08 V, -20 C |
+| wake request to first correct read | 52.67 ns | ss, 1.08 V, -20 C |
+| average power, alternating read and write at 100 MHz | 0.307 mW | tt, 1.2 V, 27 C |
+| array leakage, idle / retention | 65.5 nW / 2.54 nW | tt, 1.2 V, 85 C |
+| hold margin in retention, mean - 4 sigma of 40 samples | 43.8 mV at the worst corner | sf, 1.08 V, 85 C |
+| break-even time of retention (model) | 4.52 us | ff, 1.32 V, 85 C |
+
+## 2. Block diagram
+
+The macro and its sequencer are shown in the figure below. The sequencer is logic on VDD, and its outputs reach the switches and the control block only through transistor gate drivers.
+
+![Block diagram](fig-block-diagram.png)
+
+Every analog block is a hand-written SPICE subcircuit in design/. The blocks are listed below.
+
+| block | content |
+|-------|---------|
+| ioreg | kit latches for A, D and WE, closed by HOLD from the clock edge until the wordline and write enable have fallen |
+| clockgate | the kit's latch-based clock gate, enabled by CE and READY |
+| control | PREB, WLEN, WEN, SAE and HOLD from the gated clock, with the inverter-chain SAE delay (saedelay) |
+| rowdec | two 2-to-4 predecoders, NAND3 row decoder and wordline drivers |
+| array16x16 | 32 drawn tiles of 2 by 4 cells (tile2x4) |
+| precharge | precharge and equaliser, and the retention clamps of each bitline to VSSH, one per column |
+| wdriver | write driver pull-downs, one per column |
+| senseamp | latch-type sense amplifier without trim and an output latch, one per column |
+| pswitch | PS1 (thick-oxide pMOS, VDDA to VDDV), PS2 (transmission gate, VDDL to VDDV), PS3 (thick-oxide nMOS, VSSV to VSS), PS4 (nMOS, VSSH to VSSV) and their gate drivers on VDD |
+| ctrldrv | CTRL inverter from VDDL with an nMOS boost and a thick-oxide pull-down, driven from VDD |
+| sawram_seq | the mode sequencer (SystemVerilog) |
+
+## 3. Pins and supplies
+
+The pins of the macro with its sequencer are listed below. Inputs are sampled on the rising edge of CLK and may change from 1 ns after it.
+
+| pin | direction | function |
+|-----|-----------|----------|
+| CLK | input | clock, 100 MHz; the high phase is the access and the low phase is precharge |
+| CE | input | chip enable |
+| WE | input | write enable, 1 writes D to the word at A |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, latched until the next read |
+| RST_N | input | asynchronous reset of the sequencer, active low |
+| RET | input | retention request, synchronous to CLK |
+| READY | output | high while the macro takes accesses |
+
+The supplies are listed below. VDDA and VDD are separate pins so that the array's own leakage can be measured, and both are tied to the always-on supply in a product.
+
+| supply | level | feeds |
+|--------|-------|-------|
+| VDDA | VDDH, 1.08 to 1.32 V | PS1 and every n-well of the array, the switches and the CTRL driver |
+| VDD | VDDH | periphery, gate drivers and sequencer; powered in retention |
+| VDDL | 0.65 V | PS2 and the CTRL driver |
+| VSSH | 0.35 V | PS4 and the bitline clamps |
+| VSS | 0 V | PS3, every nMOS body |
+
+## 4. Modes and mode sequence
+
+The three modes are set by the switches, V_FB and the bitline bias as follows.
+
+| mode | PS1, PS3 | PS2, PS4 | VDDV, VSSV | V_FB | bitlines |
+|------|----------|----------|------------|------|----------|
+| access | on | off | VDDA, 0 | 0 | precharged while CLK is low |
+| idle (CE low) | on | off | VDDA, 0 | 0 | precharged |
+| retention | off | on | VDDL, VSSH | VDDL | clamped to VSSH, precharge off |
+
+The sequencer samples RET on the rising edge of CLK and changes every output on a falling edge, so an access in flight is never cut. Its steps are counted in falling edges after the rising edge that sampled RET, and are listed below for entry and for wake.
+
+| entry step | falling edge | wake step | falling edge |
+|------------|--------------|-----------|--------------|
+| READY low | 1 | PS2, PS4 off | 1 |
+| wordlines off, clamps on | 2 | PS1, PS3 on | 2 |
+| V_FB to VDDL | 3 | V_FB to 0, clamps off | 4 |
+| PS1, PS3 off | 12 | wordlines on, READY high | 5 |
+| PS2, PS4 on | 13 | | |
+
+The access taken on the edge that samples RET high completes. The first read after wake is taken on the fifth rising edge after the one that sampled RET low. A request that arrives during entry or wake is served once the sequence in progress has finished. RST_N low opens all four switches and puts V_FB at VDDL at once, and the wake sequence runs when it rises, so the contents are not kept through a reset.
+
+The figure below shows entry and wake at tt in the retention bench of the sign-off run, with the rails on transistors and the sequencer in Icarus through d_cosim.
+
+![Entry and wake](fig-mode-sequence.png)
+
+## 5. Operating conditions
+
+The macro is specified over the conditions below. The retention rails come from sources with 100 ohm in series.
+
+| parameter | min | typ | max | unit |
+|-----------|-----|-----|-----|------|
+| VDDH (VDDA, VDD) | 1.08 | 1.20 | 1.32 | V |
+| VDDL | | 0.65 | | V |
+| VSSH | | 0.35 | | V |
+| junction temperature | -20 | 27 | 85 | C |
+| clock frequency | | 100 | | MHz |
+| retention rail bounce, 50 MHz antiphase | | | 50 | mV p-p |
+
+The corners of the sign-off run are listed below. dvret moves each retention rail toward the other as the rails' static error.
+
+| corner | process | VDDH (V) | temperature (C) | dvret (mV) |
+|--------|---------|----------|-----------------|------------|
+| tt | tt | 1.20 | 27 | 0 |
+| slow_cold | ss | 1.08 | -20 | 10 |
+| fast_hot | ff | 1.32 | 85 | -10 |
+| sf_hot | sf | 1.08 | 85 | 10 |
+| fs_hot | fs | 1.08 | 85 | 10 |
+
+No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies.
+
+## 6. Characteristics
+
+Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value comes from the sign-off run of commit 2a86937 on 2026-12-23 (the whole of .ci/run on a clean clone), except the model and sequencer rows, which are from the runs named in the table.
+
+| row | figure | limit | value | corner | source |
+|-----|--------|-------|-------|--------|--------|
+| function_typ | rw.errors | at most 0 | 0 | tt | extracted |
+| patterns | rw.errors | at most 0 | 0 at every corner | all five | extracted |
+| access | access.t_access_ns | at most 5 ns | 2.685 ns | slow_cold | extracted |
+| retention | retention.errors | at most 0 | 0 at every corner | all five | extracted |
+| wake | retention.t_wake_ns | at most 100 ns | 52.67 ns (worst) | slow_cold | extracted |
+| power | power.avg_power_mw | at most 0.6 mW | 0.3065 mW | tt | extracted |
+| hold_mean_tt | hold.qsnm_mv, mean of 40 | at least 20 mV | 130.8 mV | tt | schematic cell, extracted switches |
+| hold_sigma_tt | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 7.61 mV | tt | schematic cell, extracted switches |
+| goal hold_m4s_tt | mean - 4 sigma | at least 20 mV | 100.3 mV | tt | schematic cell, extracted switches |
+| hold_mean_slow_cold | hold.qsnm_mv, mean of 40 | at least 20 mV | 112.7 mV | slow_cold | schematic cell, extracted switches |
+| hold_sigma_slow_cold | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 8.26 mV | slow_cold | schematic cell, extracted switches |
+| goal hold_m4s_slow_cold | mean - 4 sigma | at least 20 mV | 79.7 mV | slow_cold | schematic cell, extracted switches |
+| hold_mean_fast_hot | hold.qsnm_mv, mean of 40 | at least 20 mV | 144.9 mV | fast_hot | schematic cell, extracted switches |
+| hold_sigma_fast_hot | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 6.81 mV | fast_hot | schematic cell, extracted switches |
+| goal hold_m4s_fast_hot | mean - 4 sigma | at least 20 mV | 117.6 mV | fast_hot | schematic cell, extracted switches |
+| hold_mean_sf_hot | hold.qsnm_mv, mean of 40 | at least 20 mV | 78.8 mV | sf_hot | schematic cell, extracted switches |
+| hold_sigma_sf_hot | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 8.75 mV | sf_hot | schematic cell, extracted switches |
+| goal hold_m4s_sf_hot | mean - 4 sigma | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches |
+| hold_mean_fs_hot | hold.qsnm_mv, mean of 40 | at least 20 mV | 88.5 mV | fs_hot | schematic cell, extracted switches |
+| hold_sigma_fs_hot | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 7.87 mV | fs_hot | schematic cell, extracted switches |
+| goal hold_m4s_fs_hot | mean - 4 sigma | at least 20 mV | 57.0 mV | fs_hot | schematic cell, extracted switches |
+| leakage_ratio | leakage.ratio_pct at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted |
+| leakage_ratio_fast (stretch) | leakage.ratio_pct at 85 C | at most 3 % | 2.21 % | fast_hot | extracted |
+| model_leakage | model.leak_err_pct | at most 15 % | 0.0003 % | tt | model |
+| break_even_fast (stretch) | model.bet_us | at most 20 us | 4.52 us | fast_hot | model |
+| sequencer_bench | seq_tb.failures | at most 0 | 0 | no corner | logic |
+| sequencer_reset | seq_tb.unknown_outputs | at most 0 | 0 | no corner | logic |
+| sequencer_route | seq_flow.drc_violations | at most 0 | 0 | no corner | logic |
+| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 0.542 ns | slow, 5 % derate | logic |
+| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.145 ns | fast, 5 % derate | logic |
+
+The model rows are from `signoff sim signoff/sawram.toml model --corner C` (tt on commit e42ece3, fast_hot on the tree of 2a8cd34), and the sequencer rows from `python3 bench/seq/run.py` on d5ecf28 and `python3 flow/seq_flow.py` on 63a0fe8.
+
+The hold margin in retention at each corner and at the three crossings of the specification's ranges is listed below (mV, 40 mismatch samples each, schematic cell with its pass gates and the extracted switches and CTRL driver).
+
+| condition | mean | sigma | mean - 4 sigma |
+|-----------|------|-------|----------------|
+| tt | 130.8 | 7.61 | 100.3 |
+| slow_cold | 112.7 | 8.26 | 79.7 |
+| fast_hot | 144.9 | 6.81 | 117.6 |
+| sf_hot | 78.8 | 8.75 | 43.8 |
+| fs_hot | 88.5 | 7.87 | 57.0 |
+| ss, -20 C, 1.32 V | 92.1 | 10.13 | 51.5 |
+| fs, -20 C, 1.32 V | 59.8 | 7.95 | 28.0 |
+| fs, 85 C, 1.32 V | 71.5 | 7.87 | 40.0 |
+
+Array leakage is the power that VDDA, VDDL and VSSH deliver into the array, the switches and the CTRL driver, with the bitlines counted at the supply that feeds them. It is listed below at each corner's process and supply at 85 C (whole array, extracted).
+
+| corner | idle (nW) | retention (nW) | ratio (%) | limit (%) |
+|--------|-----------|----------------|-----------|-----------|
+| tt | 65.5 | 2.54 | 3.88 | 10 |
+| slow_cold | 4.88 | 0.781 | 16.0 (missed) | 10 |
+| fast_hot | 760.8 | 16.8 | 2.21 | 10 |
+| sf_hot | 58.5 | 4.18 | 7.14 | 10 |
+| fs_hot | 123.3 | 3.72 | 3.02 | 10 |
+
+![Leakage by corner](fig-leakage.png)
+
+The project's own rows on the cell's margins, each at its worst corner with 40 mismatch samples, are listed below.
+
+| row | bar | value | corner |
+|-----|-----|-------|--------|
+| read noise margin, mean - 4 sigma | at least 40 mV | 180.0 mV | fs_hot |
+| bitline write-trip voltage, mean - 4 sigma | at least 110 mV | 236.7 mV | sf_hot |
+| bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | 1004.7 mV | slow_cold |
+| model ratio of retention over idle (model) | at most 10 % | 1.36 % | tt |
+
+## 7. Waveforms
+
+The timed read at slow_cold is shown below. The read toggles every output bit, and the access time runs from the clock edge to the last output crossing half supply.
+
+![Read access at slow_cold](fig-access.png)
+
+The wake panel of the figure in section 4 shows the wake time at tt, from the clock edge that samples RET low to the first correct read. Wake takes five falling edges, one access cycle and the access time, so it varies little with the corner (51.5 to 52.7 ns).
+
+## 8. Layout
+
+The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1151.5 um2 and the CTRL driver 187.3 um2. The periphery is not drawn.
+
+![Tile of 2 by 4 cells](layout-tile2x4.png)
+
+![Power switches](layout-pswitch.png)
+
+![CTRL driver](layout-ctrldrv.png)
+
+## 9. Model
+
+model/sawram_model.sv is a real-number SystemVerilog model of the macro for simulation with the sequencer. Its defaults are the typical corner's. For another corner, run the model bench there (`signoff sim signoff/sawram.toml model --corner C`) and pass the overrides that it writes to window2.svh in its run folder. The model gives read data after the access time, X for a read in retention, during a mode change or of an unwritten word, the array and periphery leakage of the present mode, the entry and wake energy, and a lost flag for a mode order that the cells cannot survive. doc/notes-model.md gives its equations and the bench.
+
+Its parameters come from block runs at the corner (one tile in each state, the switches, the CTRL driver, the columns, the control block and one sense amplifier), never from the whole-array figure it is compared with. The break-even time of retention is the entry and wake energy over the idle minus retention array leakage. It is 4.52 us at fast_hot and 290 us at tt, where idle leakage at 27 C is only 8.3 nW.
+
+## 10. Open items
+
+The items below stand in signoff/pending.
+
+| item | state |
+|------|-------|
+| leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
