@@ -54,13 +54,14 @@ let supply = vecmax(v(vdd))
 let half   = supply / 2
 let low    = supply / 10
 
-* clock
+* clock: the period over 400 falling edges, because the phase of an edge
+* 4 us into the run carries 400 times the error of one measured period
 let t_fall1 = -1
-let t_fall2 = -1
-meas tran t_fall1 when v(clk)=$&half fall=1
-meas tran t_fall2 when v(clk)=$&half fall=2
-let clock_ok = (t_fall1 ge 0) and (t_fall2 gt t_fall1)
-let period = t_fall2 - t_fall1
+let t_fall400 = -1
+meas tran t_fall1   when v(clk)=$&half fall=1
+meas tran t_fall400 when v(clk)=$&half fall=400
+let clock_ok = (t_fall1 ge 0) and (t_fall400 gt t_fall1)
+let period = (t_fall400 - t_fall1) / 399
 
 * first entry
 let t_ret_up    = -1

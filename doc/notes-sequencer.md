@@ -84,14 +84,14 @@ Every output is driven by a kit `sg13g2_buf_1` on VDD and VSS. The bridge settin
 
 The bench `bench/blocks/blk_seq.sp` drives seqio from a 100 MHz clock through a kit buffer and loads every output with 20 fF. It runs a normal entry and wake, a ret that falls during entry, a ret that rises during wake, and a reset in retention with ret held high. The bench samples the outputs on every rising edge and compares them with a reference order, and it checks the switch overlap and the Schmitt-trigger mode at full time resolution. The variable hold in the bench must equal WAIT_CYCLES.
 
-The figures that blk_seq printed at tt with hold = 8 are listed in the following table. They come from `signoff sim signoff/sawram.toml blk_seq --corner tt -j 1` on the sequencer of commit 8864c3b. The table given before it held entry_cycles = 45 and hold_cycles = 41, which belong to a wait of 40 cycles.
+The figures that blk_seq printed at tt with hold = 8 are listed in the following table. They come from `signoff sim signoff/sawram.toml blk_seq --corner tt -j 1`, run on 2026-12-24 on the commit that takes the bench's period over 400 edges (section 6.6), with the sequencer unchanged since commit 8864c3b. The table given before it held entry_cycles = 45 and hold_cycles = 41, which belong to a wait of 40 cycles.
 
 | Figure       | Value     | Meaning                                                      |
 |--------------|-----------|--------------------------------------------------------------|
 | order_errors | 0         | samples off the reference order, plus overlap and mode faults |
 | output_edges | 84        | output transitions outside reset                             |
-| align_min    | 0.188 ns  | earliest output crossing after the falling clock edge        |
-| align_max    | 0.414 ns  | latest output crossing after the falling clock edge          |
+| align_min    | 0.185 ns  | earliest output crossing after the falling clock edge        |
+| align_max    | 0.196 ns  | latest output crossing after the falling clock edge          |
 | bbm_entry    | 10.004 ns | s1 or s3 falling to s2 or s4 rising                          |
 | bbm_wake     | 10.004 ns | s2 or s4 falling to s1 or s3 rising                          |
 | entry_cycles | 13        | falling edges from ret sampled high to s2 high               |
@@ -99,7 +99,7 @@ The figures that blk_seq printed at tt with hold = 8 are listed in the following
 | wake_cycles  | 5         | falling edges from ret sampled low to ready high             |
 | reset_delay  | 0.199 ns  | rst_n falling to s2 and s4 low                               |
 
-The earlier table gave align_max = 0.193 ns. The cause of the difference was not looked into.
+An earlier run on 8864c3b gave align_max = 0.414 ns, against 0.193 ns in a table before it; section 6.6 gives the cause.
 
 ## 5. Logic Testbench
 
@@ -244,3 +244,7 @@ The first blk_seq run reported that the vector hold was not available and flagge
 ### 6.5 Run time
 
 With a maximum step of 10 ps the 4.1 us run of blk_seq took 3 minutes at tt, most of the 5-minute budget of the bench. A maximum step of 50 ps takes about 1 minute. Against the 10 ps run at tt it moves align_min and reset_delay by 20 ps and the other figures by less than 3 ps, because adc_bridge passes a threshold crossing on at the next time point.
+
+### 6.6 Edge phase from one measured period
+
+On 8864c3b blk_seq at tt gave align_max = 0.414 ns, while every crossing that its own measures printed lay 0.18 to 0.20 ns after its falling clock edge. The bench took the clock period from the first two falling edges, whose crossings are interpolated between time points up to 50 ps apart, so the period carried about 1 ps of error. The phase of an edge 2.4 us into the run then came out 0.22 ns late, and every output gave its highest phase at the edges after 2.4 us, found by printing the latest late edge of each output in a copy of the deck. The period is now taken over 400 falling edges, and the same run gives align_max = 0.196 ns with the other figures unchanged.
