@@ -171,18 +171,18 @@ meas tran blk_ret_i  avg i(vpblk) from=20000n to=30000n
 meas tran blk_ret_v  avg v(blk)   from=20000n to=30000n
 
 * per-switch and periphery leakage
-meas tran ps1_idle_na avg i(vps1) from=100n  to=500n
-meas tran ps1_ret_na  avg i(vps1) from=20000n to=30000n
-meas tran ps2_idle_na avg i(vps2) from=100n  to=500n
-meas tran ps2_ret_na  avg i(vps2) from=20000n to=30000n
-meas tran ps3_idle_na avg i(vps3) from=100n  to=500n
-meas tran ps3_ret_na  avg i(vps3) from=20000n to=30000n
-meas tran ps4_idle_na avg i(vps4) from=100n  to=500n
-meas tran ps4_ret_na  avg i(vps4) from=20000n to=30000n
+meas tran ps1_idle_a avg i(vps1) from=100n  to=500n
+meas tran ps1_ret_a  avg i(vps1) from=20000n to=30000n
+meas tran ps2_idle_a avg i(vps2) from=100n  to=500n
+meas tran ps2_ret_a  avg i(vps2) from=20000n to=30000n
+meas tran ps3_idle_a avg i(vps3) from=100n  to=500n
+meas tran ps3_ret_a  avg i(vps3) from=20000n to=30000n
+meas tran ps4_idle_a avg i(vps4) from=100n  to=500n
+meas tran ps4_ret_a  avg i(vps4) from=20000n to=30000n
 meas tran periph_idle avg vdd_out from=100n  to=500n
 meas tran periph_ret  avg vdd_out from=20000n to=30000n
-meas tran clamp_idle_na avg i(vclp) from=100n  to=500n
-meas tran clamp_ret_na  avg i(vclp) from=20000n to=30000n
+meas tran clamp_idle_a avg i(vclp) from=100n  to=500n
+meas tran clamp_ret_a  avg i(vclp) from=20000n to=30000n
 
 * -------------------------------------------------------------------------
 * powers, counting each rail only while it delivers
@@ -208,18 +208,18 @@ let window_idle_pct = 100 * abs(idle1 - idle2) / idle_nw * 1e9
 let window_ret_pct  = 100 * abs(ret1 - ret2) / retention_nw * 1e9
 let known_expect = (known_vh - known_vl) / 100e6
 let known_err_pct = 100 * abs((known_i1 + known_i2) / 2 - known_expect) / known_expect
-let ps1_idle_na = -1e9 * ps1_idle_na
-let ps1_ret_na  = -1e9 * ps1_ret_na
-let ps2_idle_na = 1e9 * ps2_idle_na
-let ps2_ret_na  = 1e9 * ps2_ret_na
-let ps3_idle_na = 1e9 * ps3_idle_na
-let ps3_ret_na  = 1e9 * ps3_ret_na
-let ps4_idle_na = 1e9 * ps4_idle_na
-let ps4_ret_na  = 1e9 * ps4_ret_na
+let ps1_idle_na = -1e9 * ps1_idle_a
+let ps1_ret_na  = -1e9 * ps1_ret_a
+let ps2_idle_na = 1e9 * ps2_idle_a
+let ps2_ret_na  = 1e9 * ps2_ret_a
+let ps3_idle_na = 1e9 * ps3_idle_a
+let ps3_ret_na  = 1e9 * ps3_ret_a
+let ps4_idle_na = 1e9 * ps4_idle_a
+let ps4_ret_na  = 1e9 * ps4_ret_a
 let periphery_idle_nw = 1e9 * rail_vdda * periph_idle
 let periphery_ret_nw  = 1e9 * rail_vdda * periph_ret
-let clamp_idle_na = 1e9 * clamp_idle_na
-let clamp_ret_na  = 1e9 * clamp_ret_na
+let clamp_idle_na = 1e9 * clamp_idle_a
+let clamp_ret_na  = 1e9 * clamp_ret_a
 print idle_nw retention_nw idle_cell_pw window_idle_pct window_ret_pct known_err_pct
 print bitline_idle_nw bitline_ret_nw bitline_idle_na bitline_ret_na known_bl_idle_pct known_bl_ret_pct
 print clamp_idle_na clamp_ret_na

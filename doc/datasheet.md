@@ -85,6 +85,30 @@ The sequencer samples RET on the rising edge of CLK and changes every output on 
 | PS1, PS3 off | 12 | wordlines on, READY high | 5 |
 | PS2, PS4 on | 13 | | |
 
+The timing diagrams below draw the same steps, entry first and wake second. R0 is the rising edge of CLK that samples RET, Fn the n-th falling edge after it and R5 the fifth rising edge after it; RET is drawn as sampled, a switch is drawn high when it conducts, and the wait between F4 and F12 is cut short.
+
+```
+edge            R0   F1   F2   F3   F4   ..   F12  F13
+RET        _____/------------------------~-------------------
+READY      ----------\___________________~___________________
+WL_EN      ---------------\______________~___________________
+CLAMP      _______________/--------------~-------------------
+V_FB       ____________________/---------~-------------------
+PS1, PS3   ------------------------------~----\______________
+PS2, PS4   ______________________________~_________/---------
+```
+
+```
+edge            R0   F1   F2   F3   F4   F5   R5
+RET        -----\_______________________________________
+PS2, PS4   ----------\__________________________________
+PS1, PS3   _______________/-----------------------------
+V_FB       -------------------------\___________________
+CLAMP      -------------------------\___________________
+WL_EN      ______________________________/--------------
+READY      ______________________________/--------------
+```
+
 The access taken on the edge that samples RET high completes. The first read after wake is taken on the fifth rising edge after the one that sampled RET low. A request that arrives during entry or wake is served once the sequence in progress has finished. RST_N low opens all four switches and puts V_FB at VDDL at once, and the wake sequence runs when it rises, so the contents are not kept through a reset.
 
 The figure below shows entry and wake at tt in the retention bench of the sign-off run, with the rails on transistors and the sequencer in Icarus through d_cosim.
