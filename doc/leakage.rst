@@ -40,6 +40,14 @@ The clamp and precharge currents that do not enter the array are printed apart
 with the bitline term (bitline_idle_nw, bitline_ret_nw) and the idle leakage
 per cell (idle_cell_pw, the idle figure over 256 cells).
 
+Until commit 2733d88 the switch and clamp averages were measured under the
+names of their nA figures (ps1_idle_na and the others, clamp_idle_na and
+clamp_ret_na), so the log gave each of these names twice, first in amperes
+from the measure and then in nA. No row reads them, but a reader of the log
+could take the first. The measures now carry names ending in _a, and a rerun at
+tt (``signoff sim signoff/sawram.toml leakage --corner tt -j 1``, 2026-12-24)
+gave the same ratio, 3.876 %, with each nA figure printed once.
+
 ratio_pct is printed only when three known answers and the windows agree. A
 100 Mohm replica load on a second pair of retention rails must read within
 3 % of its known current. A replica column, a precharge block whose probed
