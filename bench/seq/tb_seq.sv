@@ -173,6 +173,27 @@ module tb_seq;
             fail("bbm", "no all-off step between the header and footer pairs");
     endfunction
 
+    // One falling edge of a counted step, given the count so far: the event
+    // must come on edge expected. A count of -1 is idle; the new count is
+    // returned.
+    function automatic int count_step(input int edges, input bit seen, input int expected,
+                                      input string signal, input string verb,
+                                      input string after, input string since);
+        if (edges < 0) return edges;
+        edges++;
+        if (seen) begin
+            if (edges != expected)
+                fail("timing", $sformatf("%s %s %0d falling edges after %s, not %0d",
+                                         signal, verb, edges, after, expected));
+            return -1;
+        end
+        if (edges > expected) begin
+            fail("timing", $sformatf("no %s within %0d falling edges of %s", signal, expected, since));
+            return -1;
+        end
+        return edges;
+    endfunction
+
     // st and full supply timestamps, events and step counts
     function automatic void track(input logic [7:0] earlier, input logic [7:0] later);
         if (later[ST] && !earlier[ST]) st_since = $realtime;
@@ -181,44 +202,12 @@ module tb_seq;
         if (later[S2] && !earlier[S2]) events = {events, "R"};
         if (later[READY] && !earlier[READY]) events = {events, "A"};
 
-        if (entry_edges >= 0) begin
-            entry_edges++;
-            if (later[S2] && !earlier[S2]) begin
-                if (entry_edges != ENTRY_EDGES)
-                    fail("timing", $sformatf("PS2/PS4 closed %0d falling edges after ret, not %0d",
-                                             entry_edges, ENTRY_EDGES));
-                entry_edges = -1;
-            end else if (entry_edges > ENTRY_EDGES) begin
-                fail("timing", $sformatf("no PS2/PS4 within %0d falling edges of ret", ENTRY_EDGES));
-                entry_edges = -1;
-            end
-        end
-
-        if (wake_edges >= 0) begin
-            wake_edges++;
-            if (later[READY] && !earlier[READY]) begin
-                if (wake_edges != WAKE_EDGES)
-                    fail("timing", $sformatf("ready rose %0d falling edges after ret fell, not %0d",
-                                             wake_edges, WAKE_EDGES));
-                wake_edges = -1;
-            end else if (wake_edges > WAKE_EDGES) begin
-                fail("timing", $sformatf("no ready within %0d falling edges of ret falling", WAKE_EDGES));
-                wake_edges = -1;
-            end
-        end
-
-        if (release_edges >= 0) begin
-            release_edges++;
-            if (later[READY] && !earlier[READY]) begin
-                if (release_edges != RELEASE_EDGES)
-                    fail("timing", $sformatf("ready rose %0d falling edges after reset release, not %0d",
-                                             release_edges, RELEASE_EDGES));
-                release_edges = -1;
-            end else if (release_edges > RELEASE_EDGES) begin
-                fail("timing", $sformatf("no ready within %0d falling edges of reset release", RELEASE_EDGES));
-                release_edges = -1;
-            end
-        end
+        entry_edges = count_step(entry_edges, later[S2] && !earlier[S2], ENTRY_EDGES,
+                                 "PS2/PS4", "closed", "ret", "ret");
+        wake_edges = count_step(wake_edges, later[READY] && !earlier[READY], WAKE_EDGES,
+                                "ready", "rose", "ret fell", "ret falling");
+        release_edges = count_step(release_edges, later[READY] && !earlier[READY], RELEASE_EDGES,
+                                   "ready", "rose", "reset release", "reset release");
     endfunction
 
     always @(negedge clk) begin
