@@ -324,12 +324,14 @@ module tb_seq;
         return s2 && s4 && st && !s1 && !s3;
     endfunction
 
-    task automatic wait_ready(input int limit);
+    // Bounded waits for ready or for retention; a wait that runs out fails
+    // the case and stops it.
+    task automatic wait_until(input bit retention, input int limit);
         int count = 0;
         if (aborted) return;
-        while (ready !== 1'b1) begin
+        while (retention ? !in_retention() : ready !== 1'b1) begin
             if (count == limit) begin
-                fail("serve", $sformatf("no ready within %0d cycles", limit));
+                fail("serve", $sformatf("no %s within %0d cycles", retention ? "retention" : "ready", limit));
                 aborted = 1'b1;
                 return;
             end
@@ -338,18 +340,12 @@ module tb_seq;
         end
     endtask
 
+    task automatic wait_ready(input int limit);
+        wait_until(1'b0, limit);
+    endtask
+
     task automatic wait_retention(input int limit);
-        int count = 0;
-        if (aborted) return;
-        while (!in_retention()) begin
-            if (count == limit) begin
-                fail("serve", $sformatf("no retention within %0d cycles", limit));
-                aborted = 1'b1;
-                return;
-            end
-            next_cycle();
-            count++;
-        end
+        wait_until(1'b1, limit);
     endtask
 
     task automatic idle_read(input int address);
