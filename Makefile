@@ -35,9 +35,13 @@ $(GENERATED_BENCH) &: sawram/patterns.py
 	$(PYTHON) -m sawram.patterns
 
 # drawn blocks, one GDS each in build/layout
-.PHONY: layout
+.PHONY: layout pictures
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+# the datasheet's layout pictures, doc/layout-*.png
+pictures: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pictures.py
 
 # -----------------------------------------------------------------------------
 # runs

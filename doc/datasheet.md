@@ -223,7 +223,7 @@ The wake panel of the figure in section 4 shows the wake time at tt, from the cl
 
 ## 8. Layout
 
-The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1151.5 um2 and the CTRL driver 187.3 um2. The periphery is not drawn.
+The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1151.5 um2 and the CTRL driver 187.3 um2. The periphery is not drawn. The pictures below are drawn from the layouts by layout/pictures.py (`make pictures`), and the areas are those of doc/notes-power-layout.md.
 
 ![Tile of 2 by 4 cells](layout-tile2x4.png)
 

@@ -22,9 +22,7 @@ The nets are routed on the following layers.
 
 The two halves cannot be exact mirror images in their wiring, because Q and QB would then cross the centre line at the same point. The devices, gate lines, rails and storage-node tracks are mirrored, and only the two cross-coupling wires differ. Q reaches the right gate line at 2.76 um and QB reaches the left one at 3.15 um, both in the gap between the lower driver and the feedback pMOS.
 
-The image doc/layout-tile2x4.png shows the tile with every level of hierarchy. It was made on 2026-12-23 with:
-
-    $PYTHON_EXE -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('build/layout/tile2x4.gds'); view.load_layer_props('$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp'); view.max_hier(); view.zoom_fit(); view.save_image('doc/layout-tile2x4.png', 600, 550)"
+The image doc/layout-tile2x4.png shows the tile with every level of hierarchy. It is drawn from build/layout/tile2x4.gds by layout/pictures.py (`make pictures`), last on 2026-12-24.
 
 ### 1.2 Extracted loads
 

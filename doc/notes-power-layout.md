@@ -11,23 +11,7 @@ The layouts are written by `make layout` into build/layout/. The sign-off runs o
 | pswitch | 1151.5 um2 | 80.7 fF | no violation | 19 devices and 11 ports match |
 | ctrldrv | 187.3 um2 | 13.7 fF | no violation | 7 devices and 6 ports match |
 
-The figures doc/layout-pswitch.png and doc/layout-ctrldrv.png show the extracted layouts of these runs. They were drawn on 23 December 2026 by `klayout -zz -r` on the lines below, from the project's root.
-
-```python
-import os
-import klayout.lay as lay
-
-props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-for block, size in [("pswitch", (900, 520)), ("ctrldrv", (700, 460))]:
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(f"build/layout/{block}.gds", True)
-    view.load_layer_props(props)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(f"doc/layout-{block}.png", *size)
-```
+The figures doc/layout-pswitch.png and doc/layout-ctrldrv.png show the layouts of these runs. They are drawn from build/layout/*.gds by layout/pictures.py (`make pictures`), last on 2026-12-24.
 
 A further leg on PS4 fits in the pMOS row above PS4, whose drain and source stripes then fall on the same x as those of PS4. The gap to the thick-oxide marker of PS1 is 0.36 um for a device up to 1.32 um across its fingers.
 
