@@ -211,3 +211,21 @@ The leakage, hold and margin decks have no XSPICE device and were not changed.
 The sign-off run on the new settings cost 265.5 core-minutes (README, section
 6).
 
+
+5. A mismatch sample of rw
+==========================
+
+In the whole-macro mismatch run of doc/rw-mismatch.rst (``make rw-mismatch
+JOBS=7`` on commit 54f74e5, 2026-12-24), sample 10 of rw at tt stopped at
+341.8 ns, during the read of word 5, with a time step too small at node vddl,
+under the settings of section 1 (``xtrtol=7 reltol=2e-3``, 2 ns step limit).
+This is the node and the failure of section 3. The same deck, written by
+signoff for that sample and run by hand with ngspice in a copy of its folder
+with only the option line removed (trtol 1 and reltol 1e-3), ran to its end
+and read back with 0 errors (``python3 -m sawram.readback bench/rw.json``),
+in 3220 s against 1490 s for sample 9 under the CI settings. The sign-off run
+does not use mismatch samples in rw or retention, and none of its runs of
+these benches has stopped under the settings of section 1, but one of 41 runs
+here did, so a whole-macro run under these settings can stop on the time step
+while the circuit reads correctly. A stopped run fails its row; it is never
+counted as 0 errors.

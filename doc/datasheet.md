@@ -213,6 +213,8 @@ The project's own rows on the cell's margins, each at its worst corner with 40 m
 | bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | 1004.7 mV | slow_cold |
 | model ratio of retention over idle (model) | at most 10 % | 1.36 % | tt |
 
+The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings; sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst).
+
 ## 7. Waveforms
 
 The timed read at slow_cold is shown below. The read toggles every output bit, and the access time runs from the clock edge to the last output crossing half supply.
