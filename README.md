@@ -39,7 +39,7 @@ The macro is drawn below. Every analog block is a hand-written SPICE subcircuit 
 
 ## 2. Results
 
-The table below gives each locked row with its limit and the worst value over its corners. The tile2x4, pswitch and ctrldrv blocks are simulated from their extracted netlists (capacitance only) in every row that includes them; the periphery is schematic, and the hold, margin and leakage benches use one schematic cell or the array of extracted tiles as noted. signoff prints every status "on the schematic" because some cells of each bench have no layout. The run that made the table is named under it.
+The table below gives each locked row with its limit and the worst value over its corners. The tile2x4, pswitch and ctrldrv blocks are simulated from their extracted netlists (capacitance only) in every row that includes them; the periphery is schematic, and the hold, margin and leakage benches use one schematic cell or the array of extracted tiles as noted. signoff prints every status "on the schematic" because some cells of each bench have no layout. The run that made the table is named under it. The datasheet (doc/datasheet.md) gives every row on its own, with its plots.
 
 | row | limit | value | corner of the value | source |
 |-----|-------|-------|---------------------|--------|
@@ -50,11 +50,15 @@ The table below gives each locked row with its limit and the worst value over it
 | wake: wake request to first correct read | at most 100 ns | 52.67 ns | slow_cold | extracted array, switches and CTRL driver |
 | power: alternating read and write at 100 MHz | at most 0.6 mW | 0.307 mW | tt | extracted array, switches and CTRL driver |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
-| leakage ratio, retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
-| stretch: leakage ratio at fast_hot, 85 C | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
-| model leakage against the transistors | within 15 % | not built | tt | model |
-| stretch: break-even time on the model | at most 20 us | not built | fast_hot | model |
-| sequencer bench, reset test, route, setup and hold slack | 0, 0, 0, 0 ns, 0 ns | not built | tt | logic |
+| leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
+| leakage_ratio_fast (stretch) | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
+| model_leakage: model against the transistors | at most 15 % | 0.0003 % | tt | model, block runs |
+| break_even_fast (stretch): break-even time on the model | at most 20 us | 4.52 us | fast_hot | model, block runs |
+| sequencer_bench: failed checks of the sequencer's testbench | 0 | 0 | no corner | logic (Icarus) |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | no corner | logic (Icarus) |
+| sequencer_route: routing violations | 0 | 0 | no corner | stock OpenROAD flow |
+| sequencer_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.542 ns | slow | stock OpenROAD flow |
+| sequencer_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.145 ns | fast | stock OpenROAD flow |
 
 The hold margin per corner, with the three crossing rows of signoff/sawram.toml, is given below (mV, 40 samples each).
 
@@ -69,17 +73,22 @@ The hold margin per corner, with the three crossing rows of signoff/sawram.toml,
 | fs, -20 C, 1.32 V | 59.8 | 7.95 | 28.0 |
 | fs, 85 C, 1.32 V | 71.5 | 7.87 | 40.0 |
 
-The margin rows of the project's own, each at its worst corner with 40 samples, are listed below.
+The rows of the project's own are listed below: the cell's margins, each at its worst corner with 40 samples, and the model's own ratio.
 
 | row | bar | mean | sigma | figure | corner |
 |-----|-----|------|-------|--------|--------|
 | read noise margin, mean - 4 sigma | at least 40 mV | 228.5 mV | 12.1 mV | 180.0 mV | fs_hot |
 | write-trip voltage, mean - 4 sigma | at least 110 mV | 325.3 mV | 22.1 mV | 236.7 mV | sf_hot |
 | bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | split 1050.4 mV | 9.14 mV | 1004.7 mV | slow_cold |
+| model_ratio_tt: the model's retention over idle | at most 10 % | | | 1.36 % | tt |
+
+The model bench printed, at tt and at fast_hot: idle array leakage 8.34 and 761.1 nW, retention 0.113 and 16.82 nW, entry energy 0.399 and 0.608 pJ, wake energy 1.984 and 2.755 pJ, wake time 51.73 and 51.40 ns, and break-even time 289.7 and 4.52 us (doc/notes-model.md).
 
 The drawn blocks pass their own configurations: tile2x4 (DRC clean, LVS matched, bitline split at least 392.5 mV at slow_cold), pswitch (switch drop at most 28.8 mV at fast_hot, limit 50 mV) and ctrldrv (V_FB settling 22.6 ns at slow_cold, limit 200 ns), each ending SIGNOFF PASS. The leakage ratio per corner at 85 C is 3.9 % at tt, 16.0 % at slow_cold, 2.2 % at fast_hot, 7.1 % at sf_hot and 3.0 % at fs_hot, with the bitlines inside the array's boundary (doc/leakage.rst).
 
-All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-23, of commit 2a86937. It ended SIGNOFF OPEN for sawram, with only rows of signoff/pending failing, and SIGNOFF PASS for tile2x4, pswitch and ctrldrv.
+The four planted faults were each caught: dminv_rail_swap took hold_mean_tt to -306.4 mV, precharge_clamp_vss took model_ratio_tt to 14.63 %, seq_ps2_early took sequencer_bench to 514 failed checks, and the layout fault layout_ps3_drain_track failed the pswitch configuration.
+
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit 2024534. It exited 0, ended SIGNOFF OPEN for sawram, with only the row of signoff/pending failing, and SIGNOFF PASS for tile2x4, pswitch and ctrldrv. rw with 40 mismatch samples at tt ran once outside CI (doc/rw-mismatch.rst).
 
 ## 3. Use
 
@@ -125,24 +134,26 @@ The repository is laid out as follows.
 
 ## 5. Open items
 
-signoff/pending holds one row: leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst), and met at the other four corners. No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
+signoff/pending holds two rows. leakage_ratio is missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst), and met at the other four corners. ci-budget is the sign-off run's cost, 325.7 core-minutes against a budget of 300 (section 6). No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
 
 ## 6. CI time
 
-The cost of the sign-off run named in section 2 is listed by bench below. signoff ran with one slot a core (eight here), so each ngspice run had a core to itself and its wall time is its CPU time. Each figure is the sum over the bench's runs, taken from the rusage record that each whole-macro run writes and from the file times of every other run.
+The cost of the sign-off run named in section 2 is listed by bench below. signoff ran with one slot a core (eight here), so each ngspice run had a core to itself, and the model bench runs its simulations one after another. Each figure is the sum over the bench's runs, taken from the rusage record that each whole-macro run writes and from the file times of every other run.
 
 | bench | runs | core-minutes | longest run, minutes |
 |-------|------|--------------|----------------------|
-| rw | 5 | 120.8 | 26.4 |
-| retention | 5 | 90.4 | 20.2 |
-| hold | 320 | 19.4 | 0.1 |
-| leakage | 5 | 10.0 | 4.6 |
-| access | 1 | 5.7 | 5.7 |
-| power | 1 | 4.5 | 4.5 |
-| read_margin, write_margin, sa_offset | 120 | 9.3 | 0.1 |
+| rw | 5 | 134.8 | 30.3 |
+| retention | 5 | 103.2 | 21.9 |
+| hold | 320 | 24.3 | 0.2 |
+| model | 2 | 12.7 | 7.8 |
+| leakage | 5 | 11.9 | 5.3 |
+| read_margin, write_margin, sa_offset | 120 | 11.7 | 0.2 |
+| power | 1 | 5.9 | 5.9 |
+| access | 1 | 5.6 | 5.6 |
+| seq_tb, seq_flow | 2 | 2.0 | 2.0 |
 | blk_senseamp | 1 | 0.8 | 0.8 |
-| tile2x4, pswitch and ctrldrv rows | 11 | 2.0 | 0.4 |
-| DRC, LVS, extraction, planted faults and signoff itself | | 2.6 | |
-| whole sign-off run | | 265.5 | 26.4 |
+| tile2x4, pswitch and ctrldrv rows | 11 | 2.1 | 0.5 |
+| planted faults: precharge_clamp_vss, dminv_rail_swap, layout_ps3_drain_track, seq_ps2_early | 49 | 11.5 | 7.7 |
+| whole sign-off run, by the runs above | | 326.5 | 30.3 |
 
-The whole run took 265.5 core-minutes of CPU time (264.9 user and 0.6 system, printed by `times` at the end of `make signoff`), and .ci/run took 38.7 minutes of wall time on 8 cores. This is within the budget of 300 core-minutes and leaves 34.5 for the model bench and the sequencer's flow, but misses the aim of 200; rw and retention are 80 % of it, and their options are recorded in doc/ci-options.rst. Core-minutes over cores plus the longest run gives 115 minutes on 3 cores (265.5 / 3 + 26.4) and 93 minutes on 4, so the run fits CI's 120 minutes on 3 cores with little to spare and not on 2.
+The whole run took 325.7 core-minutes of CPU time (324.6 user and 1.1 system, printed by `times` at the end of `make signoff`), and .ci/run took 52.0 minutes of wall time on 8 cores. This misses the budget of 300 core-minutes by 25.7, and stands in signoff/pending as ci-budget. The model bench, its planted fault and the sequencer's benches add 22.4 core-minutes. The rest is the same decks as the run of 2a86937 (265.5 core-minutes), which took 11 to 14 % more time here: rw at tt made the same 50780 iterations in 1554 s in this run and in 1372 s in the mismatch run of the same day, so the time of one iteration moves with the load on the machine. rw and retention are 73 % of the run, and their options are recorded in doc/ci-options.rst. Core-minutes over cores plus the longest run gives 112 minutes on 4 cores (325.7 / 4 + 30.3), so the run fits CI's 120 minutes on 4 cores and not on 3.

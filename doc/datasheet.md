@@ -142,7 +142,7 @@ No feedback amplifier and no self-biased block exists in SAWRAM, so no stability
 
 ## 6. Characteristics
 
-Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value comes from the sign-off run of commit 2a86937 on 2026-12-23 (the whole of .ci/run on a clean clone), except the model and sequencer rows, which are from the runs named in the table.
+Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value comes from the sign-off run of commit 2024534 on 2026-12-24 (`make check`, run by .ci/run on a clean clone with an empty HOME).
 
 | row | figure | limit | value | corner | source |
 |-----|--------|-------|-------|--------|--------|
@@ -177,7 +177,7 @@ Every locked row of the specification is listed below with its limit, its worst 
 | sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 0.542 ns | slow, 5 % derate | logic |
 | sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.145 ns | fast, 5 % derate | logic |
 
-The model rows are from `signoff sim signoff/sawram.toml model --corner C` (tt on commit e42ece3, fast_hot on the tree of 2a8cd34), and the sequencer rows from `python3 bench/seq/run.py` on d5ecf28 and `python3 flow/seq_flow.py` on 63a0fe8.
+The sequencer's rows were made by `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` inside that run, and the model rows by `python3 -m sawram.modelbench` at tt and fast_hot.
 
 The hold margin in retention at each corner and at the three crossings of the specification's ranges is listed below (mV, 40 mismatch samples each, schematic cell with its pass gates and the extracted switches and CTRL driver).
 
@@ -246,3 +246,4 @@ The items below stand in signoff/pending.
 | item | state |
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
+| ci-budget | the sign-off run took 325.7 core-minutes of CPU time against a budget of 300; it fits CI's 120 minutes on 4 cores and not on 3 (README, CI time). |
