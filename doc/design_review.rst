@@ -274,7 +274,9 @@ README.
      - Breaks CI on small machines
      - Options proven both ways; the README names the smallest core count on
        which the run fits.
-     - As D1.
+     - As D1. The sign-off run named in the README took 325.7 core-minutes,
+       over the budget of 300 (ci-budget in ``signoff/pending``); it fits
+       CI's 120 minutes on 4 cores and not on 3 or 2.
 
 4. Crossing runs of the second case
 ===================================
