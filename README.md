@@ -86,7 +86,7 @@ The model bench printed, at tt and at fast_hot: idle array leakage 8.34 and 761.
 
 The drawn blocks pass their own configurations: tile2x4 (DRC clean, LVS matched, bitline split at least 392.5 mV at slow_cold), pswitch (switch drop at most 28.8 mV at fast_hot, limit 50 mV) and ctrldrv (V_FB settling 22.6 ns at slow_cold, limit 200 ns), each ending SIGNOFF PASS. The leakage ratio per corner at 85 C is 3.9 % at tt, 16.0 % at slow_cold, 2.2 % at fast_hot, 7.1 % at sf_hot and 3.0 % at fs_hot, with the bitlines inside the array's boundary (doc/leakage.rst).
 
-The four planted faults were each caught: dminv_rail_swap took hold_mean_tt to -306.4 mV, precharge_clamp_vss took model_ratio_tt to 14.63 %, seq_ps2_early took sequencer_bench to 514 failed checks, and the layout fault layout_ps3_drain_track failed the pswitch configuration.
+The four planted faults were each caught: dminv_rail_swap took hold_mean_tt to -306.4 mV, precharge_clamp_vss took model_ratio_tt to 14.63 %, seq_ps2_early took sequencer_bench to 514 failed checks, and the layout fault layout_ps3_drain_track took switch_drop to 1112.8 mV at fast_hot in the pswitch configuration.
 
 All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit 2024534. It exited 0, ended SIGNOFF OPEN for sawram, with only the row of signoff/pending failing, and SIGNOFF PASS for tile2x4, pswitch and ctrldrv. rw with 40 mismatch samples at tt ran once outside CI (doc/rw-mismatch.rst).
 
