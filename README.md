@@ -134,7 +134,7 @@ The repository is laid out as follows.
 
 ## 5. Open items
 
-signoff/pending holds two rows. leakage_ratio is missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst), and met at the other four corners. ci-budget is the sign-off run's cost, 325.7 core-minutes against a budget of 300 (section 6). No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
+signoff/pending holds three rows. leakage_ratio is missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst), and met at the other four corners. ci-budget is the sign-off run's cost, 325.7 core-minutes against a budget of 300 (section 6). architecture-ports records where the architecture document's block table differs from the built control and ioreg blocks. No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
 
 ## 6. CI time
 

@@ -247,3 +247,4 @@ The items below stand in signoff/pending.
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
 | ci-budget | the sign-off run took 325.7 core-minutes of CPU time against a budget of 300; it fits CI's 120 minutes on 4 cores and not on 3 (README, CI time). |
+| architecture-ports | the architecture document's block table gives control and ioreg as planned; the built blocks add WLON, CLAMP and HOLD to control and keep ioreg's latches closed until the wordline and write enable have fallen (section 2 of this datasheet). |
