@@ -92,7 +92,7 @@ All figures come from `make check` run by .ci/run on a clean clone with an empty
 
 ## 3. Use
 
-SAWRAM needs `signoff`, the sign-off tool installed on the project's machines, with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+SAWRAM needs `signoff`, the sign-off tool installed on the project's machines, with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the Python packages of requirements-ci.txt (pytest, matplotlib). signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The two commands below set up and run everything on a fresh machine.
 
@@ -119,7 +119,7 @@ The repository is laid out as follows.
 | path | holds |
 |------|-------|
 | design/ | one SPICE subcircuit a block, and gen_regular.py, which writes the tile, the array, the top and the cells' initial conditions |
-| layout/ | draw.py, the klayout.db script that draws tile2x4, pswitch and ctrldrv with the kit's PCells |
+| layout/ | draw.py, the klayout.db script that draws tile2x4, pswitch and ctrldrv with the kit's PCells, and pictures.py, which draws their pictures for doc/ |
 | rtl/ | the mode sequencer |
 | model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints and the script that runs and reads it |
