@@ -229,3 +229,32 @@ these benches has stopped under the settings of section 1, but one of 41 runs
 here did, so a whole-macro run under these settings can stop on the time step
 while the circuit reads correctly. A stopped run fails its row; it is never
 counted as 0 errors.
+
+6. Time of one rw run under load
+================================
+
+rw at tt makes the same 50780 Newton iterations in every run, since its deck
+has not changed since commit 2a86937, but its time moved with the load on the
+machine. The times of the same deck on 2026-12-24 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Other runs on the 8 cores
+     - Elapsed (s)
+   * - ``signoff sim signoff/sawram.toml rw --corner tt -j 1`` on commit
+       8cf564f, where only docs and the pending list had changed since
+       2024534
+     - none
+     - 1391
+   * - nominal run of ``make rw-mismatch JOBS=7`` (doc/rw-mismatch.rst)
+     - 6 whole-macro runs
+     - 1372
+   * - sign-off run of 2024534 (README, CI time)
+     - 7 runs of every bench
+     - 1554
+
+With all eight cores busy the run took 12 % longer than alone, and the
+sign-off run's cost of 325.7 core-minutes carries that load. No setting was
+changed for it.
