@@ -196,17 +196,20 @@ module tb_seq;
 
     // st and full supply timestamps, events and step counts
     function automatic void track(input logic [7:0] earlier, input logic [7:0] later);
+        bit s2_rose    = later[S2] && !earlier[S2];
+        bit ready_rose = later[READY] && !earlier[READY];
+
         if (later[ST] && !earlier[ST]) st_since = $realtime;
         if (rails_full(later) && !rails_full(earlier)) full_since = $realtime;
 
-        if (later[S2] && !earlier[S2]) events = {events, "R"};
-        if (later[READY] && !earlier[READY]) events = {events, "A"};
+        if (s2_rose) events = {events, "R"};
+        if (ready_rose) events = {events, "A"};
 
-        entry_edges = count_step(entry_edges, later[S2] && !earlier[S2], ENTRY_EDGES,
+        entry_edges = count_step(entry_edges, s2_rose, ENTRY_EDGES,
                                  "PS2/PS4", "closed", "ret", "ret");
-        wake_edges = count_step(wake_edges, later[READY] && !earlier[READY], WAKE_EDGES,
+        wake_edges = count_step(wake_edges, ready_rose, WAKE_EDGES,
                                 "ready", "rose", "ret fell", "ret falling");
-        release_edges = count_step(release_edges, later[READY] && !earlier[READY], RELEASE_EDGES,
+        release_edges = count_step(release_edges, ready_rose, RELEASE_EDGES,
                                    "ready", "rose", "reset release", "reset release");
     endfunction
 
