@@ -84,7 +84,7 @@ Every output is driven by a kit `sg13g2_buf_1` on VDD and VSS. The bridge settin
 
 The bench `bench/blocks/blk_seq.sp` drives seqio from a 100 MHz clock through a kit buffer and loads every output with 20 fF. It runs a normal entry and wake, a ret that falls during entry, a ret that rises during wake, and a reset in retention with ret held high. The bench samples the outputs on every rising edge and compares them with a reference order, and it checks the switch overlap and the Schmitt-trigger mode at full time resolution. The variable hold in the bench must equal WAIT_CYCLES.
 
-The figures that blk_seq printed at tt with hold = 8 are listed in the following table. They come from `signoff sim signoff/sawram.toml blk_seq --corner tt -j 1`, run on 2026-12-24 on the commit that takes the bench's period over 400 edges (section 6.6), with the sequencer unchanged since commit 8864c3b. The table given before it held entry_cycles = 45 and hold_cycles = 41, which belong to a wait of 40 cycles.
+The figures that blk_seq printed at tt with hold = 8 are listed in the following table. They come from `signoff sim signoff/sawram.toml blk_seq --corner tt -j 1`, run on 2026-12-24 on commit 26ce824, which takes the bench's period over 400 edges (section 6.6), with the sequencer unchanged since commit 8864c3b. The table given before it held entry_cycles = 45 and hold_cycles = 41, which belong to a wait of 40 cycles.
 
 | Figure       | Value     | Meaning                                                      |
 |--------------|-----------|--------------------------------------------------------------|
