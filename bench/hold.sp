@@ -51,8 +51,13 @@ XCOL   BL BLB PREB CLAMP VDD VSSH 0 precharge
 * ---------------------------------------------------------------------------
 XINVQ  QBN Q  VDDV VSSV VFB VDDA 0 dminv
 XINVQB QN  QB VDDV VSSV VFB VDDA 0 dminv
-VNA    QBN QB 0
-VNB    QN  Q  0
+* One DC sweep of VX walks the noise through all four flips, because each dc
+* command would start again from a new operating point. Each leg crosses the
+* bistable half where its flip cannot lie in 10 mV steps, and the half where
+* it can in 1 mV steps, so the flip points are those of a 1 mV sweep.
+VX     X   0  0
+BNA    QBN QB V = pwl(v(X), 0, -0.4, 0.04, 0, 0.44, 0.4, 0.48, 0, 0.88, -0.4, 0.92, 0, 1.84, 0)
+BNB    QN  Q  V = pwl(v(X), 0, 0, 0.92, 0, 0.96, 0.4, 1.0, 0, 1.4, -0.4, 1.44, 0, 1.84, 0.4)
 * pass nMOS as in cell10t
 XPASS  BL  WL Q  0 sg13_lv_nmos w=0.15u l=0.18u
 XPASSB BLB WL QB 0 sg13_lv_nmos w=0.15u l=0.18u
@@ -68,34 +73,65 @@ XPASSB BLB WL QB 0 sg13_lv_nmos w=0.15u l=0.18u
 .nodeset v(xctrl.inb)=0 v(xctrl.inbf)={vdd}
 
 .control
-save v(q) v(qb)
+save v(x) v(q) v(qb) v(qbn) v(qn)
+dc vx 0 1.84 1m
 
-* A sweep that starts in the forced state and flips once spends a share of its
-* points on each side; that share gives the flip point even when the cell never
-* holds the forced state (-0.4 V) or never flips (+0.4 V), where a measure
-* would find no crossing.
-dc vna -0.4 0.4 1m
-let flip_a1 = -0.4 + 0.001 * length(v(q)) * mean(v(q) gt v(qb)) - 0.0005
-dc vna 0.4 -0.4 -1m
-let flip_a0 = 0.4 - 0.001 * length(v(q)) * mean(v(q) lt v(qb)) + 0.0005
-dc vnb -0.4 0.4 1m
-let flip_b0 = -0.4 + 0.001 * length(v(q)) * mean(v(q) lt v(qb)) - 0.0005
-dc vnb 0.4 -0.4 -1m
-let flip_b1 = 0.4 - 0.001 * length(v(q)) * mean(v(q) gt v(qb)) + 0.0005
-print dc1.flip_a1 dc2.flip_a0 dc3.flip_b0 dc4.flip_b1
+* Each leg starts where only its forced state exists. A flip lies halfway
+* between the first point out of that state and the point before it, and a
+* leg that never leaves that state, or never holds it, reads its end.
+let na = v(qbn) - v(qb)
+let nb = v(qn) - v(q)
+let high = v(q) gt v(qb)
+let low = 1 - high
+let leg_a1 = v(x) lt 0.4405
+let leg_a0 = (v(x) gt 0.4395) * (v(x) lt 0.8805)
+let leg_b1 = (v(x) gt 0.9595) * (v(x) lt 1.4005)
+let leg_b0 = v(x) gt 1.3995
 
-* worst of both states and both sides; each dc run has its own plot
-let qsnm = dc1.flip_a1
-if -dc2.flip_a0 < qsnm
-  let qsnm = -dc2.flip_a0
+* rising legs
+let held = leg_a1 * high
+let left = leg_a1 * low
+let first = vecmin(na * left + 0.401 * (1 - left))
+let held = held * (na lt first)
+let flip_a1 = (vecmax(na * held - 0.401 * (1 - held)) + first) / 2
+let held = leg_b0 * low
+let left = leg_b0 * high
+let first = vecmin(nb * left + 0.401 * (1 - left))
+let held = held * (nb lt first)
+let flip_b0 = (vecmax(nb * held - 0.401 * (1 - held)) + first) / 2
+
+* falling legs
+let held = leg_a0 * low
+let left = leg_a0 * high
+let first = vecmax(na * left - 0.401 * (1 - left))
+let held = held * (na gt first)
+let flip_a0 = (vecmin(na * held + 0.401 * (1 - held)) + first) / 2
+let held = leg_b1 * high
+let left = leg_b1 * low
+let first = vecmax(nb * left - 0.401 * (1 - left))
+let held = held * (nb gt first)
+let flip_b1 = (vecmin(nb * held + 0.401 * (1 - held)) + first) / 2
+print flip_a1 flip_a0 flip_b0 flip_b1
+
+* worst of both states and both sides
+let qsnm = flip_a1
+if -flip_a0 < qsnm
+  let qsnm = -flip_a0
 end
-if dc3.flip_b0 < qsnm
-  let qsnm = dc3.flip_b0
+if flip_b0 < qsnm
+  let qsnm = flip_b0
 end
-if -dc4.flip_b1 < qsnm
-  let qsnm = -dc4.flip_b1
+if -flip_b1 < qsnm
+  let qsnm = -flip_b1
 end
-let qsnm_mv = 1000 * qsnm
-print qsnm_mv
+
+* a sweep cut short by a point that failed to converge gives no flip point
+if length(v(x)) eq 1841
+  let qsnm_mv = 1000 * qsnm
+  print qsnm_mv
+else
+  echo hold: the sweep ended early
+  echo qsnm_mv = failed
+end
 .endc
 .end

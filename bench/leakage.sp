@@ -128,7 +128,9 @@ VPBLB14 BLBP14  BLB14  0
 VPBL15  BLP15  BL15   0
 VPBLB15 BLBP15  BLB15  0
 
-.tran 1n 30000n 0 20n
+* The windows are settled, so a 100 ns step limit reads the same figures as
+* 20 ns in half the time (doc/ci-options.rst).
+.tran 1n 30000n 0 100n
 .control
 save i(vnw) i(vps1) i(vps2) i(vctl) i(vps3) i(vps4) i(vclp) i(vdd) i(vddlk) i(vsshk) v(vddl) v(vssh) v(vddlk) v(vsshk) v(vdd) i(vpblk) v(blk)
 save i(vpbl0) i(vpblb0) i(vpbl1) i(vpblb1) i(vpbl2) i(vpblb2) i(vpbl3) i(vpblb3) i(vpbl4) i(vpblb4) i(vpbl5) i(vpblb5) i(vpbl6) i(vpblb6) i(vpbl7) i(vpblb7) i(vpbl8) i(vpblb8) i(vpbl9) i(vpblb9) i(vpbl10) i(vpblb10) i(vpbl11) i(vpblb11) i(vpbl12) i(vpblb12) i(vpbl13) i(vpblb13) i(vpbl14) i(vpblb14) i(vpbl15) i(vpblb15)

@@ -47,49 +47,73 @@ XCOL   BL BLB PREB CLAMP VDD VSSH 0 precharge
 * ---------------------------------------------------------------------------
 XINVQ  QBN Q  VDDV VSSV VFB VDDA 0 dminv
 XINVQB QN  QB VDDV VSSV VFB VDDA 0 dminv
-VNA    QBN QB 0
-VNB    QN  Q  0
+* One DC sweep of VX walks the noise through all four flips, as in the hold
+* bench: 10 mV steps where a leg's flip cannot lie and 1 mV steps where it can.
+VX     X   0  0
+BNA    QBN QB V = pwl(v(X), 0, -0.6, 0.06, 0, 0.66, 0.6, 0.72, 0, 1.32, -0.6, 1.38, 0, 2.76, 0)
+BNB    QN  Q  V = pwl(v(X), 0, 0, 1.38, 0, 1.44, 0.6, 1.5, 0, 2.1, -0.6, 2.16, 0, 2.76, 0.6)
 XPASS  BL  WL Q  0 sg13_lv_nmos w=0.15u l=0.18u
 XPASSB BLB WL QB 0 sg13_lv_nmos w=0.15u l=0.18u
 
 .control
-save v(q) v(qb)
+save v(x) v(q) v(qb) v(qbn) v(qn)
+dc vx 0 2.76 1m
 
-* Flip points come from the share of sweep points on each side, as in the
-* hold bench, so a cell that never holds or never flips reads the range end.
-dc vna -0.6 0.6 1m
-let flip_a1 = -0.6 + 0.001 * length(v(q)) * mean(v(q) gt v(qb)) - 0.0005
-let points = length(v(q))
-dc vna 0.6 -0.6 -1m
-let flip_a0 = 0.6 - 0.001 * length(v(q)) * mean(v(q) lt v(qb)) + 0.0005
-let points = length(v(q))
-dc vnb -0.6 0.6 1m
-let flip_b0 = -0.6 + 0.001 * length(v(q)) * mean(v(q) lt v(qb)) - 0.0005
-let points = length(v(q))
-dc vnb 0.6 -0.6 -1m
-let flip_b1 = 0.6 - 0.001 * length(v(q)) * mean(v(q) gt v(qb)) + 0.0005
-let points = length(v(q))
-print dc1.flip_a1 dc2.flip_a0 dc3.flip_b0 dc4.flip_b1
+* A flip lies halfway between the first point out of the forced state and
+* the point before it, and a leg that never leaves that state, or never
+* holds it, reads its end.
+let na = v(qbn) - v(qb)
+let nb = v(qn) - v(q)
+let high = v(q) gt v(qb)
+let low = 1 - high
+let leg_a1 = v(x) lt 0.6605
+let leg_a0 = (v(x) gt 0.6595) * (v(x) lt 1.3205)
+let leg_b1 = (v(x) gt 1.4395) * (v(x) lt 2.1005)
+let leg_b0 = v(x) gt 2.0995
 
-* a sweep cut short by a point that failed to converge gives no flip point
-let all_points = dc1.points + dc2.points + dc3.points + dc4.points
+* rising legs
+let held = leg_a1 * high
+let left = leg_a1 * low
+let first = vecmin(na * left + 0.601 * (1 - left))
+let held = held * (na lt first)
+let flip_a1 = (vecmax(na * held - 0.601 * (1 - held)) + first) / 2
+let held = leg_b0 * low
+let left = leg_b0 * high
+let first = vecmin(nb * left + 0.601 * (1 - left))
+let held = held * (nb lt first)
+let flip_b0 = (vecmax(nb * held - 0.601 * (1 - held)) + first) / 2
+
+* falling legs
+let held = leg_a0 * low
+let left = leg_a0 * high
+let first = vecmax(na * left - 0.601 * (1 - left))
+let held = held * (na gt first)
+let flip_a0 = (vecmin(na * held + 0.601 * (1 - held)) + first) / 2
+let held = leg_b1 * high
+let left = leg_b1 * low
+let first = vecmax(nb * left - 0.601 * (1 - left))
+let held = held * (nb gt first)
+let flip_b1 = (vecmin(nb * held + 0.601 * (1 - held)) + first) / 2
+print flip_a1 flip_a0 flip_b0 flip_b1
 
 * worst of both states and both sides
-let rnm = dc1.flip_a1
-if -dc2.flip_a0 < rnm
-  let rnm = -dc2.flip_a0
+let rnm = flip_a1
+if -flip_a0 < rnm
+  let rnm = -flip_a0
 end
-if dc3.flip_b0 < rnm
-  let rnm = dc3.flip_b0
+if flip_b0 < rnm
+  let rnm = flip_b0
 end
-if -dc4.flip_b1 < rnm
-  let rnm = -dc4.flip_b1
+if -flip_b1 < rnm
+  let rnm = -flip_b1
 end
-if all_points eq 4 * 1201
+
+* a sweep cut short by a point that failed to converge gives no flip point
+if length(v(x)) eq 2761
   let rnm_mv = 1000 * rnm
   print rnm_mv
 else
-  echo read_margin: a sweep ended early
+  echo read_margin: the sweep ended early
   echo rnm_mv = failed
 end
 .endc
