@@ -258,3 +258,79 @@ machine. The times of the same deck on 2026-12-24 are listed below.
 With all eight cores busy the run took 12 % longer than alone, and the
 sign-off run's cost of 325.7 core-minutes carries that load. No setting was
 changed for it.
+
+7. Sweeps and step limits of the short benches
+==============================================
+
+The hold and read-margin benches now sweep the noise through all four flips in
+one DC run of a helper source, where each bench had made four sweeps of 1 mV
+steps, each from a new operating point. Each leg crosses the half of its range
+where its flip cannot lie (the forced state's own side of zero) in 10 mV
+steps and the other half in 1 mV steps, so a flip on the 1 mV side is found on
+the same points as before. A flip point is the midpoint between the first
+point out of the forced state and the point before it, and a leg whose first
+point is already out of that state reads the range end. The old benches
+counted every point in the forced state wherever it lay, which gives the same
+figure when the cell holds and an arbitrary one when it never does. With the
+planted fault dminv_rail_swap both cell nodes sit near VDDL at every noise
+level (one nominal run at tt), and the bench now reads -400.5 mV there, where
+the sign-off run of 2024534 gave a mean of -306.4 mV over 40 samples. The leakage deck's step limit
+went from 20 ns to 100 ns, since its averaging windows are settled and the
+step is set by the mode changes and breakpoints elsewhere.
+
+Each change was run both ways with ``signoff sim`` on commit 55155df (old) and
+the working tree of 5344c14 (new) on 2026-12-24, on extracted tile, switches
+and CTRL driver, with up to eight runs sharing the cores. Times are the sums
+of the wall times of each bench's runs, taken from their files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corners, samples
+     - Figures
+     - Old (s)
+     - New (s)
+   * - hold, tt and sf_hot with their crossing rows, 40 samples (240 runs)
+     - all 240 equal
+     - 1010.4
+     - 700.9
+   * - hold, slow_cold, fast_hot and fs_hot with their crossing rows,
+       40 samples (360 runs)
+     - 359 equal; slow_cold at -20 C and 1.32 V, sample 27, 104.5 mV old
+       and 105.5 mV new
+     - 1526.2
+     - 1023.0
+   * - read_margin, fs_hot, 40 samples
+     - all 40 equal
+     - 212.7
+     - 141.0
+   * - leakage, slow_cold at 85 C: ratio_pct
+     - 16.024554 old, 16.024567 new
+     - 287
+     - 245
+   * - leakage, fs_hot at 85 C: ratio_pct
+     - 3.0188845 old, 3.0188847 new
+     - 91
+     - 47
+   * - leakage deck in the model bench, tt at 27 C, by hand:
+       retention_nw, ratio_pct
+     - 0.1131857 and 1.357010 old, 0.1131856 and 1.357008 new
+     - 209
+     - 162
+
+The one sample that moved did so by one step of the sweep, at the flip of
+state b0, which the new sweep reaches by continuation from the flip before it
+rather than from a new operating point. Its row, hold_mean_ss_cold_high, moves
+by 0.025 mV. The known answers of the leakage deck read the same both ways.
+
+The leakage deck spends most of its time in its first operating point, which
+ngspice reaches only by gmin stepping: 138 of 156 s at tt and 27 C. Neither a
+longer direct Newton iteration (``itl1=500``) nor skipping it (``noopiter``)
+saved more than 6 s, and source stepping (``gminsteps=0``) reached another
+operating point, from which retention_nw read 6 % higher after the same 30 us,
+so the deck keeps ngspice's default. Two other changes were tried and not
+taken up. A 5 ns step limit in the model's energy deck (in place of 1 ns) cut
+its time from 93 to 49 s but moved the entry energy by 6 %. A second hold sweep
+with 1 mV steps across a 30 mV window around each flip that a 10 mV sweep had
+found gave the same figures but saved only 0.3 s of 2.5 s a run, because the
+10 mV steps take more Newton iterations a point.

@@ -43,7 +43,7 @@ let p_vssh = -{vssh} * (i(vssvs) + i(vbls))
 let p_vdda = -{vdd} * i(vnws)
 let p_ret = p_vddl * (p_vddl gt 0) + p_vssh * (p_vssh gt 0) + p_vdda * (p_vdda gt 0)
 print p_ret
-* flip points from the share of sweep points on each side, as in bench/hold.sp
+* flip points from the share of sweep points on each side
 dc vna -{span} {span} 1m
 let flip_a1 = -{span} + 0.001 * length(v(q)) * mean(v(q) gt v(qb)) - 0.0005
 print flip_a1
