@@ -313,3 +313,85 @@ below.
 The fix raised VDDL from 0.63 V to 0.65 V, with VSSH at 0.35 V
 (doc/notes-macro.md, note 8). The figures for the 0.30 V cell are from the
 sign-off run named in the README, with PS2 as a transmission gate.
+
+5. Findings on retention with the domain off
+============================================
+
+The macro was measured with its clock stopped and CE low, and the plan to let
+VDD fall in retention behind an always-on island was reviewed. The findings
+are listed below with their state. Only T3 and T4 are closed; the island and
+everything that rests on it are not built yet and stand in
+``signoff/pending`` under the keys named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every gate driver of PS1 to PS4, the CTRL input and the clamp drivers
+       sit on VDD, so VDD must stay up through retention, and the periphery
+       leaks 282 of the macro's 285 nW at tt, 85 C.
+     - The macro's headline lost
+     - An always-on island on VDDAO with VDD_OK and RET_ACK.
+     - Not built yet: ``always-on-island``.
+   * - T2
+     - A domain reset opens all four switches and loses every bit.
+     - Blocks function
+     - The sequencer reads RET_ACK leaving reset and comes up in retention.
+     - Not built yet: ``seq-domain-reset``.
+   * - T3
+     - The leakage ratio at slow_cold is out of reach after four attempts.
+     - Breaks a limit
+     - None; the locked limits carry the attempts as out of reach.
+     - Row leakage_ratio in ``signoff/pending`` with its best figure,
+       16.0 % (doc/leakage.rst).
+   * - T4
+     - The architecture's block table gave control and ioreg fewer ports than
+       the built blocks.
+     - Records
+     - The table now gives WLON, CLAMP and HOLD and the latches closed by HOLD.
+     - The row architecture-ports left ``signoff/pending``.
+   * - T5
+     - Drivers and an always-on sequencer would leak more than the array.
+     - The macro's headline lost
+     - Only isolation gates, one state bit and the drivers on the island, as
+       transistor-level gates with thick-oxide or long-channel devices.
+     - Not built yet: ``always-on-island``, ``island-leakage``.
+   * - T6
+     - The island cannot see VDD, so a wake request with VDD off reaches the
+       dead periphery.
+     - Blocks function
+     - VDD_OK forces the retention values while VDD is not released.
+     - Not built yet: ``always-on-island``, ``seq-domain-reset``.
+   * - T7
+     - An island bench alone cannot fail when VDD ramps.
+     - A check that cannot fail
+     - The whole-macro retention bench ramps VDD; the planted fault is aimed
+       at a pswitch row with VDD ramped.
+     - Not built yet: ``retention-vdd-off``, ``fault-island``.
+   * - T8
+     - New whole-macro runs on a sign-off already at its budget.
+     - Breaks CI
+     - Slow ramps and standby share one run a corner at three corners; each
+       bench's cost stated before it runs.
+     - ``ci-budget`` and ``standby`` in ``signoff/pending``; this landing's
+       cuts are in doc/ci-options.rst, section 7.
+   * - T9
+     - Standby and break-even leave out the clock and VDD's recharge.
+     - A row can pass on the wrong quantity
+     - The order of events says when CLK may stop; break-even counts VDD's
+       recharge.
+     - Not built yet: ``standby``, ``model-standby``.
+   * - T10
+     - The rw and retention settings can stop on a time step at node VDDL
+       during a read (rw at sf_hot under xtrtol 7 alone; rw-mismatch sample
+       10 at tt).
+     - Breaks CI
+     - Cause not yet found.
+     - ``timestep-vddl`` in ``signoff/pending``; doc/ci-options.rst,
+       sections 3 and 5.
