@@ -279,8 +279,10 @@ went from 20 ns to 100 ns, since its averaging windows are settled and the
 step is set by the mode changes and breakpoints elsewhere.
 
 Each change was run both ways with ``signoff sim`` on commit 55155df (old) and
-the working tree of 5344c14 (new) on 2026-12-24, on extracted tile, switches
-and CTRL driver, with up to eight runs sharing the cores. Times are the sums
+the working tree of 5344c14 (new) on 2026-12-24, with up to eight runs
+sharing the cores. The hold and read_margin runs use a schematic cell on the
+extracted switches and CTRL driver, and the leakage runs the extracted array,
+switches and CTRL driver. Times are the sums
 of the wall times of each bench's runs, taken from their files.
 
 .. list-table::
