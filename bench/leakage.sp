@@ -46,7 +46,7 @@ RKNOWN VDDLK   VSSHK   100meg
 * bitline probe replica on its own clamp rail; 1 Gohm, also written below
 VSSHBS VSSHBS  0       {vssh_nom + dvret}
 RSSHB  VSSHBS  VSSHB   100
-XPCK   BLKP    BLBKP   PREB CLAMP VDD VSSHB 0 precharge
+XPCK   BLKP    BLBKP   PREB CLAMP VDD VDD VSSHB 0 precharge
 VPBLK  BLKP    BLK     0
 RBLK   BLK     0       1g
 
@@ -71,28 +71,28 @@ XWLDRV WLOFF   HIGH    VDD 0 sg13g2_inv_4
 * ---------------------------------------------------------------------------
 * array, switches, CTRL driver and column clamps
 * ---------------------------------------------------------------------------
-XSW    VDDAS VDD VDDLSW VSSHSW VSSSW VDDV VSSV S1 S2 S3 S4 pswitch
+XSW    VDDAS VDD VDD VDDLSW VSSHSW VSSSW VDDV VSSV S1 S2 S3 S4 pswitch
 XCTRL  ST VFB VDDLCT VDD 0 VNW ctrldrv
 XARR   BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 +      BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 +      WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF
 +      VDDV VSSV VFB VNW 0 array16x16
-XPC0   BLP0   BLBP0   PREB CLAMP VDD VSSHCL 0 precharge
-XPC1   BLP1   BLBP1   PREB CLAMP VDD VSSHCL 0 precharge
-XPC2   BLP2   BLBP2   PREB CLAMP VDD VSSHCL 0 precharge
-XPC3   BLP3   BLBP3   PREB CLAMP VDD VSSHCL 0 precharge
-XPC4   BLP4   BLBP4   PREB CLAMP VDD VSSHCL 0 precharge
-XPC5   BLP5   BLBP5   PREB CLAMP VDD VSSHCL 0 precharge
-XPC6   BLP6   BLBP6   PREB CLAMP VDD VSSHCL 0 precharge
-XPC7   BLP7   BLBP7   PREB CLAMP VDD VSSHCL 0 precharge
-XPC8   BLP8   BLBP8   PREB CLAMP VDD VSSHCL 0 precharge
-XPC9   BLP9   BLBP9   PREB CLAMP VDD VSSHCL 0 precharge
-XPC10  BLP10  BLBP10  PREB CLAMP VDD VSSHCL 0 precharge
-XPC11  BLP11  BLBP11  PREB CLAMP VDD VSSHCL 0 precharge
-XPC12  BLP12  BLBP12  PREB CLAMP VDD VSSHCL 0 precharge
-XPC13  BLP13  BLBP13  PREB CLAMP VDD VSSHCL 0 precharge
-XPC14  BLP14  BLBP14  PREB CLAMP VDD VSSHCL 0 precharge
-XPC15  BLP15  BLBP15  PREB CLAMP VDD VSSHCL 0 precharge
+XPC0   BLP0   BLBP0   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC1   BLP1   BLBP1   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC2   BLP2   BLBP2   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC3   BLP3   BLBP3   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC4   BLP4   BLBP4   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC5   BLP5   BLBP5   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC6   BLP6   BLBP6   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC7   BLP7   BLBP7   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC8   BLP8   BLBP8   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC9   BLP9   BLBP9   PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC10  BLP10  BLBP10  PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC11  BLP11  BLBP11  PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC12  BLP12  BLBP12  PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC13  BLP13  BLBP13  PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC14  BLP14  BLBP14  PREB CLAMP VDD VDD VSSHCL 0 precharge
+XPC15  BLP15  BLBP15  PREB CLAMP VDD VDD VSSHCL 0 precharge
 
 * bitline probes at the array's ports
 VPBL0   BLP0   BL0    0
@@ -199,6 +199,10 @@ let ret1  = rail_vdda * vdda_r1 * (vdda_r1 gt 0) + rail_vddl * vddl_r1 * (vddl_r
 let ret2  = rail_vdda * vdda_r2 * (vdda_r2 gt 0) + rail_vddl * vddl_r2 * (vddl_r2 gt 0) + rail_vssh * vssh_r2 * (vssh_r2 gt 0) + blrt2
 let idle_nw      = 1e9 * (idle1 + idle2) / 2
 let retention_nw = 1e9 * (ret1 + ret2) / 2
+* the current that the rails deliver into the array in retention
+let cur1 = vdda_r1 * (vdda_r1 gt 0) + vddl_r1 * (vddl_r1 gt 0) + vssh_r1 * (vssh_r1 gt 0) + bl_r1 * (bl_r1 gt 0)
+let cur2 = vdda_r2 * (vdda_r2 gt 0) + vddl_r2 * (vddl_r2 gt 0) + vssh_r2 * (vssh_r2 gt 0) + bl_r2 * (bl_r2 gt 0)
+let retention_na = 1e9 * (cur1 + cur2) / 2
 let idle_cell_pw = 1000 * idle_nw / 256
 let bitline_idle_nw = 1e9 * (blid1 + blid2) / 2
 let bitline_ret_nw  = 1e9 * (blrt1 + blrt2) / 2
@@ -222,7 +226,7 @@ let periphery_idle_nw = 1e9 * rail_vdda * periph_idle
 let periphery_ret_nw  = 1e9 * rail_vdda * periph_ret
 let clamp_idle_na = 1e9 * clamp_idle_a
 let clamp_ret_na  = 1e9 * clamp_ret_a
-print idle_nw retention_nw idle_cell_pw window_idle_pct window_ret_pct known_err_pct
+print idle_nw retention_nw retention_na idle_cell_pw window_idle_pct window_ret_pct known_err_pct
 print bitline_idle_nw bitline_ret_nw bitline_idle_na bitline_ret_na known_bl_idle_pct known_bl_ret_pct
 print clamp_idle_na clamp_ret_na
 print ps1_idle_na ps1_ret_na ps2_idle_na ps2_ret_na ps3_idle_na ps3_ret_na ps4_idle_na ps4_ret_na

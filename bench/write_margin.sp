@@ -39,9 +39,9 @@ XWLDRV WL     0      VDD 0 sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * switches, CTRL driver and column
 * ---------------------------------------------------------------------------
-XSW    VDDA VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
+XSW    VDDA VDD VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
 XCTRL  ST VFB VDDL VDD 0 VDDA ctrldrv
-XCOL   BL BLB PREB CLAMP VDD VSSH 0 precharge
+XCOL   BL BLB PREB CLAMP VDD VDD VSSH 0 precharge
 XWD    BL BLB D WE VDD 0 wdriver
 
 * ---------------------------------------------------------------------------

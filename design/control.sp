@@ -5,7 +5,7 @@
 * while the clock is gated or in its low phase after WLEN has fallen, or WLEN
 * can be cut short.
 
-.subckt control CLK WE WLON CLAMP WLEN PREB SAE WEN HOLD VDD VSS
+.subckt control CLK WE WLON CLAMP WLEN PREN PREB SAE WEN HOLD VDD VSS
 
 * qualifiers, static during an access
 XWLONB   WLONB   WLON                       VDD VSS  sg13g2_inv_1
@@ -16,10 +16,9 @@ XWEB     WEB     WE                         VDD VSS  sg13g2_inv_1
 * precharge
 * ----------------------------------------------------------------------------
 * PREB stays high while the clock, WLEN or WEN is high, and always in CLAMP.
-* double strength to drive the PREB inverter in one stage
+* Its inverter is in the always-on island, so that the precharge gates stay
+* high while VDD is off; double strength to drive it in one stage.
 XPREN    PREN    CLAMP  CLK  WLEN  WEN      VDD VSS  sg13g2_nor4_2
-* 30 fF of precharge gates and 14 fF of wire
-XPREB    PREB    PREN                       VDD VSS  sg13g2_inv_8
 
 * ----------------------------------------------------------------------------
 * wordline enable

@@ -3,13 +3,13 @@
 * ============================================================================
 * IN high puts V_FB at VDDL (Schmitt-trigger mode), low at 0 (normal mode).
 
-.subckt ctrldrv IN VFB VDDL VDD VSS VNW
+.subckt ctrldrv IN VFB VDDL VDDAO VSS VNW
 
-* gate drive on VDD
-XGAP  INB  IN   VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u
-XGAN  INB  IN   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XGBP  INBF INB  VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u
-XGBN  INBF INB  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* gate drive on the always-on VDDAO, thick oxide where off in retention
+XGAP  INB  IN   VDDAO VDDAO sg13_hv_pmos w=1.5u  l=0.4u
+XGAN  INB  IN   VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u
+XGBP  INBF INB  VDDAO VDDAO sg13_lv_pmos w=0.5u  l=0.13u
+XGBN  INBF INB  VSS   VSS   sg13_hv_nmos w=1.0u  l=0.45u
 
 * CTRL inverter; its gate is 0.6 V above VDDL when off, so width costs no leakage
 XCTP  VFB  INB  VDDL VNW  sg13_lv_pmos w=4u    l=0.13u ng=2

@@ -1,31 +1,38 @@
 * ============================================================================
 * pswitch.sp  header and footer power switches PS1 to PS4
 * ============================================================================
-* S1..S4 high turn the switch on. Every gate driver sits on VDD, so VDDA
-* feeds only PS1 and the n-wells.
+* S1..S4 high turn the switch on. The gate drivers sit on the always-on
+* VDDAO, with thick oxide wherever a device is off in retention and for the
+* two wide ones that are on, whose thin gates would leak. The output stage of
+* PS3 stays on VDD. At 0 V it can only hold G3 low, PS3's retention value,
+* and its wide pMOS then leaks nothing.
 
-.subckt pswitch VDDA VDD VDDL VSSH VSS VDDV VSSV S1 S2 S3 S4
+.subckt pswitch VDDA VDDAO VDD VDDL VSSH VSS VDDV VSSV S1 S2 S3 S4
 
 * ---------------------------------------------------------------------------
 * gate drivers
 * ---------------------------------------------------------------------------
-XG1P  G1   S1  VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XG1N  G1   S1  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+* PS1 off in retention
+XG1P  G1   S1  VDDAO VDDAO sg13_hv_pmos w=2.0u l=0.4u
+XG1N  G1   S1  VSS   VSS   sg13_hv_nmos w=4.0u l=0.45u
 
-XG2AP G2B  S2  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
-XG2AN G2B  S2  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XG2BP G2   G2B VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
-XG2BN G2   G2B VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+* PS2 on in retention
+XG2AP G2B  S2  VDDAO VDDAO sg13_hv_pmos w=1.0u l=0.4u
+XG2AN G2B  S2  VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u
+XG2BP G2   G2B VDDAO VDDAO sg13_lv_pmos w=0.3u l=0.13u
+XG2BN G2   G2B VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u
 
-XG3AP G3B  S3  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
-XG3AN G3B  S3  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XG3BP G3   G3B VDD  VDD  sg13_lv_pmos w=4.0u l=0.13u
-XG3BN G3   G3B VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u
+* PS3 off in retention
+XG3AP G3B  S3  VDDAO VDDAO sg13_lv_pmos w=0.5u l=0.13u
+XG3AN G3B  S3  VSS   VSS   sg13_hv_nmos w=1.0u l=0.45u
+XG3BP G3   G3B VDD   VDD   sg13_lv_pmos w=4.0u l=0.13u
+XG3BN G3   G3B VSS   VSS   sg13_hv_nmos w=2.0u l=0.45u
 
-XG4AP G4B  S4  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
-XG4AN G4B  S4  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XG4BP G4   G4B VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
-XG4BN G4   G4B VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+* PS4 on in retention
+XG4AP G4B  S4  VDDAO VDDAO sg13_hv_pmos w=1.0u l=0.4u
+XG4AN G4B  S4  VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u
+XG4BP G4   G4B VDDAO VDDAO sg13_lv_pmos w=0.3u l=0.13u
+XG4BN G4   G4B VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u
 
 * ---------------------------------------------------------------------------
 * switches

@@ -5,15 +5,16 @@
 * drives X, and Icarus takes 0-X-1 as two edges, so a clock edge would step the
 * sequencer twice.
 
-.subckt seqio CLK RST_N RET READY WLON CLAMP S1 S2 S3 S4 ST VDD VSS
+.subckt seqio CLK RST_N RET VDD_OK RET_ACK READY WLON CLAMP S1 S2 S3 S4 ST VDD VSS
 
 * inputs
-AIN    [%vd(CLK VSS) %vd(RST_N VSS) %vd(RET VSS)] [clk_d rst_n_d ret_d] seqio_in
+AIN    [%vd(CLK VSS) %vd(RST_N VSS) %vd(RET VSS) %vd(VDD_OK VSS) %vd(RET_ACK VSS)]
++      [clk_d rst_n_d ret_d vdd_ok_d ret_ack_d] seqio_in
 .model seqio_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5}
 + rise_delay=1p fall_delay=1p
 
 * sequencer
-ASEQ   [clk_d rst_n_d ret_d]
+ASEQ   [clk_d rst_n_d ret_d vdd_ok_d ret_ack_d]
 +      [ready_d wlon_d clamp_d s1_d s2_d s3_d s4_d st_d] seqio_rtl
 .model seqio_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sawram_seq.vvp"]
 + delay=10p

@@ -336,3 +336,35 @@ its time from 93 to 49 s but moved the entry energy by 6 %. A second hold sweep
 with 1 mV steps across a 30 mV window around each flip that a 10 mV sweep had
 found gave the same figures but saved only 0.3 s of 2.5 s a run, because the
 10 mV steps take more Newton iterations a point.
+
+8. Supplies of the always-on island
+===================================
+
+The whole-macro benches where VDD stays up first tied VDDAO and VDD_OK to VDDA
+through 0 V sources. The access run at tt then took 29,945 Newton iterations
+for its first 20 ns, against 2,039 for the first 60 ns before the island, with
+time steps near 30 ps throughout. The runs below are the access deck at tt cut
+to its first 14 ns, run by hand from the signoff run folder, one thread each.
+The island was replaced by straight connections in the middle two, to find
+what was left once the island itself was out of the way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (folder under /tmp/bis)
+     - Newton iterations, 0 to 14 ns
+   * - before the island (S_old)
+     - 470
+   * - island bypassed, VDDAO and VDD_OK through 0 V sources from VDDA (S_B)
+     - 3,238
+   * - the same with the old switches and CTRL driver (S_I)
+     - 3,235
+   * - the same with the sequencer of three inputs (S_BE)
+     - 3,334
+   * - island bypassed, VDDAO and VDD_OK on sources of their own (S_BV)
+     - 481
+
+Only the sources made the difference, so the benches now give VDDAO and VDD_OK
+sources of their own at VDDA's level, which is the same circuit for ideal
+sources. The power bench adds VDDAO's power to its sum. Why ngspice converged
+so badly with the 0 V sources was not found.

@@ -319,9 +319,8 @@ sign-off run named in the README, with PS2 as a transmission gate.
 
 The macro was measured with its clock stopped and CE low, and the plan to let
 VDD fall in retention behind an always-on island was reviewed. The findings
-are listed below with their state. Only T3 and T4 are closed; the island and
-everything that rests on it are not built yet and stand in
-``signoff/pending`` under the keys named.
+are listed below with the test or run that covers each. The standby parts of
+T8 and T9 are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -337,13 +336,20 @@ everything that rests on it are not built yet and stand in
        sit on VDD, so VDD must stay up through retention, and the periphery
        leaks 282 of the macro's 285 nW at tt, 85 C.
      - The macro's headline lost
-     - An always-on island on VDDAO with VDD_OK and RET_ACK.
-     - Not built yet: ``always-on-island``.
+     - The always-on island on VDDAO with VDD_OK and RET_ACK
+       (doc/notes-island.md); the switch drivers, the CTRL input, the clamp,
+       hold-off and precharge gate drivers and the precharge wells moved onto
+       it.
+     - The retention bench takes VDD to 0 V inside its hold at every corner
+       (rows retention, wake, vdd_off_vddv, vdd_off_vssv, vdd_off_vfb,
+       vdd_off_wordline).
    * - T2
      - A domain reset opens all four switches and loses every bit.
      - Blocks function
-     - The sequencer reads RET_ACK leaving reset and comes up in retention.
-     - Not built yet: ``seq-domain-reset``.
+     - The sequencer reads RET_ACK leaving reset and comes up in retention;
+       the island holds the switches while VDD_OK is low.
+     - bench/seq cases domain_reset_* in every state and power_up_ack_high;
+       the retention bench asserts the domain's reset while VDD is off.
    * - T3
      - The leakage ratio at slow_cold is out of reach after four attempts.
      - Breaks a limit
@@ -360,38 +366,42 @@ everything that rests on it are not built yet and stand in
      - Drivers and an always-on sequencer would leak more than the array.
      - The macro's headline lost
      - Only isolation gates, one state bit and the drivers on the island, as
-       transistor-level gates with thick-oxide or long-channel devices.
-     - Not built yet: ``always-on-island``, ``island-leakage``.
+       thick-oxide transistor-level gates; the sequencer stays on VDD.
+     - Goals island_share_tt and island_share_fast_hot (island bench against
+       the leakage bench, at most half), printed at every corner; the dead
+       rail's goals deadrail_share_* at every corner.
    * - T6
      - The island cannot see VDD, so a wake request with VDD off reaches the
        dead periphery.
      - Blocks function
-     - VDD_OK forces the retention values while VDD is not released.
-     - Not built yet: ``always-on-island``, ``seq-domain-reset``.
+     - VDD_OK forces the retention values while VDD is not released; the
+       sequencer waits in retention for VDD_OK.
+     - bench/seq cases wake_waits, wake_withdrawn and power_up_ack_low; the
+       retention bench raises VDD_OK before RET falls.
    * - T7
      - An island bench alone cannot fail when VDD ramps.
      - A check that cannot fail
      - The whole-macro retention bench ramps VDD; the planted fault is aimed
        at a pswitch row with VDD ramped.
-     - Not built yet: ``retention-vdd-off``, ``fault-island``.
+     - Rows vdd_off_* of the retention bench; fault ps1_driver_on_vdd caught
+       by row vdd_off_vddv of signoff/pswitch.toml.
    * - T8
      - New whole-macro runs on a sign-off already at its budget.
      - Breaks CI
-     - Slow ramps and standby share one run a corner at three corners; each
-       bench's cost stated before it runs.
-     - ``ci-budget`` and ``standby`` in ``signoff/pending``; this landing's
-       cuts are in doc/ci-options.rst, section 7.
+     - The 100 ns ramps ride inside the retention bench's existing hold, so
+       they add no simulated time; slow ramps and standby are to share one
+       run a corner at three corners.
+     - ``ci-budget`` and ``standby`` in ``signoff/pending``; README, CI time.
    * - T9
      - Standby and break-even leave out the clock and VDD's recharge.
      - A row can pass on the wrong quantity
-     - The order of events says when CLK may stop; break-even counts VDD's
-       recharge.
-     - Not built yet: ``standby``, ``model-standby``.
+     - The datasheet's order of events says when CLK may stop and when it
+       must run; break-even on VDD's recharge is still to be built.
+     - ``standby`` and ``model-standby`` in ``signoff/pending``.
    * - T10
      - The rw and retention settings can stop on a time step at node VDDL
        during a read (rw at sf_hot under xtrtol 7 alone; rw-mismatch sample
        10 at tt).
      - Breaks CI
-     - Cause not yet found.
-     - ``timestep-vddl`` in ``signoff/pending``; doc/ci-options.rst,
-       sections 3 and 5.
+     - TIMESTEP_FIX
+     - TIMESTEP_COVER

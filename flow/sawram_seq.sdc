@@ -30,6 +30,16 @@ set_input_delay -clock clk -max 5.0 [get_ports ret]
 set_input_delay -clock clk -min 0.0 [get_ports ret]
 
 # -----------------------------------------------------------------------------
+# Always-on inputs
+# -----------------------------------------------------------------------------
+
+# vdd_ok and ret_ack come from the island on VDDAO with no relation to clk, and
+# each enters a two-stage synchroniser. They get the bounds of ret, which leave
+# the first stage the same budget and keep the ports timed for check_setup.
+set_input_delay -clock clk -max 5.0 [get_ports {vdd_ok ret_ack}]
+set_input_delay -clock clk -min 0.0 [get_ports {vdd_ok ret_ack}]
+
+# -----------------------------------------------------------------------------
 # Outputs to the gate drivers
 # -----------------------------------------------------------------------------
 
@@ -50,9 +60,10 @@ set_output_delay -clock clk -clock_fall -min -0.4 -add_delay [all_outputs]
 # an arc the timer does not follow. Its release is bounded to half a period, so
 # every register sees it in the same phase of clk and only the synchroniser can
 # catch it at an edge. Until the synchroniser lets go, the state and output
-# registers have their reset values at D, and ret_sampled is not read before
-# ACTIVE. The zero input delay just gives the port a clock. The bound replaces
-# the recovery check, and removal is not checked.
+# registers have their reset values at D, and ret_sampled and the second stages
+# of vdd_ok and ret_ack are not read before the third falling edge. The zero
+# input delay just gives the port a clock. The bound replaces the recovery
+# check, and removal is not checked.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -425,43 +425,52 @@ def tap(channel, side, kind, x, net):
 
 def draw_pswitch(layout):
     cell = layout.create_cell("pswitch")
-    tracks = ["VDD", "VDDA", "S1", "S2", "S3", "S4", "G1", "G2B", "G2", "G3B", "G3", "G4B", "G4",
+    tracks = ["VDD", "VDDAO", "VDDA", "S1", "S2", "S3", "S4", "G1", "G2B", "G2", "G3B", "G3", "G4B", "G4",
               "VDDV", "VDDL", "VSSV", "VSSH", "VSS"]
     channel = Channel(cell, tracks)
 
-    # gate drivers on VDD, pMOS over nMOS
+    # Gate drivers on VDDAO. Each nMOS sits 1.6 um right of its pMOS, because
+    # thin and thick devices of one column would put their drains at
+    # different x, too close for two Metal1 drops.
     x = 1.6
-    tap(channel, "p", "ntap1", 0.0, "VDD")
+    tap(channel, "p", "ntap1", 0.0, "VDDAO")
     tap(channel, "n", "ptap1", 0.0, "VSS")
-    drivers = [("0.3u", "0.15u", "S2", "G2B"), ("0.3u", "0.15u", "G2B", "G2"),
-               ("2.0u", "1.0u", "S1", "G1"),
-               ("0.5u", "0.3u", "S3", "G3B"), ("4.0u", "2.0u", "G3B", "G3"),
-               ("0.3u", "0.15u", "S4", "G4B"), ("0.3u", "0.15u", "G4B", "G4")]
-    for wp, wn, gate, out in drivers:
-        row_transistor(channel, "p", "pmos", wp, "0.13u", 1, x, gate, ["VDD", out], well="VDD")
-        row_transistor(channel, "n", "nmos", wn, "0.13u", 1, x, gate, ["VSS", out])
-        x += 1.6
+    drivers = [(("pmosHV", "1.0u", "0.4u"), ("nmos", "0.15u", "0.13u"), "S2", "G2B"),
+               (("pmos", "0.3u", "0.13u"), ("nmosHV", "0.5u", "0.45u"), "G2B", "G2"),
+               (("pmosHV", "2.0u", "0.4u"), ("nmosHV", "4.0u", "0.45u"), "S1", "G1"),
+               (("pmos", "0.5u", "0.13u"), ("nmosHV", "1.0u", "0.45u"), "S3", "G3B"),
+               (("pmosHV", "1.0u", "0.4u"), ("nmos", "0.15u", "0.13u"), "S4", "G4B"),
+               (("pmos", "0.3u", "0.13u"), ("nmosHV", "0.5u", "0.45u"), "G4B", "G4")]
+    for (pkind, wp, lp), (nkind, wn, ln), gate, out in drivers:
+        row_transistor(channel, "p", pkind, wp, lp, 1, x, gate, ["VDDAO", out], well="VDDAO")
+        row_transistor(channel, "n", nkind, wn, ln, 1, x + 1.6, gate, ["VSS", out])
+        x += 3.6
+
+    # PS3 output stage on VDD, its well 1.8 um clear of the others (NW.b1)
+    tap(channel, "p", "ntap1", 24.0, "VDD")
+    row_transistor(channel, "p", "pmos", "4.0u", "0.13u", 1, 25.6, "G3B", ["VDD", "G3"], well="VDD")
+    row_transistor(channel, "n", "nmosHV", "2.0u", "0.45u", 1, 27.2, "G3B", ["VSS", "G3"])
 
     # retention switches, PS2 as a transmission gate beside PS4
-    tap(channel, "p", "ntap1", 15.8, "VDDA")
-    tap(channel, "n", "ptap1", 15.8, "VSS")
-    row_transistor(channel, "p", "pmos", "4u", "0.13u", 2, 17.4, "G2B", ["VDDV", "VDDL"], well="VDDA", drop=0.1)
-    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 17.4, "G2", ["VDDV", "VDDL"], drop=1.3)
-    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 19.6, "G4", ["VSSV", "VSSH"])
+    tap(channel, "p", "ntap1", 30.0, "VDDA")
+    tap(channel, "n", "ptap1", 30.0, "VSS")
+    row_transistor(channel, "p", "pmos", "4u", "0.13u", 2, 31.6, "G2B", ["VDDV", "VDDL"], well="VDDA", drop=0.1)
+    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 31.6, "G2", ["VDDV", "VDDL"], drop=1.3)
+    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 33.8, "G4", ["VSSV", "VSSH"])
 
     # PS1 over PS3, each in two halves mirrored about its middle
-    x = 22.2
+    x = 36.4
     for mirror in (False, True):
         half = row_transistor(channel, "p", "pmosHV", "20u", "0.4u", 4, x, "G1", ["VDDA", "VDDV"],
                           well="VDDA", mirror=mirror)
         x = half.right + 1.0
-    x = 21.8
+    x = 36.0
     for mirror in (False, True):
         half = row_transistor(channel, "n", "nmosHV", "60u", "0.45u", 12, x, "G3", ["VSS", "VSSV"], mirror=mirror)
         x = half.right + 0.6
     tap(channel, "n", "ptap1", x + 0.8, "VSS")
 
-    channel.finish(["VDDA", "VDD", "VDDL", "VSSH", "VSS", "VDDV", "VSSV", "S1", "S2", "S3", "S4"])
+    channel.finish(["VDDA", "VDDAO", "VDD", "VDDL", "VSSH", "VSS", "VDDV", "VSSV", "S1", "S2", "S3", "S4"])
     return cell
 
 
@@ -471,25 +480,25 @@ def draw_pswitch(layout):
 
 def draw_ctrldrv(layout):
     cell = layout.create_cell("ctrldrv")
-    tracks = ["VDD", "VNW", "IN", "INB", "INBF", "VFB", "VDDL", "VSS"]
+    tracks = ["VDDAO", "VNW", "IN", "INB", "INBF", "VFB", "VDDL", "VSS"]
     channel = Channel(cell, tracks)
 
-    # gate drive on VDD
-    tap(channel, "p", "ntap1", 0.0, "VDD")
+    # gate drive on VDDAO, thick oxide where off in retention, each nMOS
+    # beside its pMOS as in the switches
+    tap(channel, "p", "ntap1", 0.0, "VDDAO")
     tap(channel, "n", "ptap1", 0.0, "VSS")
-    x = 1.6
-    for gate, out in [("IN", "INB"), ("INB", "INBF")]:
-        row_transistor(channel, "p", "pmos", "0.5u", "0.13u", 1, x, gate, ["VDD", out], well="VDD")
-        row_transistor(channel, "n", "nmos", "0.3u", "0.13u", 1, x, gate, ["VSS", out])
-        x += 1.6
+    row_transistor(channel, "p", "pmosHV", "1.5u", "0.4u", 1, 1.6, "IN", ["VDDAO", "INB"], well="VDDAO")
+    row_transistor(channel, "n", "nmos", "0.3u", "0.13u", 1, 3.2, "IN", ["VSS", "INB"])
+    row_transistor(channel, "p", "pmos", "0.5u", "0.13u", 1, 5.2, "INB", ["VDDAO", "INBF"], well="VDDAO")
+    row_transistor(channel, "n", "nmosHV", "1.0u", "0.45u", 1, 6.8, "INB", ["VSS", "INBF"])
 
     # CTRL inverter over its thick-oxide pull-down, then the boost
-    tap(channel, "p", "ntap1", 8.0, "VNW")
-    row_transistor(channel, "p", "pmos", "4u", "0.13u", 2, 10.0, "INB", ["VFB", "VDDL"], well="VNW", drop=0.4)
-    row_transistor(channel, "n", "nmosHV", "1.0u", "0.45u", 1, 10.0, "INB", ["VFB", "VSS"], drop=0.4)
-    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 12.6, "INBF", ["VFB", "VDDL"])
+    tap(channel, "p", "ntap1", 9.6, "VNW")
+    row_transistor(channel, "p", "pmos", "4u", "0.13u", 2, 11.6, "INB", ["VFB", "VDDL"], well="VNW", drop=0.4)
+    row_transistor(channel, "n", "nmosHV", "1.0u", "0.45u", 1, 11.6, "INB", ["VFB", "VSS"], drop=0.4)
+    row_transistor(channel, "n", "nmos", "2u", "0.13u", 1, 14.2, "INBF", ["VFB", "VDDL"])
 
-    channel.finish(["IN", "VFB", "VDDL", "VDD", "VSS", "VNW"])
+    channel.finish(["IN", "VFB", "VDDL", "VDDAO", "VSS", "VNW"])
     return cell
 
 

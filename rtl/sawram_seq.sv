@@ -10,6 +10,8 @@ module sawram_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic ret,
+    input  logic vdd_ok,
+    input  logic ret_ack,
     output logic ready,
     output logic wl_en,
     output logic clamp,
@@ -55,6 +57,8 @@ module sawram_seq #(
     logic                  ret_sampled;
     logic [1:0]            release_sync;
     logic                  released;
+    logic [1:0]            vdd_ok_sync, ret_ack_sync;
+    logic                  domain_up, retained;
 
     // ret sampling
     always_ff @(posedge clk or negedge rst_n)
@@ -72,12 +76,33 @@ module sawram_seq #(
 
     assign released = release_sync[1];
 
+    // always-on inputs
+    // vdd_ok and ret_ack come from the island on VDDAO, asynchronous to clk.
+    // Two rising edges pass between the first and third falling edges after
+    // the reset release, so both second stages hold their inputs by the time
+    // RESET first reads them.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            vdd_ok_sync  <= 2'b00;
+            ret_ack_sync <= 2'b00;
+        end else begin
+            vdd_ok_sync  <= {vdd_ok_sync[0], vdd_ok};
+            ret_ack_sync <= {ret_ack_sync[0], ret_ack};
+        end
+
+    assign domain_up = vdd_ok_sync[1];
+    assign retained  = ret_ack_sync[1];
+
     // next state
     always_comb begin
         next       = state;
         next_count = '0;
         case (state)
-            RESET:    if (released) next = RELEASE;
+            RESET:
+                if (released && retained)
+                    next = RETAIN;
+                else if (released && domain_up)
+                    next = RELEASE;
             ACTIVE:   if (ret_sampled) next = GATE;
             GATE:     next = ISOLATE;
             ISOLATE:  next = SCHMITT;
@@ -87,7 +112,7 @@ module sawram_seq #(
                 else
                     next_count = count + 1'b1;
             CUT:      next = RETAIN;
-            RETAIN:   if (!ret_sampled) next = RELEASE;
+            RETAIN:   if (!ret_sampled && domain_up) next = RELEASE;
             RELEASE:  next = RESTORE;
             RESTORE:  next = SETTLE;
             SETTLE:   next = NORMAL;

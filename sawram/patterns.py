@@ -16,6 +16,7 @@ EDGE = 0.1           # ns, source edges
 STROBE = 9.0         # ns after the read's edge, just ahead of the next edge
 READY_CYCLE = 12     # first cycle after the reset release and the wake sequence
 CHECKERBOARD = 0x5555
+BOUNCE_PERIOD = 20.0 # ns, the 50 MHz antiphase bounce on VDDL and VSSH
 
 
 def edge(cycle):
@@ -106,6 +107,16 @@ class RetentionPlan:
     wait_cycles: int = 8        # the sequencer's counted V_FB wait
     settle_ns: float = 100.0    # the rails settle in this time after PS2 and PS4 close
     hold_ns: float = 1000.0
+    # the domain inside the hold, in ns from its start: VDD_OK low, the domain's
+    # reset, VDD down and back in ramp_ns, the reset released once VDD has
+    # settled, VDD_OK high before the wake request
+    ok_low_ns: float = 22.0
+    reset_ns: float = 32.0
+    fall_ns: float = 40.0
+    ramp_ns: float = 100.0
+    rise_ns: float = 600.0
+    release_ns: float = 802.0
+    ok_high_ns: float = 902.0
 
 
 def retention_program(plan):
@@ -132,8 +143,12 @@ def retention_program(plan):
     for word in range(WORDS):
         program.read(word)
     program.idle(1)
+    domain = {"ok_low_ns": start + plan.ok_low_ns, "reset_ns": start + plan.reset_ns, "vdd_fall_ns": start + plan.fall_ns,
+              "vdd_off_ns": start + plan.fall_ns + plan.ramp_ns, "vdd_rise_ns": start + plan.rise_ns,
+              "vdd_up_ns": start + plan.rise_ns + plan.ramp_ns, "release_ns": start + plan.release_ns,
+              "ok_high_ns": start + plan.ok_high_ns, "bounce_period_ns": BOUNCE_PERIOD}
     return program, {"entry_edge_ns": edge(last), "bounce_from_ns": start, "bounce_to_ns": start + plan.hold_ns, "wake_cycle": wake,
-                     "first_read_cycle": wake + 5, "hold_ns": plan.hold_ns, "settle_ns": plan.settle_ns}
+                     "first_read_cycle": wake + 5, "hold_ns": plan.hold_ns, "settle_ns": plan.settle_ns} | domain
 
 
 # ---------------------------------------------------------------------------
@@ -183,7 +198,7 @@ def ret_levels(program):
 def bounce(plan_window, nominal, sign):
     """PWL text of a 50 mV peak-to-peak, 1 ns-edge, 50 MHz square wave inside the hold window, nominal outside."""
     start, stop = plan_window
-    half, rise, period = 0.025, 1.0, 20.0
+    half, rise, period = 0.025, 1.0, BOUNCE_PERIOD
     points = [f"0 {{{nominal}}}", f"{start:.6g}n {{{nominal}}}"]
     time, high = start, True
     while time + period / 2 <= stop + 1e-9:
@@ -212,7 +227,7 @@ HEADER = """\
 * supplies; the bench's own buffers sit on VDDB
 * ---------------------------------------------------------------------------
 VDDA   VDDA   0      {{vdd}}
-VDD    VDD    0      {{vdd}}
+VDD    VDD    0      {vdd_source}
 VDDB   VDDB   0      {{vdd}}
 VDDLS  VDDLS  0      {vddl}
 RDDL   VDDLS  VDDL   100
@@ -225,8 +240,9 @@ RSSH   VSSHS  VSSH   100
 VCLK   CLKS   0      PULSE(0 {{vdd}} {first}n {edge}n {edge}n {high}n {period}n)
 XBCLK  CLK    CLKS   VDDB 0 sg13g2_buf_4
 * ivlng sees no level at time zero, so reset is held over the first falling edge
-VRST   RSTS   0      PWL(0 0 25n 0 25.1n {{vdd}})
+VRST   RSTS   0      {reset}
 XBRST  RST_N  RSTS   VDDB 0 sg13g2_buf_1
+{vdd_ok}
 VRET   RETS   0      {ret}
 XBRET  RET    RETS   VDDB 0 sg13g2_buf_1
 
@@ -238,8 +254,9 @@ XBRET  RET    RETS   VDDB 0 sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * sequencer and macro
 * ---------------------------------------------------------------------------
-XSEQ   CLK RST_N RET READY WLON CLAMP S1 S2 S3 S4 ST VDD 0 seqio
-XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDDA VDD VDDL VSSH 0 sawram
+XSEQ   CLK RST_N RET VDD_OK RET_ACK READY WLON CLAMP S1 S2 S3 S4 ST VDD 0 seqio
+XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDD_OK RET_ACK
++      VDDA VDDAO VDD VDDL VSSH 0 sawram
 
 * ---------------------------------------------------------------------------
 * outputs, each into a kit buffer and 10 fF
@@ -248,8 +265,15 @@ XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDDA
 """
 
 
+# The always-on supply and VDD_OK sit at VDDA's level where VDD stays up. Each
+# has a source of its own: a 0 V source from VDDA multiplied the Newton
+# iterations of the access run by seven (doc/ci-options.rst).
+ALWAYS_ON = """VAO    VDDAO  0      {vdd}
+VOK    VDD_OK 0      {vdd}"""
+
+
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
-         options=None, max_step=0.5):
+         options=None, max_step=0.5, vdd_source="{vdd}", reset="PWL(0 0 25n 0 25.1n {vdd})", vdd_ok=ALWAYS_ON):
     inputs = []
     for pin, levels in input_levels(program).items():
         inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
@@ -260,6 +284,7 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
         loads.append(f"XCQ{bit:<3} QO{bit} 0 cparasitic c=10f")
     text = HEADER.format(
         title=title, rule="=" * 76, name=name, description=description, vddl=vddl, vssh=vssh,
+        vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok,
         first=FIRST_EDGE, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, ret=pwl(ret_levels(program), end),
         inputs="\n".join(inputs), address=" ".join(f"A{bit}" for bit in range(4)), data=" ".join(f"D{bit}" for bit in range(BITS)),
         outputs=" ".join(f"Q{bit}" for bit in range(BITS)), loads="\n".join(loads))
@@ -311,21 +336,30 @@ def write_all(folder):
 
     program = power_program()
     first, last = edge(READY_CYCLE + 2), edge(program.cycles - 1)
-    analysis = (f"let power = -(v(vdd) * i(vdd) + v(vdda) * i(vdda) + v(vddls) * i(vddls) + v(vsshs) * i(vsshs))\n"
+    analysis = (f"let power = -(v(vdd) * i(vdd) + v(vdda) * i(vdda) + v(vddao) * i(vao) + v(vddls) * i(vddls) + v(vsshs) * i(vsshs))\n"
                 f"meas tran power_w avg power from={first:.6g}n to={last:.6g}n\n"
                 "let avg_power_mw = power_w * 1000\nprint avg_power_mw\n")
     benches["power"] = (program, deck("power", "SAWRAM average power, alternating read and write at 100 MHz", "alternating read and write",
-                                      program, edge(program.cycles), saved=("i(vdd)", "i(vdda)", "i(vddls)", "i(vsshs)", "v(vdd)", "v(vdda)", "v(vddls)", "v(vsshs)"),
+                                      program, edge(program.cycles), saved=("i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdd)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
                                       analysis=analysis, options="xtrtol=7"), expectation(program))
 
     plan = RetentionPlan()
     program, window = retention_program(plan)
     span = (window["bounce_from_ns"], window["bounce_to_ns"])
+    vdd_source = (f"PWL(0 {{vdd}} {window['vdd_fall_ns']:.6g}n {{vdd}} {window['vdd_off_ns']:.6g}n 0 "
+                  f"{window['vdd_rise_ns']:.6g}n 0 {window['vdd_up_ns']:.6g}n {{vdd}})")
+    reset = (f"PWL(0 0 25n 0 25.1n {{vdd}} {window['reset_ns']:.6g}n {{vdd}} {window['reset_ns'] + EDGE:.6g}n 0 "
+             f"{window['release_ns']:.6g}n 0 {window['release_ns'] + EDGE:.6g}n {{vdd}})")
+    vdd_ok = ("VAO    VDDAO  0      {vdd}\n"
+              f"VOK    VDD_OK 0      PWL(0 {{vdd}} {window['ok_low_ns']:.6g}n {{vdd}} {window['ok_low_ns'] + EDGE:.6g}n 0 "
+              f"{window['ok_high_ns']:.6g}n 0 {window['ok_high_ns'] + EDGE:.6g}n {{vdd}})")
     benches["retention"] = (program, deck(
-        "retention", "SAWRAM retention under rail bounce, wake and read-back", "256 bits through retention, wake and read",
+        "retention", "SAWRAM retention under rail bounce with VDD off, wake and read-back",
+        "256 bits through retention with VDD off, wake and read",
         program, edge(program.cycles), vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
-        saved=("v(ret)", "v(s1)", "v(s2)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)"),
-        **long_run),
+        saved=("v(ret)", "v(s1)", "v(s2)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)",
+               "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS))),
+        vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok, **long_run),
         expectation(program, **window))
 
     for name, (program, text, expected) in benches.items():

@@ -334,8 +334,9 @@ BLOCKS = {
     "precharge": (67,  17,  34,  4.5, "precharge, clamps (precharge) x16"),
     "senseamp":  (67,  11,  34,  4.5, "sense amplifiers (senseamp) x16"),
     "wdriver":   (67,  5,   34,  4.5, "write drivers (wdriver) x16"),
+    "island":    (50,  62,  74,  3.4, "always-on island on VDDAO: isolation, RET_ACK, hold-offs, precharge gate drive"),
 }
-MACRO = (18, 0, 108, 63)
+MACRO = (18, 0, 108, 67.3)
 
 
 def box(axis, patches, name, color):
@@ -375,7 +376,7 @@ def draw_blocks(plt):
     for name in ("clockgate", "ioreg", "control", "rowdec", "precharge", "wdriver", "senseamp"):
         box(axis, patches, name, periphery)
     box(axis, patches, "array", cells)
-    for name in ("ctrldrv", "pswitch"):
+    for name in ("ctrldrv", "pswitch", "island"):
         box(axis, patches, name, power)
     box(axis, patches, "seq", "#eeeeee")
 
@@ -385,11 +386,13 @@ def draw_blocks(plt):
                                 (38.5, "A[3:0]", 20.7), (34.5, "D[15:0]", 20.7), (30.5, "WE", 20.7)):
         wire(axis, [(2, place), (target, place)], name, (2.5, place + 0.4), align=("left", "bottom"), size=6)
 
-    # sequencer outputs
+    # sequencer outputs, through the island where they must hold with VDD off
     wire(axis, [(31, 68.7), (31, 60.3)], "READY", (30, 65.8), align=("right", "center"))
-    wire(axis, [(57, 68.7), (57, 60.3)], "WLON, CLAMP", (58, 65.8), align=("left", "center"))
-    wire(axis, [(85, 68.7), (85, 60.3)], "ST", (86, 65.8), align=("left", "center"))
-    wire(axis, [(114, 68.7), (114, 46.3)], "S1 to S4", (115, 65.8), align=("left", "center"))
+    wire(axis, [(57, 68.7), (57, 60.3)], "WLON, CLAMP", (58, 67.3), align=("left", "center"), size=5)
+    wire(axis, [(85, 68.7), (85, 60.3)], "ST", (86, 67.3), align=("left", "center"), size=5)
+    wire(axis, [(114, 68.7), (114, 46.3)], "S1 to S4", (115, 67.3), align=("left", "center"), size=5)
+    wire(axis, [(100, 65.7), (100, 68.7)], "RET_ACK", (99, 67.3), align=("right", "center"), size=5)
+    wire(axis, [(2, 64.4), (49.7, 64.4)], "VDD_OK", (2.5, 64.8), align=("left", "bottom"), size=6)
 
     # clock, latched inputs and decoder
     wire(axis, [(41.3, 55.5), (45.7, 55.5)], "GCLK", (43.5, 56), size=5)
@@ -417,7 +420,8 @@ def draw_blocks(plt):
     for place, name in ((43, "VDDA"), (38.5, "VDDL"), (34, "VSSH"), (29.5, "VSS")):
         wire(axis, [(138, place), (123.3, place)], name, (137.5, place + 0.4), align=("right", "bottom"), size=6)
     wire(axis, [(138, 7), (112, 7)], "VDD", (137.5, 7.4), align=("right", "bottom"), size=6)
-    axis.text(112.5, 6.3, "periphery and\nswitch drivers", ha="left", va="top", fontsize=5, color="0.35")
+    axis.text(112.5, 6.3, "periphery and\nsequencer", ha="left", va="top", fontsize=5, color="0.35")
+    wire(axis, [(138, 63.7), (124.3, 63.7)], "VDDAO", (137.5, 64.1), align=("right", "bottom"), size=6)
     wire(axis, [(101, 55.5), (96.3, 55.5)], "VDDL", (101.3, 55.5), align=("left", "center"), size=5)
     wire(axis, [(97, 50), (97, 46.3)], "VDDA (n-wells)", (97.5, 48.5), align=("left", "center"), size=4.5)
     wire(axis, [(106, 19.25), (101.3, 19.25)], "VSSH", (106.3, 19.25), align=("left", "center"), size=5)

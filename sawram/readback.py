@@ -129,17 +129,22 @@ def settle_time(waves, expected, cycle, start_ns, vdd):
     return (latest - start) * 1e9, untoggled
 
 
+# S1 and S2 as the switches see them, after the island, which holds them
+# while the sequencer is reset with VDD off
+SWITCH = {"s1": "v(xdut.s1i)", "s2": "v(xdut.s2i)"}
+
+
 def retention_figures(waves, expected, vdd):
     """V_FB error when PS1/PS3 open, rail errors when the hold window opens, the hold time that the rails really
     had, and the wake time."""
     found = {}
     # from the edge that takes ret, so that start-up edges are never taken for PS1 opening
     entry = expected["entry_edge_ns"] * 1e-9
-    opened = waves.crossing("v(s1)", vdd / 2, entry, rising=False)
-    closed = waves.crossing("v(s2)", vdd / 2, entry, rising=True)
+    opened = waves.crossing(SWITCH["s1"], vdd / 2, entry, rising=False)
+    closed = waves.crossing(SWITCH["s2"], vdd / 2, entry, rising=True)
     if opened is None or closed is None:
         raise ReadbackError("the sequencer never opened PS1 or never closed PS2")
-    woke = waves.crossing("v(s2)", vdd / 2, closed, rising=False)
+    woke = waves.crossing(SWITCH["s2"], vdd / 2, closed, rising=False)
     if woke is None:
         raise ReadbackError("PS2 never opened again")
     found["vfb_err_mv"] = 1000 * abs(waves.at("v(vddl)", opened) - waves.at("v(xdut.vfb)", opened))
@@ -158,6 +163,46 @@ def retention_figures(waves, expected, vdd):
     return found, held * 1e9 < expected["hold_ns"] - 1e-6
 
 
+def difference(waves, node, rail, time):
+    return waves.at(node, time) - waves.at(rail, time)
+
+
+def excursion(waves, node, rail, start, stop, period):
+    """Largest move of node - rail over [start, stop], in mV, each sample against the sample of the same bounce
+    phase in the last bounce period before start. The rail is taken off and the phase is matched, so that the
+    bench's own bounce and the transients it leaves on each edge are not counted."""
+    values, rails, times = waves.vector(node), waves.vector(rail), waves.time
+    moves = []
+    for time, value, level in zip(times, values, rails):
+        if start <= time <= stop:
+            reference = start - period + (time - start) % period
+            moves.append(abs(value - level - difference(waves, node, rail, reference)))
+    if not moves:
+        raise ReadbackError(f"no samples of {node} between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    return 1000 * max(moves)
+
+
+def highest(waves, nodes, start, stop):
+    """Highest value of any of the nodes over [start, stop], in mV."""
+    peaks = []
+    for node in nodes:
+        values = [value for time, value in zip(waves.time, waves.vector(node)) if start <= time <= stop]
+        if not values:
+            raise ReadbackError(f"no samples of {node} between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+        peaks.append(max(values))
+    return 1000 * max(peaks)
+
+
+def domain_off_figures(waves, expected):
+    """Moves of VDDV, VSSV and V_FB from the bounce period just before VDD falls until VDD_OK rises again, and the
+    highest wordline while VDD is falling, off or rising."""
+    fall, up, ready, period = (expected[key] * 1e-9 for key in ("vdd_fall_ns", "vdd_up_ns", "ok_high_ns", "bounce_period_ns"))
+    return {"vddv_exc_mv": excursion(waves, "v(xdut.vddv)", "v(vddl)", fall, ready, period),
+            "vssv_exc_mv": excursion(waves, "v(xdut.vssv)", "v(vssh)", fall, ready, period),
+            "vfb_exc_mv": excursion(waves, "v(xdut.vfb)", "v(vddl)", fall, ready, period),
+            "wl_max_mv": highest(waves, [f"v(xdut.wl{row})" for row in range(16)], fall, up)}
+
+
 def figures(waves, expected, vdd):
     found = {"errors": bit_errors(waves, expected, vdd)}
     if "timed_cycle" in expected:
@@ -168,6 +213,8 @@ def figures(waves, expected, vdd):
         more, short = retention_figures(waves, expected, vdd)
         found |= more
         found["errors"] += more["first_read_untoggled"] + int(short)
+    if "vdd_fall_ns" in expected:
+        found |= domain_off_figures(waves, expected)
     return found
 
 

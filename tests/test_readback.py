@@ -84,3 +84,43 @@ def test_retention_figures_have_known_answers():
 
 def test_a_hold_shorter_than_asked_is_an_error():
     assert retention(hold_ns=200.0)["errors"] == 1
+
+
+# ---------------------------------------------------------------------------
+# retention with VDD off
+# ---------------------------------------------------------------------------
+
+DOMAIN = {"vdd_fall_ns": 2.0, "vdd_up_ns": 8.0, "ok_high_ns": 9.0, "bounce_period_ns": 2.0}
+
+
+def test_domain_off_figures_have_known_answers():
+    found = readback.domain_off_figures(readback.Waves(CASES / "readback_domain_off.txt"), DOMAIN)
+    assert found["vddv_exc_mv"] == pytest.approx(12.0, abs=0.01)
+    assert found["vssv_exc_mv"] == pytest.approx(15.0, abs=0.01)
+    assert found["vfb_exc_mv"] == pytest.approx(3.0, abs=0.01)
+    assert found["wl_max_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_domain_off_windows_exclude_what_follows():
+    later = readback.domain_off_figures(readback.Waves(CASES / "readback_domain_off.txt"),
+                                        DOMAIN | {"vdd_up_ns": 9.0, "ok_high_ns": 10.0})
+    assert later["vfb_exc_mv"] == pytest.approx(30.0, abs=0.01)
+    assert later["wl_max_mv"] == pytest.approx(120.0, abs=0.01)
+
+
+def test_domain_off_needs_its_vectors():
+    waves = readback.Waves(CASES / "readback_ascending.txt")
+    with pytest.raises(readback.ReadbackError):
+        readback.domain_off_figures(waves, DOMAIN)
+
+
+def test_domain_off_needs_samples_in_its_window():
+    with pytest.raises(readback.ReadbackError):
+        readback.domain_off_figures(readback.Waves(CASES / "readback_domain_off.txt"),
+                                    {"vdd_fall_ns": 50.0, "vdd_up_ns": 60.0, "ok_high_ns": 70.0, "bounce_period_ns": 2.0})
+
+
+def test_domain_off_matches_the_bounce_phase():
+    # the 20 mV spike on every bounce edge counts once the phase is not matched
+    waves = readback.Waves(CASES / "readback_domain_off.txt")
+    assert readback.domain_off_figures(waves, DOMAIN | {"bounce_period_ns": 0.75})["vddv_exc_mv"] == pytest.approx(20.0, abs=0.01)

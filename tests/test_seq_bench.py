@@ -60,6 +60,13 @@ def test_every_state_gets_a_pulse_a_hold_and_a_reset():
         assert f"{state}_hold" in seq_run.CASES
         if state != "RESET":
             assert f"reset_{state}" in seq_run.CASES
+            assert f"domain_reset_{state}" in seq_run.CASES
+
+
+def test_the_always_on_cases_are_listed_once():
+    for name in ("power_up_ack_low", "power_up_ack_high", "wake_waits", "wake_withdrawn", "random_domain"):
+        assert name in seq_run.CASES
+    assert len(seq_run.CASES) == len(set(seq_run.CASES))
 
 
 def test_a_missing_simulator_prints_no_figure(tmp_path, monkeypatch, capsys):

@@ -55,7 +55,8 @@ XGATE   clk ce ready gclk vdd 0  clockgate
 XREG    a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +       we hold qa0 qa1 qa2 qa3 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15
 +       qwe vdd 0  ioreg
-XCTL    gclk qwe wlon clamp wlen preb sae wen hold vdd 0  control
+XCTL    gclk qwe wlon clamp wlen pren preb sae wen hold vdd 0  control
+XPRB    preb pren  vdd 0  prebdrv
 XROW    qa0 qa1 qa2 qa3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +       vdd 0  rowdec
 

@@ -35,7 +35,7 @@ RBL    BLS    BLALL  100
 RHALF1 VDD    HALF   10k
 RHALF2 HALF   0      10k
 
-XSW    VDDA VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
+XSW    VDDA VDD VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
 XCTRL  ST VFB VDDL VDD 0 VDDA ctrldrv
 XARR   BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL BLALL WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF VDDV VSSV VFB VDDA 0 array16x16
 

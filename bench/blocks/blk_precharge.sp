@@ -33,7 +33,7 @@ XBUFSAE    SAE    0        VDD 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------------
-XPRE     BL BLB PREB CLAMP VDD VSSH 0  precharge
+XPRE     BL BLB PREB CLAMP VDD VDD VSSH 0  precharge
 XWD      BL BLB D WE VDD 0             wdriver
 XSA      BL BLB SAE Q VDD 0            senseamp
 XQLOAD   QNEXT Q VDD 0                 sg13g2_buf_1

@@ -75,7 +75,7 @@ XPUB14 BLB14 PUB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPU15  BL15  PUB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPUB15 BLB15 PUB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-XSW    VDDA VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
+XSW    VDDA VDD VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
 XCTRL  ST VFB VDDL VDD 0 VDDA ctrldrv
 XARR   BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF VDDV VSSV VFB VDDA 0 array16x16
 

@@ -31,7 +31,8 @@ VRET   ret      0  PWL(0 0
 +                     1706n 0     1706.1n {vdd}  2406n {vdd}  2406.1n 0
 +                     2426n 0     2426.1n {vdd}  3956n {vdd}  3956.1n 0)
 
-XSEQ   clk rst_n ret ready wlon clamp s1 s2 s3 s4 st vdd 0  seqio
+* VDD stays up and no array is retained
+XSEQ   clk rst_n ret vdd 0 ready wlon clamp s1 s2 s3 s4 st vdd 0  seqio
 
 * loads
 XCLREADY  ready  0  cparasitic c=20f

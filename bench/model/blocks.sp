@@ -66,14 +66,14 @@ XTB    BLb0 BLb1 BLb2 BLb3 BLBb0 BLBb1 BLBb2 BLBb3 WLOFF WLOFF TOPB BOTB FBB NWB
 * ---------------------------------------------------------------------------
 VPCD   PCVDD   0      {vdd}
 VPCS   PCVSSH  0      {vssh_nom + dvret}
-XPCA0  PBLa0  PBLBa0  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCA1  PBLa1  PBLBa1  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCA2  PBLa2  PBLBa2  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCA3  PBLa3  PBLBa3  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCB0  PBLb0  PBLBb0  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCB1  PBLb1  PBLBb1  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCB2  PBLb2  PBLBb2  PREB CLAMP PCVDD PCVSSH 0 precharge
-XPCB3  PBLb3  PBLBb3  PREB CLAMP PCVDD PCVSSH 0 precharge
+XPCA0  PBLa0  PBLBa0  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCA1  PBLa1  PBLBa1  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCA2  PBLa2  PBLBa2  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCA3  PBLa3  PBLBa3  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCB0  PBLb0  PBLBb0  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCB1  PBLb1  PBLBb1  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCB2  PBLb2  PBLBb2  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
+XPCB3  PBLb3  PBLBb3  PREB CLAMP PCVDD PCVDD PCVSSH 0 precharge
 VBA0   PBLa0   BLa0   0
 VBBA0  PBLBa0  BLBa0  0
 VBA1   PBLa1   BLa1   0
@@ -101,7 +101,7 @@ VSWL   SWVDDL  0      {vddl_nom - dvret}
 VSWH   SWVSSH  0      {vssh_nom + dvret}
 VSWT   SWTOP   0      PWL(0 {vdd} 1000n {vdd} 1010n {vddl_nom - dvret})
 VSWB   SWBOT   0      PWL(0 0 1000n 0 1010n {vssh_nom + dvret})
-XSW    SWVDDA SWVDD SWVDDL SWVSSH 0 SWTOP SWBOT S1 S2 S3 S4 pswitch
+XSW    SWVDDA SWVDD SWVDD SWVDDL SWVSSH 0 SWTOP SWBOT S1 S2 S3 S4 pswitch
 
 * ---------------------------------------------------------------------------
 * CTRL driver, unloaded

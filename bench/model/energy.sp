@@ -42,28 +42,28 @@ XWLDRV WLOFF   HIGH   VDDB 0 sg13g2_inv_4
 * ---------------------------------------------------------------------------
 * switches, CTRL driver, array and columns
 * ---------------------------------------------------------------------------
-XSW    VDDA VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
+XSW    VDDA VDD VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
 XCTRL  ST VFB VDDL VDD 0 VDDA ctrldrv
 XARR   BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 +      BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 +      WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF
 +      VDDV VSSV VFB VDDA 0 array16x16
-XPC0   BL0   BLB0   PREB CLAMP VDD VSSH 0 precharge
-XPC1   BL1   BLB1   PREB CLAMP VDD VSSH 0 precharge
-XPC2   BL2   BLB2   PREB CLAMP VDD VSSH 0 precharge
-XPC3   BL3   BLB3   PREB CLAMP VDD VSSH 0 precharge
-XPC4   BL4   BLB4   PREB CLAMP VDD VSSH 0 precharge
-XPC5   BL5   BLB5   PREB CLAMP VDD VSSH 0 precharge
-XPC6   BL6   BLB6   PREB CLAMP VDD VSSH 0 precharge
-XPC7   BL7   BLB7   PREB CLAMP VDD VSSH 0 precharge
-XPC8   BL8   BLB8   PREB CLAMP VDD VSSH 0 precharge
-XPC9   BL9   BLB9   PREB CLAMP VDD VSSH 0 precharge
-XPC10  BL10  BLB10  PREB CLAMP VDD VSSH 0 precharge
-XPC11  BL11  BLB11  PREB CLAMP VDD VSSH 0 precharge
-XPC12  BL12  BLB12  PREB CLAMP VDD VSSH 0 precharge
-XPC13  BL13  BLB13  PREB CLAMP VDD VSSH 0 precharge
-XPC14  BL14  BLB14  PREB CLAMP VDD VSSH 0 precharge
-XPC15  BL15  BLB15  PREB CLAMP VDD VSSH 0 precharge
+XPC0   BL0   BLB0   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC1   BL1   BLB1   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC2   BL2   BLB2   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC3   BL3   BLB3   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC4   BL4   BLB4   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC5   BL5   BLB5   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC6   BL6   BLB6   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC7   BL7   BLB7   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC8   BL8   BLB8   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC9   BL9   BLB9   PREB CLAMP VDD VDD VSSH 0 precharge
+XPC10  BL10  BLB10  PREB CLAMP VDD VDD VSSH 0 precharge
+XPC11  BL11  BLB11  PREB CLAMP VDD VDD VSSH 0 precharge
+XPC12  BL12  BLB12  PREB CLAMP VDD VDD VSSH 0 precharge
+XPC13  BL13  BLB13  PREB CLAMP VDD VDD VSSH 0 precharge
+XPC14  BL14  BLB14  PREB CLAMP VDD VDD VSSH 0 precharge
+XPC15  BL15  BLB15  PREB CLAMP VDD VDD VSSH 0 precharge
 
 .tran 0.1n 1400n 0 1n
 .control

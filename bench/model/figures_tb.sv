@@ -23,8 +23,10 @@ module figures_tb;
     real         array_nw, periphery_nw, energy_pj;
     logic        retained, lost;
 
+    // the domain stays up and the array starts unretained
     sawram_seq sequencer (
-        .clk, .rst_n, .ret, .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
+        .clk, .rst_n, .ret, .vdd_ok(1'b1), .ret_ack(1'b0),
+        .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
     );
 
     sawram_model #(`SAWRAM_MODEL_PARAMETERS) macro (

@@ -32,7 +32,7 @@ XBS2   S2     0      VDD 0 sg13g2_buf_1
 XBS4   S4     0      VDD 0 sg13g2_buf_1
 XBWL   WL0    WLIN   VDD 0 sg13g2_buf_4
 
-XSW    VDDA VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
+XSW    VDDA VDD VDD VDDL VSSH 0 VDDV VSSV S1 S2 S3 S4 pswitch
 
 * ---------------------------------------------------------------------------
 * 16 columns, one cell each, bitlines pulled up

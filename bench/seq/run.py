@@ -20,8 +20,10 @@ STATES = ["RESET", "ACTIVE", "GATE", "ISOLATE", "SCHMITT", "CUT",
 
 CASES = ([f"{state}_{kind}" for state in STATES for kind in ("pulse", "hold")]
          + [f"reset_{state}" for state in STATES[1:]]
+         + [f"domain_reset_{state}" for state in STATES[1:]]
          + ["write_on_ret_edge", "read_on_ret_edge", "long_retention",
-            "random_1", "random_2", "random_reset"])
+            "power_up_ack_low", "power_up_ack_high", "wake_waits", "wake_withdrawn",
+            "random_1", "random_2", "random_reset", "random_domain"])
 
 
 class BenchError(RuntimeError):

@@ -12,17 +12,22 @@ module tb_reset;
     logic clk = 1'bx;
     logic rst_n;
     logic ret;
+    logic vdd_ok;
+    logic ret_ack;
     logic ready, wl_en, clamp, s1, s2, s3, s4, st;
 
     sawram_seq dut (
-        .clk, .rst_n, .ret, .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
+        .clk, .rst_n, .ret, .vdd_ok, .ret_ack,
+        .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
     );
 
     // Every input but rst_n is unknown at time zero, and the clock starts
     // a quarter period late, while reset is held.
     initial begin
-        rst_n = 1'b0;
-        ret   = 1'bx;
+        rst_n   = 1'b0;
+        ret     = 1'bx;
+        vdd_ok  = 1'bx;
+        ret_ack = 1'bx;
         #(PERIOD / 4);
         clk = 1'b0;
         forever #(PERIOD / 2) clk = ~clk;
@@ -71,11 +76,13 @@ module tb_reset;
         #2;
     endtask
 
-    task automatic release_reset(input logic level);
+    task automatic release_reset(input logic level, input logic domain, input logic retained);
         @(posedge clk);
         #2;
-        rst_n = 1'b1;
-        ret   = level;
+        rst_n   = 1'b1;
+        ret     = level;
+        vdd_ok  = domain;
+        ret_ack = retained;
     endtask
 
     task automatic wait_for(input logic [7:0] mask, input logic [7:0] value);
@@ -94,7 +101,7 @@ module tb_reset;
         repeat (5) next_cycle();
 
         // start-up reset, then one entry and wake
-        release_reset(1'b0);
+        release_reset(1'b0, 1'b1, 1'b0);
         wait_for(READY_MASK, READY_MASK);
         ret = 1'b1;
         wait_for(RETENTION_MASK, RETENTION);
@@ -102,17 +109,32 @@ module tb_reset;
         ret = 1'b0;
         wait_for(READY_MASK, READY_MASK);
 
-        // reset in retention, mid-cycle, with ret unknown and then held high
+        // reset in retention, mid-cycle, with the inputs unknown and ret then
+        // held high
         ret = 1'b1;
         wait_for(RETENTION_MASK, RETENTION);
+        #(PERIOD / 3);
+        rst_n   = 1'b0;
+        ret     = 1'bx;
+        vdd_ok  = 1'bx;
+        ret_ack = 1'bx;
+        repeat (3) next_cycle();
+        release_reset(1'b1, 1'b1, 1'b0);
+        wait_for(READY_MASK, READY_MASK);
+        wait_for(RETENTION_MASK, RETENTION);
+
+        // domain reset in retention, released with vdd_ok low and RET_ACK high
+        repeat (3) next_cycle();
+        vdd_ok  = 1'b0;
+        ret_ack = 1'b1;
         #(PERIOD / 3);
         rst_n = 1'b0;
         ret   = 1'bx;
         repeat (3) next_cycle();
-        release_reset(1'b1);
-        wait_for(READY_MASK, READY_MASK);
+        release_reset(1'b0, 1'b0, 1'b1);
         wait_for(RETENTION_MASK, RETENTION);
-        ret = 1'b0;
+        repeat (3) next_cycle();
+        vdd_ok = 1'b1;
         wait_for(READY_MASK, READY_MASK);
         repeat (3) next_cycle();
 

@@ -17,6 +17,8 @@ module tb_seq;
     localparam int  ENTRY_EDGES   = WAIT_CYCLES + 5;
     localparam int  WAKE_EDGES    = 5;
     localparam int  RELEASE_EDGES = 7;
+    localparam int  RETURN_EDGES  = 3;
+    localparam int  DOMAIN_WAIT   = 6;
 
     // output vector bits
     localparam int READY = 7;
@@ -28,7 +30,8 @@ module tb_seq;
     localparam int S4    = 1;
     localparam int ST    = 0;
 
-    localparam logic [7:0] RESET_OUTPUTS = 8'b0_0_1_0_0_0_0_1;
+    localparam logic [7:0] RESET_OUTPUTS     = 8'b0_0_1_0_0_0_0_1;
+    localparam logic [7:0] RETENTION_OUTPUTS = 8'b0_0_1_0_1_0_1_1;
 
     // state indices, in the order of the sequencer's enum
     localparam int RESET   = 0;
@@ -52,6 +55,8 @@ module tb_seq;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        ret;
+    logic        vdd_ok  = 1'b1;
+    logic        ret_ack = 1'b0;
     logic        ready, wl_en, clamp, s1, s2, s3, s4, st;
     logic        ce, we;
     logic [3:0]  a;
@@ -61,16 +66,20 @@ module tb_seq;
     logic        clock_enable = 1'b0;
     logic        gated_clk;
     logic [7:0]  outputs;
+    logic        isolated;
+    logic [7:0]  applied;
 
     always #(PERIOD / 2) clk = ~clk;
 
     sawram_seq dut (
-        .clk, .rst_n, .ret, .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
+        .clk, .rst_n, .ret, .vdd_ok, .ret_ack,
+        .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
     );
 
     sawram_model model (
         .clk(gated_clk), .ce, .we, .a, .d, .q,
-        .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st,
+        .ready(applied[READY]), .wl_en(applied[WL_EN]), .clamp(applied[CLAMP]),
+        .s1(applied[S1]), .s2(applied[S2]), .s3(applied[S3]), .s4(applied[S4]), .st(applied[ST]),
         .array_nw, .periphery_nw, .energy_pj, .retained, .lost
     );
 
@@ -80,6 +89,20 @@ module tb_seq;
 
     assign gated_clk = clk & clock_enable;
     assign outputs   = {ready, wl_en, clamp, s1, s2, s3, s4, st};
+
+    // -------------------------------------------------------------------------
+    // Always-on island
+    // -------------------------------------------------------------------------
+    // isolation gates, ready passed on
+    assign isolated = ret_ack === 1'b1 && vdd_ok === 1'b0;
+    assign applied  = isolated ? {ready, RETENTION_OUTPUTS[WL_EN:0]} : outputs;
+
+    // RET_ACK latch on the switch gates, whose power-up value the case sets
+    always @(applied or vdd_ok)
+        if (applied[S2] === 1'b1 && applied[S4] === 1'b1)
+            ret_ack = 1'b1;
+        else if (vdd_ok === 1'b1 && applied[S2] === 1'b0 && applied[S4] === 1'b0)
+            ret_ack = 1'b0;
 
     // -------------------------------------------------------------------------
     // Failure count
@@ -125,6 +148,39 @@ module tb_seq;
         if ($realtime > 0 && $realtime != fall_time && $realtime != reset_time)
             fail("edge", $sformatf("outputs changed off the falling edge to %s", show(outputs)));
 
+    // A move of RET_ACK at a vdd_ok edge means that the island let go of
+    // switches that the sequencer did not hold in retention.
+    always @(ret_ack)
+        if ($realtime > 0 && $realtime != fall_time && $realtime != reset_time)
+            fail("ret_ack", $sformatf("RET_ACK moved to %b off the falling edge and reset, vdd_ok %b",
+                                      ret_ack, vdd_ok));
+
+    // -------------------------------------------------------------------------
+    // Switches at the model
+    // -------------------------------------------------------------------------
+    logic [7:0] applied_before = RESET_OUTPUTS;
+    logic [6:0] held;
+    bit         holding        = 1'b0;
+
+    // Checked 1 ps after each change, once the two sides of the island agree.
+    always @(applied) begin
+        #1;
+        if ((applied[S1] & applied[S2]) | (applied[S3] & applied[S4]))
+            fail("island", $sformatf("header and footer on together at the array, %s", show(applied)));
+        if (applied[S1] != applied[S3] || applied[S2] != applied[S4])
+            fail("island", $sformatf("switch pair split at the array, %s", show(applied)));
+        if ((header_on(applied) && footer_on(applied_before)) || (footer_on(applied) && header_on(applied_before)))
+            fail("island", $sformatf("no all-off step at the array, %s", show(applied)));
+        if (holding && applied[WL_EN:0] !== held)
+            fail("hold", $sformatf("a switch moved in a retained domain reset, %s", show(applied)));
+        applied_before = applied;
+    end
+
+    task automatic start_hold();
+        held    = applied[WL_EN:0];
+        holding = 1'b1;
+    endtask
+
     // -------------------------------------------------------------------------
     // Order checks on every falling edge
     // -------------------------------------------------------------------------
@@ -135,6 +191,13 @@ module tb_seq;
     int         entry_edges   = -1;
     int         wake_edges    = -1;
     int         release_edges = -1;
+    int         return_edges  = -1;
+    int         raise_edges   = -1;
+    int         drop_edges    = -1;
+    bit         release_held  = 1'b0;
+    bit         acknowledged  = 1'b0;
+    logic [1:0] vdd_ok_seen   = 2'b00;
+    bit         vdd_ok_before = 1'b0;
     string      events        = "";
 
     // vector checks, also run at reset assertion
@@ -178,26 +241,38 @@ module tb_seq;
     // returned.
     function automatic int count_step(input int edges, input bit seen, input int expected,
                                       input string signal, input string verb,
-                                      input string after, input string since);
+                                      input string after, input string since,
+                                      input string check = "timing");
         if (edges < 0) return edges;
         edges++;
         if (seen) begin
             if (edges != expected)
-                fail("timing", $sformatf("%s %s %0d falling edges after %s, not %0d",
-                                         signal, verb, edges, after, expected));
+                fail(check, $sformatf("%s %s %0d falling edges after %s, not %0d",
+                                      signal, verb, edges, after, expected));
             return -1;
         end
         if (edges > expected) begin
-            fail("timing", $sformatf("no %s within %0d falling edges of %s", signal, expected, since));
+            fail(check, $sformatf("no %s within %0d falling edges of %s", signal, expected, since));
             return -1;
         end
         return edges;
+    endfunction
+
+    // The sequencer may start a wake only on a vdd_ok that its synchroniser
+    // has passed on. PS1/PS3 close one falling edge after that start.
+    function automatic void check_domain(input logic [7:0] earlier, input logic [7:0] later);
+        if (!vdd_ok_seen[1] && footer_on(earlier) && !footer_on(later))
+            fail("vdd_ok", $sformatf("PS2/PS4 opened with vdd_ok low, %s", show(later)));
+        if (!vdd_ok_before && header_on(later) && !header_on(earlier))
+            fail("vdd_ok", $sformatf("PS1/PS3 closed a step after vdd_ok low, %s", show(later)));
     endfunction
 
     // st and full supply timestamps, events and step counts
     function automatic void track(input logic [7:0] earlier, input logic [7:0] later);
         bit s2_rose    = later[S2] && !earlier[S2];
         bit ready_rose = later[READY] && !earlier[READY];
+        bit ack_rose   = ret_ack && !acknowledged;
+        bit ack_fell   = !ret_ack && acknowledged;
 
         if (later[ST] && !earlier[ST]) st_since = $realtime;
         if (rails_full(later) && !rails_full(earlier)) full_since = $realtime;
@@ -211,6 +286,14 @@ module tb_seq;
                                 "ready", "rose", "ret fell", "ret falling");
         release_edges = count_step(release_edges, ready_rose, RELEASE_EDGES,
                                    "ready", "rose", "reset release", "reset release");
+        return_edges = count_step(return_edges, s2_rose, RETURN_EDGES,
+                                  "PS2/PS4", "closed", "a release with RET_ACK high",
+                                  "a release with RET_ACK high", "ret_ack");
+        raise_edges = count_step(raise_edges, ack_rose, ENTRY_EDGES,
+                                 "RET_ACK", "rose", "ret", "ret", "ret_ack");
+        drop_edges = count_step(drop_edges, ack_fell, 1,
+                                "RET_ACK", "fell", "the wake started", "the wake start", "ret_ack");
+        acknowledged = ret_ack;
     endfunction
 
     always @(negedge clk) begin
@@ -221,11 +304,14 @@ module tb_seq;
         if (!rst_n) begin
             if (current !== RESET_OUTPUTS)
                 fail("reset", $sformatf("outputs in reset, %s", show(current)));
-        end else if (sampled)
+        end else if (sampled) begin
             check_step(previous, current);
+            check_domain(previous, current);
+        end
         track(previous, current);
-        previous = current;
-        sampled  = 1'b1;
+        previous      = current;
+        vdd_ok_before = vdd_ok_seen[1];
+        sampled       = 1'b1;
     end
 
     // the switches open and V_FB moves at once, outside the order
@@ -238,18 +324,41 @@ module tb_seq;
         entry_edges   = -1;
         wake_edges    = -1;
         release_edges = -1;
+        return_edges  = -1;
+        raise_edges   = -1;
+        drop_edges    = -1;
+        release_held  = 1'b0;
+        vdd_ok_seen   = 2'b00;
+        vdd_ok_before = 1'b0;
+        acknowledged  = ret_ack;
         if (current[ST] && !previous[ST]) st_since = $realtime;
         previous = current;
     end
 
+    // With vdd_ok low and RET_ACK low, the count starts when vdd_ok rises.
     always @(posedge rst_n)
-        if ($realtime > 0) release_edges = 0;
+        if ($realtime > 0) begin
+            if (ret_ack === 1'b1)
+                return_edges = 0;
+            else if (vdd_ok === 1'b1)
+                release_edges = 0;
+            else
+                release_held = 1'b1;
+        end
 
-    // ret sampled in ACTIVE (the only state with ready) or in RETAIN (with PS2)
+    // ret sampled in ACTIVE (the only state with ready) or in RETAIN (with
+    // PS2), with vdd_ok as the sequencer's synchroniser passes it on
     always @(posedge clk)
         if (rst_n === 1'b1) begin
-            if (ready && ret === 1'b1 && entry_edges < 0) entry_edges = 0;
-            if (s2 && ret === 1'b0 && wake_edges < 0) wake_edges = 0;
+            vdd_ok_seen = {vdd_ok_seen[0], vdd_ok};
+            if (ready && ret === 1'b1 && entry_edges < 0) begin
+                entry_edges = 0;
+                raise_edges = 0;
+            end
+            if (s2 && ret === 1'b0 && vdd_ok_seen[1] && wake_edges < 0) begin
+                wake_edges = 0;
+                drop_edges = 0;
+            end
         end
 
     // -------------------------------------------------------------------------
@@ -259,7 +368,7 @@ module tb_seq;
     bit lost_allowed = 1'b0;
 
     always @(negedge rst_n)
-        if (setup_done) lost_allowed = 1'b1;
+        if (setup_done && !isolated) lost_allowed = 1'b1;
 
     always @(posedge lost)
         if (!lost_allowed) fail("lost", "the model lost its contents in a legal sequence");
@@ -276,11 +385,13 @@ module tb_seq;
     int          last_read  = -1;
 
     // A reset may or may not keep the contents, so words written before it
-    // are read once for the record and not judged.
-    always @(negedge rst_n) begin
-        stale = stale | valid;
-        valid = '0;
-    end
+    // are read once for the record and not judged. Under the island's
+    // isolation the array is retained, and its words stay judged.
+    always @(negedge rst_n)
+        if (!isolated) begin
+            stale = stale | valid;
+            valid = '0;
+        end
 
     always @(posedge gated_clk)
         if (ce === 1'b1 && we === 1'b1) begin
@@ -378,6 +489,31 @@ module tb_seq;
         rst_n = 1'b1;
     endtask
 
+    // The island hands the switches over at either edge of vdd_ok, so the
+    // sequencer must already drive the retention values while RET_ACK is high.
+    function automatic void check_handover();
+        if (ret_ack === 1'b1 && outputs[WL_EN:0] !== RETENTION_OUTPUTS[WL_EN:0])
+            fail("isolation", $sformatf("vdd_ok moved with the island forcing retention over %s",
+                                        show(outputs)));
+    endfunction
+
+    task automatic lower_vdd_ok();
+        check_handover();
+        vdd_ok = 1'b0;
+    endtask
+
+    // vdd_ok rises 2 ps after a rising edge, as rst_n does
+    task automatic raise_vdd_ok();
+        @(posedge clk);
+        #2;
+        check_handover();
+        vdd_ok = 1'b1;
+        if (release_held) begin
+            release_held  = 1'b0;
+            release_edges = 0;
+        end
+    endtask
+
     task automatic write_all();
         for (int address = 0; address < 16; address++) begin
             ce = 1'b1;
@@ -390,12 +526,13 @@ module tb_seq;
     endtask
 
     task automatic setup();
-        rst_n = 1'b0;
-        ret   = 1'b0;
-        ce    = 1'b0;
-        we    = 1'b0;
-        a     = '0;
-        d     = '0;
+        rst_n  = 1'b0;
+        ret    = 1'b0;
+        vdd_ok = 1'b1;
+        ce     = 1'b0;
+        we     = 1'b0;
+        a      = '0;
+        d      = '0;
         cycles_of(3);
         release_reset();
         wait_ready(WAKE_EDGES + 5);
@@ -419,11 +556,24 @@ module tb_seq;
     endtask
 
     function automatic void expect_events(input string expected);
-        string seen = events;
+        string seen   = events;
+        string wanted = expected;
         if (seen == "") seen = "none";
+        if (wanted == "") wanted = "none";
         if (events != expected)
-            fail("serve", $sformatf("mode events %s, expected %s (R retention, A ready)", seen, expected));
+            fail("serve", $sformatf("mode events %s, expected %s (R retention, A ready)", seen, wanted));
     endfunction
+
+    // The power controller's order around a domain reset: vdd_ok low, rst_n
+    // low 1 ns later, released after 3 cycles, vdd_ok high after DOMAIN_WAIT.
+    task automatic domain_reset();
+        lower_vdd_ok();
+        #1000;
+        rst_n = 1'b0;
+        cycles_of(3);
+        release_reset();
+        cycles_of(DOMAIN_WAIT);
+    endtask
 
     // -------------------------------------------------------------------------
     // Cases
@@ -517,6 +667,84 @@ module tb_seq;
         read_back();
     endtask
 
+    // domain reset in the middle of the low phase of the given state
+    task automatic domain_reset_case(input int index);
+        bit retention = index == RETAIN;
+
+        setup();
+        go_to(index);
+        #(PERIOD / 2 - 3000);
+        expect_state(index);
+        if (retention) start_hold();
+        events = "";
+        domain_reset();
+        expect_state(retention ? RETAIN : RESET);
+        if (!aborted) expect_events(retention ? "R" : "");
+        raise_vdd_ok();
+        cycles_of(OBSERVE);
+        if (!aborted) expect_events(retention ? "R" : ret ? "AR" : "A");
+        holding = 1'b0;
+        read_back();
+    endtask
+
+    // The island powers up with RET_ACK at the given value, and the domain's
+    // reset is released with vdd_ok low. The words written next must survive
+    // a domain reset in retention.
+    task automatic power_up_case(input logic acknowledge);
+        rst_n   = 1'b0;
+        ret     = 1'b0;
+        vdd_ok  = 1'b0;
+        ret_ack = acknowledge;
+        ce      = 1'b0;
+        we      = 1'b0;
+        a       = '0;
+        d       = '0;
+        cycles_of(3);
+        release_reset();
+        cycles_of(DOMAIN_WAIT);
+        expect_state(acknowledge ? RETAIN : RESET);
+        if (!aborted) expect_events(acknowledge ? "R" : "");
+        events = "";
+        raise_vdd_ok();
+        wait_ready(RELEASE_EDGES + 2);
+        if (!aborted) expect_events("A");
+        next_cycle();
+        write_all();
+        setup_done = 1'b1;
+
+        ret = 1'b1;
+        wait_retention(2 * ENTRY_EDGES);
+        cycles_of(3);
+        start_hold();
+        domain_reset();
+        raise_vdd_ok();
+        cycles_of(3);
+        holding = 1'b0;
+        read_back();
+    endtask
+
+    // ret falls with vdd_ok low, 3 cycles after it; withdrawn, it rises again
+    // before vdd_ok does
+    task automatic wake_case(input bit withdrawn);
+        setup();
+        ret = 1'b1;
+        wait_retention(2 * ENTRY_EDGES);
+        cycles_of(3);
+        lower_vdd_ok();
+        cycles_of(3);
+        events = "";
+        change_ret(1'b0, RETAIN);
+        cycles_of(DOMAIN_WAIT);
+        if (withdrawn) change_ret(1'b1, RETAIN);
+        cycles_of(DOMAIN_WAIT);
+        expect_state(RETAIN);
+        if (!aborted) expect_events("");
+        raise_vdd_ok();
+        cycles_of(OBSERVE);
+        if (!aborted) expect_events(withdrawn ? "" : "A");
+        read_back();
+    endtask
+
     // R2: the access taken on the edge that samples ret completes
     task automatic edge_case(input bit write);
         logic [15:0] word = 16'h5A3C;
@@ -588,6 +816,55 @@ module tb_seq;
         read_back();
     endtask
 
+    // random_1 with the domain switched off in retention, with or without a
+    // domain reset, and with domain resets at random times. ret stays high for
+    // 3 cycles after vdd_ok falls, the synchroniser's delay and a margin.
+    task automatic random_domain_case(input int start_seed);
+        int hold = 0;
+        int off  = 0;
+
+        setup();
+        seed = start_seed;
+        for (int step = 0; step < RANDOM_STEPS; step++) begin
+            if (hold == 0) begin
+                ret  = !ret;
+                hold = 1 + {$random(seed)} % (WAIT_CYCLES + 12);
+            end
+            hold--;
+
+            ce = ({$random(seed)} % 4) != 0;
+            we = {$random(seed)} % 2;
+            a  = $random(seed);
+            d  = $random(seed);
+
+            if (off > 0) begin
+                off--;
+                if (off == 0) raise_vdd_ok();
+            end else if (ret_ack === 1'b1 && ret && {$random(seed)} % 4 == 0) begin
+                if (hold < 3) hold = 3;
+                lower_vdd_ok();
+                if ({$random(seed)} % 2) begin
+                    #1000;
+                    rst_n = 1'b0;
+                    cycles_of(1 + {$random(seed)} % 3);
+                    release_reset();
+                end
+                off = 2 + {$random(seed)} % 20;
+            end else if ({$random(seed)} % 150 == 0) begin
+                #({$random(seed)} % (PERIOD - 1010));
+                lower_vdd_ok();
+                #1000;
+                rst_n = 1'b0;
+                cycles_of(1 + {$random(seed)} % 3);
+                release_reset();
+                off = 1 + {$random(seed)} % 5;
+            end
+            next_cycle();
+        end
+        if (off > 0) raise_vdd_ok();
+        read_back();
+    endtask
+
     // -------------------------------------------------------------------------
     // Run one case
     // -------------------------------------------------------------------------
@@ -622,12 +899,19 @@ module tb_seq;
         if (index >= 0 && kind == "pulse")                    ret_case(index, 1'b1);
         else if (index >= 0 && kind == "hold")                ret_case(index, 1'b0);
         else if (state_name == "reset" && state_of(kind) > 0) reset_case(state_of(kind));
+        else if (state_name == "domain_reset" && state_of(kind) > 0)
+            domain_reset_case(state_of(kind));
+        else if (case_name == "power_up_ack_low")             power_up_case(1'b0);
+        else if (case_name == "power_up_ack_high")            power_up_case(1'b1);
+        else if (case_name == "wake_waits")                   wake_case(1'b0);
+        else if (case_name == "wake_withdrawn")               wake_case(1'b1);
         else if (case_name == "write_on_ret_edge")            edge_case(1'b1);
         else if (case_name == "read_on_ret_edge")             edge_case(1'b0);
         else if (case_name == "long_retention")               long_case();
         else if (case_name == "random_1")                     random_case(11, 1'b0);
         else if (case_name == "random_2")                     random_case(23, 1'b0);
         else if (case_name == "random_reset")                 random_case(37, 1'b1);
+        else if (case_name == "random_domain")                random_domain_case(41);
         else known = 1'b0;
 
         if (kept_words + lost_words > 0)

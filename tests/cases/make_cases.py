@@ -49,8 +49,8 @@ def retention_case():
         clock += [(rise, 0), (rise + 0.1, VDD), (rise + 5.0, VDD), (rise + 5.1, 0)]
     waves = {
         "v(clk)": clock + [(400, 0)],
-        "v(s1)": [(0, 0), (0.01, VDD), (0.03, 0), (5.0, 0), (5.1, VDD), (60.0, VDD), (60.1, 0), (400, 0)],
-        "v(s2)": [(0, 0), (70.0, 0), (70.1, VDD), (305.0, VDD), (305.1, 0), (400, 0)],
+        "v(xdut.s1i)": [(0, 0), (0.01, VDD), (0.03, 0), (5.0, 0), (5.1, VDD), (60.0, VDD), (60.1, 0), (400, 0)],
+        "v(xdut.s2i)": [(0, 0), (70.0, 0), (70.1, VDD), (305.0, VDD), (305.1, 0), (400, 0)],
         "v(vddl)": [(0, 0.64), (400, 0.64)],
         "v(vssh)": [(0, 0.35), (400, 0.35)],
         "v(xdut.vfb)": [(0, 0), (30.0, 0), (50.0, 0.62), (400, 0.62)],
@@ -82,6 +82,30 @@ MODEL_BLOCKS = {
 }
 
 
+def domain_off_case():
+    """Rails under a 50 mV bounce of 2 ns period with VDD off from 2 to 8 ns and VDD_OK high at 9 ns. VDDV sits 2 mV
+    under VDDL, with a 20 mV spike on every bounce edge that must not count. Known answers: VDDV moves +12 and
+    -7 mV, so 12 mV; VSSV -15 and +4 mV, so 15 mV; V_FB 3 mV inside the window and 30 mV after it; WL5 peaks at
+    80 mV inside, WL12 at 120 mV after VDD is back."""
+    names = ["time", "v(xdut.vddv)", "v(vddl)", "v(xdut.vssv)", "v(vssh)", "v(xdut.vfb)"]
+    names += [f"v(xdut.wl{row})" for row in range(16)]
+    lines = ["    ".join(names)]
+    for step in range(21):
+        high = step % 4 < 2
+        vddl = 0.65 + (0.025 if high else -0.025)
+        vssh = 0.35 - (0.025 if high else -0.025)
+        vddv = vddl + {13: 0.010, 15: -0.009}.get(step, -0.002) + (0.020 if step % 2 == 0 else 0.0)
+        vssv = vssh + {10: -0.015, 14: 0.004}.get(step, 0.0)
+        vfb = vddl + {17: 0.003, 19: 0.030}.get(step, 0.0)
+        wordlines = [0.0] * 16
+        for row, (when, value) in {5: (8, 0.080), 3: (6, 0.045), 12: (17, 0.120)}.items():
+            if step == when:
+                wordlines[row] = value
+        row = [step * 0.5e-9, vddv, vddl, vssv, vssh, vfb] + wordlines
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    (HERE / "readback_domain_off.txt").write_text("\n".join(lines) + "\n")
+
+
 def model_blocks_case():
     """The block runs' printed windows, with one of ngspice's meas lines."""
     lines = ["known_v = 3.500000e-01", "vddl_v = 6.500000e-01", "vssh_v = 3.500000e-01"]
@@ -95,6 +119,7 @@ def model_blocks_case():
 
 if __name__ == "__main__":
     retention_case()
+    domain_off_case()
     model_blocks_case()
     rising = [12.0 + 0.1 * bit for bit in range(16)]
     case("readback_ascending", 0xFF00, 0x00FF, rising, "bit 15 last, at 13.5 ns")

@@ -4,37 +4,42 @@ SAWRAM is a 16-word by 16-bit synchronous retention SRAM macro on IHP SG13G2 for
 
 ## 1. Block diagram
 
-The macro is drawn below. Every analog block is a hand-written SPICE subcircuit in design/, and the sequencer is rtl/sawram_seq.sv.
+The macro is drawn below. Every analog block is a hand-written SPICE subcircuit in design/, and the sequencer is rtl/sawram_seq.sv. The island, the gate drivers of the switches and the CTRL driver's input sit on the always-on VDDAO, so that VDD may fall to 0 V in retention (doc/notes-island.md).
 
 ```
-            CLK  CE                      ret rst_n
+            CLK  CE                  ret rst_n vdd_ok
              |    |                         |
         +----v----v---+              +------v-------+
         |  clockgate  |<--- READY ---|  sawram_seq  |  (d_cosim, Icarus)
-        +------+------+              +--+--+--+--+--+
-               | GCLK        WLON CLAMP |  |  |  | S1..S4, ST
-  A D WE  +----v----+                   |  |  |  |
-  ------->|  ioreg  |<-- HOLD --+       |  |  |  |
-          +----+----+           |       |  |  |  |
-               |          +-----+-------v--v+ |  |
-               |          |     control     | |  |
-               |          |  (saedelay)     | |  |
-               |          +-+---+----+---+--+ |  |
-               |       WLEN |   |PREB|SAE|WEN |  |
-          +----v----+       |   |    |   |    |  |
-          | rowdec  |<------+   |    |   |    |  |
-          +----+----+           |    |   |    |  |
-               | WL0..15   +----v----v---v--+ |  |
-          +----v---------+ | precharge,     | |  |
-          | array16x16   |=| senseamp,      | |  |
-          | 32 tile2x4   | | wdriver x 16   |--> Q0..Q15
-          +--+--------+--+ +----------------+ |  |
-        VDDV |  VFB   | VSSV                  |  |
-          +--v--------v--+   +---------+      |  |
-          |   pswitch    |<--| ctrldrv |<-----+--+
-          | PS1 PS2 PS3 PS4  +---------+
-          +--------------+
-          VDDA VDDL VSSH VSS
+        +------+------+              +--+--+--+--^--+
+               | GCLK        WLON CLAMP |  |  |  | RET_ACK
+               |                  +-----v--v--v--+-----------------+
+               |                  |  island (VDDAO): isolation,    |<-- VDD_OK
+               |                  |  RET_ACK, wordline hold-offs   |
+               |                  +--+--------+--------+--------+--+
+               |               CLAMP |   PREB |     ST | S1..S4 |
+  A D WE  +----v----+                |        |        |        |
+  ------->|  ioreg  |<-- HOLD --+    |        |        |        |
+          +----+----+           |    |        |        |        |
+               |          +-----+----v----+   |        |        |
+               |          |    control    |   |        |        |
+               |          |  (saedelay)   |-->| PREN   |        |
+               |          +-+--------+----+   |        |        |
+               |       WLEN |     SAE|WEN     |        |        |
+          +----v----+       |        |        |        |        |
+          | rowdec  |<------+   +----v--------v--+     |        |
+          +----+----+           | precharge,     |     |        |
+               | WL0..15        | senseamp,      |     |        |
+          +----v---------+      | wdriver x 16   |--> Q0..Q15   |
+          | array16x16   |======|                |     |        |
+          | 32 tile2x4   |      +----------------+     |        |
+          +--+--------+--+                             |        |
+        VDDV |  VFB   | VSSV                           |        |
+          +--v--------v--+   +---------+               |        |
+          |   pswitch    |   | ctrldrv |<--------------+        |
+          | PS1 PS2 PS3 PS4  +---------+                        |
+          +------^-------+<-------------------------------------+
+          VDDA VDDAO VDDL VSSH VSS; VDD for the periphery and sequencer
 ```
 
 ## 2. Results
@@ -107,7 +112,7 @@ The two commands below set up and run everything on a fresh machine.
 |---------------|------|-------|
 | signoff/sawram.toml | models | every locked row of the macro, the margin and crossing rows, the model bench, the sequencer's bench, reset test and flow, and the planted circuit and logic faults; the drawn blocks are simulated from their extracted netlists |
 | signoff/tile2x4.toml | analog | the drawn 2 by 4 cell tile: DRC, LVS and the bitline split of one cell read on a 16-row column |
-| signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, and the planted layout fault |
+| signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, VDDV and VSSV while VDD falls and stays off, and the two planted layout faults |
 | signoff/ctrldrv.toml | analog | the drawn CTRL driver: DRC, LVS and V_FB settling at slow_cold into the whole array's load |
 
 Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.

@@ -19,7 +19,7 @@ The main figures are listed below. Each comes from the sign-off run named in sec
 
 ## 2. Block diagram
 
-The macro and its sequencer are shown in the figure below. The sequencer is logic on VDD, and its outputs reach the switches and the control block only through transistor gate drivers.
+The macro and its sequencer are shown in the figure below. The sequencer is logic on VDD, and its outputs reach the switches and the control block only through transistor gate drivers. Those drivers, the isolation gates and one state bit sit on an always-on island (VDDAO), so that VDD may fall to 0 V while the array retains.
 
 ![Block diagram](fig-block-diagram.png)
 
@@ -35,8 +35,10 @@ Every analog block is a hand-written SPICE subcircuit in design/. The blocks are
 | precharge | precharge and equaliser, and the retention clamps of each bitline to VSSH, one per column |
 | wdriver | write driver pull-downs, one per column |
 | senseamp | latch-type sense amplifier without trim and an output latch, one per column |
-| pswitch | PS1 (thick-oxide pMOS, VDDA to VDDV), PS2 (transmission gate, VDDL to VDDV), PS3 (thick-oxide nMOS, VSSV to VSS), PS4 (nMOS, VSSH to VSSV) and their gate drivers on VDD |
-| ctrldrv | CTRL inverter from VDDL with an nMOS boost and a thick-oxide pull-down, driven from VDD |
+| pswitch | PS1 (thick-oxide pMOS, VDDA to VDDV), PS2 (transmission gate, VDDL to VDDV), PS3 (thick-oxide nMOS, VSSV to VSS), PS4 (nMOS, VSSH to VSSV) and their gate drivers on VDDAO, but for PS3's output stage on VDD |
+| ctrldrv | CTRL inverter from VDDL with an nMOS boost and a thick-oxide pull-down, its input inverters on VDDAO |
+| island | the retention flag RET_ACK, isolation gates that hold S1 to S4, ST and CLAMP at their retention values while VDD_OK is low and the array is retained, and a thick-oxide hold-off nMOS on every wordline, all on VDDAO |
+| prebdrv | the precharge gate driver on VDDAO |
 | sawram_seq | the mode sequencer (SystemVerilog) |
 
 ## 3. Pins and supplies
@@ -51,16 +53,19 @@ The pins of the macro with its sequencer are listed below. Inputs are sampled on
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
 | Q[15:0] | output | read data, latched until the next read |
-| RST_N | input | asynchronous reset of the sequencer, active low |
+| RST_N | input | asynchronous reset of the sequencer, active low; the domain's reset, asserted at every power-up of VDD |
 | RET | input | retention request, synchronous to CLK |
 | READY | output | high while the macro takes accesses |
+| VDD_OK | input, always on | high only while VDD is up and settled, from the power controller |
+| RET_ACK | output, always on | high while the array is retained; set once PS2 and PS4 conduct, cleared when wake opens them, held while VDD_OK is low |
 
-The supplies are listed below. VDDA and VDD are separate pins so that the array's own leakage can be measured, and both are tied to the always-on supply in a product.
+Q is driven from the domain and is undefined while VDD is off, so the integrator isolates it. The supplies are listed below. VDDA and VDDAO are separate pins so that the array's own leakage and the island's can be measured apart, and both are tied to the always-on supply in a product.
 
 | supply | level | feeds |
 |--------|-------|-------|
 | VDDA | VDDH, 1.08 to 1.32 V | PS1 and every n-well of the array, the switches and the CTRL driver |
-| VDD | VDDH | periphery, gate drivers and sequencer; powered in retention |
+| VDDAO | VDDH, always on | the island, the gate drivers of the switches, the CTRL driver's input, the precharge gate driver and wells |
+| VDD | VDDH, the domain's supply | periphery and sequencer; may fall to 0 V in retention, with ramps of 100 ns to 10 us |
 | VDDL | 0.65 V | PS2 and the CTRL driver |
 | VSSH | 0.35 V | PS4 and the bitline clamps |
 | VSS | 0 V | PS3, every nMOS body |
@@ -109,7 +114,30 @@ WL_EN      ______________________________/--------------
 READY      ______________________________/--------------
 ```
 
-The access taken on the edge that samples RET high completes. The first read after wake is taken on the fifth rising edge after the one that sampled RET low. A request that arrives during entry or wake is served once the sequence in progress has finished. RST_N low opens all four switches and puts V_FB at VDDL at once, and the wake sequence runs when it rises, so the contents are not kept through a reset.
+The access taken on the edge that samples RET high completes. The first read after wake is taken on the fifth rising edge after the one that sampled RET low. A request that arrives during entry or wake is served once the sequence in progress has finished. RST_N low opens all four switches and puts V_FB at VDDL at once. Leaving reset, the sequencer reads RET_ACK (through two flip-flops) and comes up in retention if the array is retained; otherwise it waits for VDD_OK and then runs the wake sequence, and the contents are not kept.
+
+VDD may fall in retention. The power controller keeps the order of events below.
+
+| step | controller | macro |
+|------|------------|-------|
+| 1 | RET high, CLK running | entry sequence; RET_ACK rises once PS2 and PS4 conduct |
+| 2 | VDD_OK low; then CLK may stop and VDD may fall, with the domain's reset asserted | the island holds the retention values |
+| 3 | VDD returns and settles, CLK runs, the domain's reset is released | the sequencer comes up in retention within four clock cycles |
+| 4 | VDD_OK high, then RET low | wake sequence; READY rises; RET_ACK falls |
+
+RET must stay high for two CLK periods after VDD_OK falls, because the sequencer sees VDD_OK through two flip-flops, unless the domain's reset comes before VDD_OK rises again. A wake request with VDD_OK low waits, with every bit kept, until VDD_OK rises. CLK must run from RET's rise until RET_ACK rises, and from the release of the domain's reset until READY rises. The timing diagram below draws steps 2 to 4 as the retention bench runs them, with VDD ramped in 100 ns.
+
+```
+VDD_OK     ----\______________________________________/----------------
+RST_N      ------\______________________________/----------------------
+VDD        --------\_______________________/-----------------------------
+RET        --------------------------------------------------------\____
+RET_ACK    ----------------------------------------------------------\__
+S2, S4 (sequencer) \_________________________________/-------------\____
+S2, S4 (island)    --------------------------------------------------\__
+```
+
+Wake is timed from RET falling, as the specification's row is. Counted from the start of VDD's return, it adds the controller's own times: VDD's ramp and settling, the release of the domain's reset, four clock cycles for the sequencer to come up in retention, and VDD_OK's rise ahead of RET. In the retention bench these add up to 396 ns (100 ns ramp, reset released 102 ns after VDD is up, VDD_OK 100 ns later and RET 94 ns after that).
 
 The figure below shows entry and wake at tt in the retention bench of the sign-off run, with the rails on transistors and the sequencer in Icarus through d_cosim.
 

@@ -4,17 +4,17 @@
 
 The mode sequencer (`rtl/sawram_seq.sv`, with its default WAIT_CYCLES of 8) is taken from RTL to a routed layout by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the ihp-sg13g2 platform. `python3 flow/seq_flow.py`, started from the project root, runs the flow on one core, checks the final layout and times it at the slow and fast corners. It prints three figures, or exits non-zero with no figure when a tool is missing, a step fails or a report cannot be read. The work goes to `$SIGNOFF_DIR/seq_flow` under signoff and to `build/seq_flow` otherwise, and the folder is emptied at every run.
 
-Synthesis (Yosys with read_slang) gives 88 cells, 24 of them flip-flops. The state is one-hot, and s1 and s3, like s2 and s4, always carry the same value, so each pair is driven by one register. Every falling-edge register is a `sg13g2_dfrbpq_1` with its own clock inverter. The routed block holds the cells listed in the following table, fill cells aside.
+Synthesis (Yosys with read_slang) gives 90 cells, 28 of them flip-flops, four of which form the rising-edge synchronisers of vdd_ok and ret_ack. The state is one-hot, and s1 and s3, like s2 and s4, always carry the same value, so each pair is driven by one register. Every falling-edge register is a `sg13g2_dfrbpq_1` with its own clock inverter. The routed block holds the cells listed in the following table, fill cells aside.
 
 | Class                       | Cells | Area (um²) |
 |-----------------------------|------:|-----------:|
-| flip-flops                  | 24    | 1175.7     |
-| logic gates                 | 56    | 511.7      |
-| inverters                   | 5     | 38.1       |
+| flip-flops                  | 28    | 1371.7     |
+| logic gates                 | 53    | 502.6      |
+| inverters                   | 6     | 32.7       |
 | clock inverters             | 23    | 125.2      |
 | clock buffers               | 6     | 52.6       |
-| repair buffers, delay cells | 38    | 502.6      |
-| total                       | 152   | 2405.9     |
+| repair buffers, delay cells | 50    | 680.4      |
+| total                       | 166   | 2765.2     |
 
 ## 2. Floorplan
 
@@ -24,7 +24,7 @@ The block is square and small, and its power grid keeps to Metal1 to Metal5, bec
 |-------------------|------------------------------------------------------------------|
 | die               | 80 x 80 um                                                       |
 | core              | (10.08, 11.34) to (69.60, 68.04) um, 15 rows of 124 sites        |
-| utilisation       | 71 % of the core                                                 |
+| utilisation       | 82 % of the core                                                 |
 | power ring        | Metal5 and Metal4, 2 um wide, 1 um apart, 2 um outside the core  |
 | power straps      | Metal1 on the rows, Metal4 1 um wide every 20 um                 |
 | power pins        | VDD and VSS on Metal4 and Metal5                                 |
@@ -48,14 +48,15 @@ The SDC is `flow/sawram_seq.sdc`, and every budget counts from the clk port. The
 | every input      | driving cell                                    | sg13g2_buf_4                 |
 | every output     | load                                            | 20 fF                        |
 | ret              | input delay from the rising edge, max and min   | 5.0 ns and 0 ns              |
+| vdd_ok, ret_ack  | input delay from the rising edge, max and min   | 5.0 ns and 0 ns              |
 | every output     | output delay to the rising edge, max            | 2.0 ns                       |
 | every output     | output delay to the falling edge, min           | -0.4 ns (held 0.4 ns)        |
 | rst_n            | max delay, clock latency ignored                | 5.0 ns                       |
 | rst_n            | hold and removal                                | not checked                  |
 
-ret is sampled on the rising edge and may come from a register on either edge of clk, so half a period is left for the outside and no hold margin is assumed from it. The outputs leave on the falling edge and must have settled through the gate drivers 2 ns before the next rising edge starts an access. wl_en and clamp are not synchronised in the control block, so they must reach it after the fall of CLK has passed its clock gate (CLK to GCLK rise is 277 ps at slow_cold in the SAWRAM periphery timing notes, section 2). Every output is therefore held 0.4 ns past the falling edge.
+ret is sampled on the rising edge and may come from a register on either edge of clk, so half a period is left for the outside and no hold margin is assumed from it. vdd_ok and ret_ack come from the always-on island with no relation to clk and enter two-stage synchronisers. They take the bounds of ret, which give the first stage the same budget and keep the ports timed for check_setup. The outputs leave on the falling edge and must have settled through the gate drivers 2 ns before the next rising edge starts an access. wl_en and clamp are not synchronised in the control block, so they must reach it after the fall of CLK has passed its clock gate (CLK to GCLK rise is 277 ps at slow_cold in the SAWRAM periphery timing notes, section 2). Every output is therefore held 0.4 ns past the falling edge.
 
-rst_n asserts at any time, through the registers' reset pins, which the timer does not follow. Its release is bounded to half a period, so every register sees it in the same phase of clk and only the two-stage synchroniser can catch it at an edge. Until the synchroniser lets go, the state and output registers have their reset values at D, and ret_sampled is not read before ACTIVE. A zero input delay gives the port a clock for check_setup, and the bound replaces its recovery check.
+rst_n asserts at any time, through the registers' reset pins, which the timer does not follow. Its release is bounded to half a period, so every register sees it in the same phase of clk and only the two-stage synchroniser can catch it at an edge. Until the synchroniser lets go, the state and output registers have their reset values at D, and ret_sampled and the second stages of the vdd_ok and ret_ack synchronisers are not read before the third falling edge. A zero input delay gives the port a clock for check_setup, and the bound replaces its recovery check.
 
 ## 4. Flow settings
 
@@ -94,20 +95,20 @@ The slacks come from one OpenROAD session for each corner, with that corner's ki
 
 ## 6. Results
 
-The figures below come from commit 63a0fe8, run as `python3 flow/seq_flow.py` from the project root. The run took 89 s of wall time and 90 s of CPU time (user and system, all tools), with NUM_CORES at 1 and the kit deck in one part. Two runs of one tree in different folders gave the same database at every step of the flow, once at a margin of 0.1 ns and once for this commit, the second run being the one under `signoff sim` described below.
+The figures below are for the sequencer with its vdd_ok and ret_ack inputs, on the working tree over commit 592a5af. `python3 flow/seq_flow.py`, run from the project root into build/seq_flow, took 132 s of wall time and 140 s of CPU time (user and system, all tools), with NUM_CORES at 1 and the kit deck in one part. `signoff sim signoff/sawram.toml seq_flow -j 1 --out /tmp/seqrun2` then ran the script once more, at tt, and printed the same three figures from the same synthesised netlist, with the rows sequencer_route, sequencer_setup and sequencer_hold met.
 
 | Figure          | Value     | Bar        |
 |-----------------|-----------|------------|
 | drc_violations  | 0         | at most 0  |
-| setup_slack_ns  | 0.5415 ns | at least 0 |
-| hold_slack_ns   | 0.1454 ns | at least 0 |
+| setup_slack_ns  | 0.5288 ns | at least 0 |
+| hold_slack_ns   | 0.1475 ns | at least 0 |
 
-The worst slack and its path at each corner are given in the following table.
+The worst slack and its path at each corner are given in the following table, from the run in build/seq_flow.
 
 | Corner | Setup slack | Setup path              | Hold slack | Hold path                   |
 |--------|------------:|-------------------------|-----------:|-----------------------------|
-| slow   | 0.5415 ns   | register s2 to port s4  | 0.4286 ns  | count[0] to count[3]        |
-| fast   | 1.8732 ns   | register s2 to port s4  | 0.1454 ns  | count[0] to count[3]        |
+| slow   | 0.5288 ns   | register st to port st  | 0.4373 ns  | count[3] to state[8]        |
+| fast   | 1.8607 ns   | register st to port st  | 0.1475 ns  | count[3] to state[8]        |
 
 The count of each kind of violation is given in the following table.
 
@@ -118,7 +119,7 @@ The count of each kind of violation is given in the following table.
 | antenna violations             | 0     |
 | unrouted nets                  | 0     |
 
-With a `[[bench]]` entry of command `python3 flow/seq_flow.py`, no_corners and 15 minutes added to the configuration for the trial only, `signoff sim signoff/sawram.toml seq_flow -j 1 --out build/seq_flow_try` ran the script once, at tt, and gave the same three figures, with the rows sequencer_route, sequencer_setup and sequencer_hold met. The entry was not committed.
+Before the two inputs were added, commit 63a0fe8 gave drc_violations = 0, setup_slack_ns = 0.5415 and hold_slack_ns = 0.1454, with the worst setup path from register s2 to port s4 and the worst hold path from count[0] to count[3] at both corners.
 
 ## 7. Design failures
 
