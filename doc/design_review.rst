@@ -403,5 +403,11 @@ T8 and T9 are not built yet and stand in ``signoff/pending``.
        during a read (rw at sf_hot under xtrtol 7 alone; rw-mismatch sample
        10 at tt).
      - Breaks CI
-     - TIMESTEP_FIX
-     - TIMESTEP_COVER
+     - Not VDDL: a sense-amplifier latch regenerating across a step of about
+       100 ps sent the PSP Newton iteration to kilovolts and NaN. The rw,
+       retention and power decks force time points every 0.1 ns through each
+       read's sense window.
+     - rw-mismatch sample 10 at tt and rw at sf_hot under xtrtol 7 alone read
+       back with 0 errors with the time points (doc/ci-options.rst,
+       section 9); rw, retention and power at every corner in the sign-off
+       run.

@@ -14,6 +14,9 @@ FIRST_EDGE = 10.0    # ns, first rising edge of CLK
 SETUP_AFTER = 1.0    # ns, inputs change this long after a rising edge
 EDGE = 0.1           # ns, source edges
 STROBE = 9.0         # ns after the read's edge, just ahead of the next edge
+SENSE_FROM = 1.0     # ns after the read's edge, sense window of every corner
+SENSE_TO = 2.8
+SENSE_GRID = 0.1     # ns between forced time points in that window
 READY_CYCLE = 12     # first cycle after the reset release and the wake sequence
 CHECKERBOARD = 0x5555
 BOUNCE_PERIOD = 20.0 # ns, the 50 MHz antiphase bounce on VDDL and VSSH
@@ -211,6 +214,16 @@ def bounce(plan_window, nominal, sign):
     return "PWL(" + " ".join(points) + ")"
 
 
+def sense_points(program):
+    """PWL text with a corner every SENSE_GRID ns through the sense window of every read."""
+    points = ["0 0"]
+    for cycle, _, _ in program.reads():
+        start = edge(cycle) + SENSE_FROM
+        for step in range(round((SENSE_TO - SENSE_FROM) / SENSE_GRID) + 1):
+            points.append(f"{start + step * SENSE_GRID:.6g}n 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
 HEADER = """\
 {title}
 * {rule}
@@ -273,7 +286,8 @@ VOK    VDD_OK 0      {vdd}"""
 
 
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
-         options=None, max_step=0.5, vdd_source="{vdd}", reset="PWL(0 0 25n 0 25.1n {vdd})", vdd_ok=ALWAYS_ON):
+         options=None, max_step=0.5, vdd_source="{vdd}", reset="PWL(0 0 25n 0 25.1n {vdd})", vdd_ok=ALWAYS_ON,
+         sense_steps=False):
     inputs = []
     for pin, levels in input_levels(program).items():
         inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
@@ -289,6 +303,18 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
         inputs="\n".join(inputs), address=" ".join(f"A{bit}" for bit in range(4)), data=" ".join(f"D{bit}" for bit in range(BITS)),
         outputs=" ".join(f"Q{bit}" for bit in range(BITS)), loads="\n".join(loads))
     waves = ["v(clk)", *(f"v(qo{bit})" for bit in range(BITS)), *saved]
+    if sense_steps:
+        text += f"""
+* ---------------------------------------------------------------------------
+* time points through every sense event
+* ---------------------------------------------------------------------------
+* The sense amplifier and its output latch regenerate within tens of ps, and
+* under the options below ngspice stepped 90 to 130 ps across that, where the
+* Newton iteration, with no voltage limiting in the PSP models, ran to kV and
+* then NaN (doc/ci-options.rst, section 9). The corners of this source are
+* breakpoints, which hold the steps in the window to about 50 ps.
+VSNS   SNS    0      {sense_points(program)}
+"""
     lines = ""
     if options:
         lines = ("\n* The sequencer's bridges make ngspice cut trtol to 1, which doubles the time\n"
@@ -322,9 +348,9 @@ def write_all(folder):
     folder.mkdir(parents=True, exist_ok=True)
     benches = {}
 
-    # Both long decks: ngspice's usual trtol, reltol 2e-3 and a 2 ns step limit. With trtol 7 alone, rw at sf_hot
-    # stopped on a time step too small. access keeps the tight defaults, because trtol 7 moved it by 2 to 3 %.
-    long_run = {"options": "xtrtol=7 reltol=2e-3", "max_step": 2}
+    # Both long decks: ngspice's usual trtol, reltol 2e-3 and a 2 ns step limit, with forced time points through
+    # every sense event. access keeps the tight defaults, because trtol 7 moved it by 2 to 3 %.
+    long_run = {"options": "xtrtol=7 reltol=2e-3", "max_step": 2, "sense_steps": True}
 
     program = rw_program()
     benches["rw"] = (program, deck("rw", "SAWRAM write and read-back of three patterns", "checkerboard, inverse and walking one",
@@ -341,7 +367,7 @@ def write_all(folder):
                 "let avg_power_mw = power_w * 1000\nprint avg_power_mw\n")
     benches["power"] = (program, deck("power", "SAWRAM average power, alternating read and write at 100 MHz", "alternating read and write",
                                       program, edge(program.cycles), saved=("i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdd)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
-                                      analysis=analysis, options="xtrtol=7"), expectation(program))
+                                      analysis=analysis, options="xtrtol=7", sense_steps=True), expectation(program))
 
     plan = RetentionPlan()
     program, window = retention_program(plan)

@@ -139,7 +139,7 @@ The repository is laid out as follows.
 
 ## 5. Open items
 
-signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst) and met at the other four corners, and ci-budget, the sign-off run's cost of 325.7 core-minutes against a budget of 300 (section 6). The cuts made since that run (doc/ci-options.rst, section 7) have not yet been timed in a whole sign-off run. It also lists the parts of retention with the domain off that are not built yet: the always-on island, the sequencer's domain reset, the retention bench with VDD off, the island's leakage and planted fault, the standby bench and the model's standby figures, and the time-step stop at VDDL. No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
+signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst) and met at the other four corners, and ci-budget, the sign-off run's cost against a budget of 300 core-minutes (section 6). It also lists the parts of retention with the domain off that are not built yet: the standby bench of the whole macro and the model's standby figures. No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
 
 ## 6. CI time
 

@@ -125,19 +125,31 @@ VDD may fall in retention. The power controller keeps the order of events below.
 | 3 | VDD returns and settles, CLK runs, the domain's reset is released | the sequencer comes up in retention within four clock cycles |
 | 4 | VDD_OK high, then RET low | wake sequence; READY rises; RET_ACK falls |
 
-RET must stay high for two CLK periods after VDD_OK falls, because the sequencer sees VDD_OK through two flip-flops, unless the domain's reset comes before VDD_OK rises again. A wake request with VDD_OK low waits, with every bit kept, until VDD_OK rises. CLK must run from RET's rise until RET_ACK rises, and from the release of the domain's reset until READY rises. The timing diagram below draws steps 2 to 4 as the retention bench runs them, with VDD ramped in 100 ns.
+RET must stay high for two CLK periods after VDD_OK falls, because the sequencer sees VDD_OK through two flip-flops, unless the domain's reset comes before VDD_OK rises again. A wake request with VDD_OK low waits, with every bit kept, until VDD_OK rises. CLK must run from RET's rise until RET_ACK rises, and from the release of the domain's reset until READY rises. The timing diagram below draws steps 2 to 4 as the retention bench runs them, with the clock running throughout. S2 is drawn as the sequencer drives it and as the island (isl.) passes it to the switch driver; VDD's ramps run from c to d and from e to f.
 
 ```
-VDD_OK     ----\______________________________________/----------------
-RST_N      ------\______________________________/----------------------
-VDD        --------\_______________________/-----------------------------
-RET        --------------------------------------------------------\____
-RET_ACK    ----------------------------------------------------------\__
-S2, S4 (sequencer) \_________________________________/-------------\____
-S2, S4 (island)    --------------------------------------------------\__
+event        a    b    c    d         e    f         g         h    i    j
+VDD_OK     --\_________________________________________________/--------------
+RST_N      -------\__________________________________/------------------------
+VDD        --------------\______________/-------------------------------------
+RET        ---------------------------------------------------------\_________
+S2 (seq)   -------\_____________________________________/----------------\____
+S2 (isl.)  --------------------------------------------------------------\____
+RET_ACK    ---------------------------------------------------------------\___
 ```
 
-Wake is timed from RET falling, as the specification's row is. Counted from the start of VDD's return, it adds the controller's own times: VDD's ramp and settling, the release of the domain's reset, four clock cycles for the sequencer to come up in retention, and VDD_OK's rise ahead of RET. In the retention bench these add up to 396 ns (100 ns ramp, reset released 102 ns after VDD is up, VDD_OK 100 ns later and RET 94 ns after that).
+| event | time in the bench (ns) | what happens |
+|-------|------------------------|--------------|
+| a | 537 | VDD_OK falls, 122 ns after PS2 and PS4 closed |
+| b | 547 | the domain's reset is asserted; the sequencer's outputs fall to the reset pattern, the island holds |
+| c to d | 555 to 655 | VDD falls to 0 V |
+| e to f | 1115 to 1215 | VDD returns |
+| g | 1317 | the domain's reset is released; the sequencer reads RET_ACK and drives the retention pattern again three falling edges later |
+| h | 1417 | VDD_OK rises; no switch moves |
+| i | 1511 | RET falls, the wake request |
+| j | | wake opens PS2 and PS4 on the first falling edge, and RET_ACK falls |
+
+Wake is timed from RET falling, as the specification's row is. Counted from the start of VDD's return, it adds the controller's own times ahead of RET: VDD's ramp and settling, the release of the domain's reset, the sequencer's four clock cycles to come up in retention, and VDD_OK's rise. In the retention bench the controller's times add up to 396 ns (100 ns ramp, reset released 102 ns after VDD is up, VDD_OK 100 ns later and RET 94 ns after that), and the wake time follows.
 
 The figure below shows entry and wake at tt in the retention bench of the sign-off run, with the rails on transistors and the sequencer in Icarus through d_cosim.
 
@@ -274,5 +286,6 @@ The items below stand in signoff/pending.
 | item | state |
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
-| ci-budget | the sign-off run took 325.7 core-minutes of CPU time against a budget of 300; it fits CI's 120 minutes on 4 cores and not on 3 (README, CI time). |
-| architecture-ports | the architecture document's block table gives control and ioreg as planned; the built blocks add WLON, CLAMP and HOLD to control and keep ioreg's latches closed until the wordline and write enable have fallen (section 2 of this datasheet). |
+| ci-budget | CIBUDGET_DATASHEET |
+| standby | the standby power of the whole macro, periphery and island included, in idle and in retention with VDD off, is not measured yet. The island bench shows the write drivers' pull-downs taking 5.13 nA from the clamped bitlines at tt, 85 C, beside the array's 3.04 nA (doc/notes-island.md). |
+| model-standby | the model has no VDD_OK port and no island or periphery power by VDD state yet. |
