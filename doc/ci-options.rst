@@ -368,3 +368,193 @@ Only the sources made the difference, so the benches now give VDDAO and VDD_OK
 sources of their own at VDDA's level, which is the same circuit for ideal
 sources. The power bench adds VDDAO's power to its sum. Why ngspice converged
 so badly with the 0 V sources was not found.
+
+9. Stops on a time step at node VDDL
+====================================
+
+Three runs have stopped with ``Timestep too small ... trouble with node
+"vddl"`` during a read: rw at sf_hot under ``xtrtol=7`` alone with the 0.5 ns
+step limit, at 971.614 ns (section 4), rw-mismatch sample 10 at tt under the
+settings of section 1, at 341.769 ns (section 5), and a whole-macro run of
+random reads and writes at fs_hot under the settings of section 1, 2 ns after
+the clock edge of the read at 420 ns. The first two were run again by hand
+with ngspice, one thread, from decks that ``signoff sim`` wrote from commit
+592a5af, with sample 10 given its own seed (``.option seed=10``), and stopped
+at the same instants.
+
+9.1 Cause
+---------
+
+The node that ngspice names is not where the fault lies. ngspice reports the
+first node of its list that fails the convergence test, and the list (printed
+with the initial transient solution) starts with the source nodes VDDA, VDD,
+VDDB and VDDLS, followed by VDDL. With ``set ngdebug`` in the start-up file,
+sample 10 printed "non-convergence, node vddl is nan" at the stop, so the
+whole solution was NaN and VDDL was only its first free node. VDDL itself
+stayed within 0.1 mV of its source up to the stop.
+
+The origin was found with the kit's PSP 103 Verilog-A compiled by OpenVAF
+with one added strobe, which printed an instance and its biases whenever a
+terminal voltage left ±20 V, and, after the time of the stop, ±1.4 V, with a
+marker at every Newton iteration. This build stopped at the same instants as
+the kit's model. The table below gives what it showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trial step at the stop
+     - Iterations before the excursion
+     - First excursion
+   * - rw-mismatch sample 10, tt
+     - 341.769 to 341.863 ns (94 ps), across the flip of the sense
+       amplifiers' output latches
+     - 9, within 4.3 V
+     - column 4's output latch (XNANDQB) at 6.1 kV, then 0.97 MV and a gate
+       current of 1e41 A, NaN three iterations later
+   * - rw, sf_hot, ``xtrtol=7`` alone
+     - 971.614 to 971.747 ns (133 ps), across the rise of SAE
+     - 3, within 4.8 V, in the SAE gates
+     - column 5's second-stage latch (OUTR) at 4.7 kV, NaN four iterations
+       later
+
+Both latches regenerate in a few tens of ps, and both steps were taken across
+the whole event from the state before it. Over a step of about 100 ps, the
+Jacobian of a regenerating pair is singular where its transconductance
+equals its capacitance over the step (about 5 fF over 100 ps, or 50 uS,
+against up to 1 mS in the latch), and a Newton step near that point is
+thousands of volts. The PSP models have no voltage limiting, so nothing holds
+such a step, and at kilovolts the gate-tunnelling current overflows. ngspice
+then cuts the step by 8 and starts again from the last iterate, which is NaN,
+so every later attempt fails in the same way, down to a step of 2.5e-21 s at
+sample 10 and 6.25e-22 s at sf_hot (1212 iterations at the last time point of
+sample 10). The tighter settings of sections 3 and 4 passed because they
+take smaller steps across the sense event. A milder case was seen at sf_hot at
+611.7 ns, where the second-stage latch of four columns reached 30 V and the
+iteration recovered.
+
+Whether a run stops depends on the last bits of its step sequence. A second
+compile of the same model, with a strobe at ±5 V and no marker, ran sample 10
+past 341.8 ns until it was stopped by hand, and one of the 41 runs of
+doc/rw-mismatch.rst stopped. VDDL, PS2 and the CTRL driver play no part,
+which is why a 1 pF capacitor on each rail changed nothing (section 3). V_FB
+follows VDDV's droop at each read through the tile's coupling, down to -30 mV
+at sample 10, and was not involved in either excursion.
+
+9.2 Fix
+-------
+
+sawram/patterns.py writes a source VSNS into the rw, retention and power
+decks, the three that run with ``xtrtol=7``. Its PWL has a corner every 0.1 ns
+from 1.0 to 2.8 ns after the edge of every read, and it drives nothing. Each
+corner is a breakpoint, where ngspice takes a time point, cuts the next step to
+a tenth of the interval and lets it grow from there. The longest accepted step
+in any sense window was 53 ps in the runs below, against 227 ps at sf_hot
+without the source. The options, the rails and the bounce are unchanged. The
+access deck keeps trtol 1 and has no such source.
+
+The window was set from the excursions above (1.6 to 1.9 ns after the edge at
+tt and sf_hot) and from the access times of section 4. It was not measured at
+fast_hot or slow_cold, where the sense event is earliest and latest.
+
+9.3 Runs
+--------
+
+The runs below were made on 2026-12-24 in a worktree of commit 592a5af, before
+and after the change to sawram/patterns.py, with one ngspice thread each. The
+hand runs used the start-up file that signoff writes. Up to three of these runs
+and two to four other ngspice runs shared the 8 cores. Times are user CPU
+seconds from ``/usr/bin/time``, and time points are accepted plus rejected,
+with the rejected ones in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Folder
+     - Result
+     - CPU s
+     - Time points
+   * - rw-mismatch sample 10, tt, before
+     - /tmp/t10_s10
+     - stopped at 341.769 ns
+     - 453
+     -
+   * - rw, sf_hot, ``xtrtol=7`` alone, before
+     - /tmp/t10_sfx7
+     - stopped at 971.614 ns
+     - 1640
+     -
+   * - rw, sf_hot, deck settings, before (``signoff sim``)
+     - /tmp/t10_sf_base
+     - 0 errors
+     - 1416
+     - 9813 (1626)
+   * - rw-mismatch sample 10, tt, after
+     - /tmp/t10_s10fix
+     - 0 errors
+     - 1793
+     - 13335 (1382)
+   * - rw, sf_hot, ``xtrtol=7`` alone, after
+     - /tmp/t10_sfx7fix
+     - 0 errors
+     - 2239
+     - 17462 (2788)
+   * - rw, sf_hot, deck settings, after (``signoff sim``)
+     - /tmp/t10_sf_fix
+     - 0 errors
+     - 1789
+     - 12724 (1379)
+   * - power, tt, without the time points (by hand, VSNS removed)
+     - /tmp/t10_power_base
+     - 0 errors, avg_power_mw 0.306538
+     - 346
+     - 2634 (458)
+   * - power, tt, with them (``signoff sim``)
+     - /tmp/t10_power_fix
+     - 0 errors, avg_power_mw 0.307586 (+0.34 %)
+     - 400
+     - 2960 (404)
+   * - retention, slow_cold, without the time points (by hand, VSNS
+       removed)
+     - /tmp/t10_ret_base
+     - 0 errors, t_wake_ns 52.6735, V_FB, VDDV, VSSV errors 0.204, 1.223,
+       0.450 mV
+     - 1297
+     - 9778 (1279)
+   * - retention, slow_cold, with them (``signoff sim``)
+     - /tmp/t10_ret_fix
+     - 0 errors, t_wake_ns 52.711 (+0.07 %), V_FB, VDDV, VSSV errors 0.204,
+       1.223, 0.450 mV
+     - 1462
+     - 10910 (1204)
+
+The errors of the hand runs were read with ``python3 -m sawram.readback`` and
+the bench's JSON on each folder's waves.txt, as signoff's post step does. Both
+stops ran through to 1100 ns and read back every bit. At sf_hot with the deck's
+own settings the time points cost 26 % more CPU time (1789 s against 1416 s)
+and 30 % more time points, retention at slow_cold took 13 % more and power at
+tt 16 % more. rw and retention are 73 % of the sign-off run (README, CI time),
+so the time points should add 40 to 60 core-minutes to it. That estimate has
+not been checked in a whole sign-off run. The power and retention figures moved
+by 0.34 % and 0.07 %.
+
+The instrumented model of section 9.1, with its strobe at ±20 V, was also run
+on rw at sf_hot under ``xtrtol=7`` alone with the time points
+(/tmp/t10_sfx7fixva, 2187 s, 0 errors). No device left ±20 V in the whole run,
+where the same build without them printed 28 device evaluations at 30 V at
+611.7 ns and then the excursion that stopped it at 971.614 ns. That build does
+not reproduce the kit's model to the last bit, so this shows the margin rather
+than proving it.
+
+Not run: rw at tt, slow_cold, fast_hot and fs_hot, retention at the four other
+corners, and the whole sign-off run with the time points. The run of random
+reads and writes at fs_hot that stopped at 422 ns was not repeated, since its
+deck is not among the project's benches. The window's margins at fast_hot and
+slow_cold were not measured.
+
+The sign-off run of commit e34ae9e (README, section 2), after the always-on
+island, then ran rw and power with the time points at every corner with 0
+errors, and retention at every corner, whose waveforms read back with 0 errors
+(see doc/notes-island.md, section 3.5). None of its runs stopped on a time
+step.

@@ -224,7 +224,8 @@ the option line ``xtrtol=7 reltol=2e-3`` removed, so with trtol 1 and reltol
 bench/rw.json --waves waves.txt --vdd 1.2`` printed errors = 0. Sample 10 thus
 reads and writes correctly, and the stop belongs to the simulator settings;
 doc/ci-options.rst (section 5) gives it beside the same stop met earlier at
-sf_hot.
+sf_hot. Its cause and the time points that mend it are in section 9 of that
+document, where the same deck with them reads back with 0 errors.
 
 4. Sum
 ======

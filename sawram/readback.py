@@ -106,9 +106,11 @@ def bit_errors(waves, expected, vdd):
     return errors
 
 
-def settle_time(waves, expected, cycle, start_ns, vdd):
+def settle_time(waves, expected, cycle, start_ns, vdd, held_ok=False):
     """Time from start_ns until every output of the read at cycle has crossed to its new level. Each bit must
-    toggle, so that a read that never fired cannot pass on the word already held."""
+    toggle, so that a read that never fired cannot pass on the word already held. With held_ok, a bit that
+    already holds its new level is left out of the time and not counted, but at least one bit must toggle; the
+    read's value is still judged at its strobe."""
     reads = {read["cycle"]: read for read in expected["reads"]}
     if cycle not in reads:
         raise ReadbackError(f"cycle {cycle} holds no read")
@@ -119,7 +121,14 @@ def settle_time(waves, expected, cycle, start_ns, vdd):
     before = word_at(waves, edge, vdd)
     untoggled = bin(~(before ^ read["word"]) & 0xFFFF).count("1")
     latest = -math.inf
+    held = ~(before ^ read["word"]) & 0xFFFF
+    if held_ok:
+        if held == 0xFFFF:
+            return None, 1
+        untoggled = 0
     for bit in range(16):
+        if held_ok and held >> bit & 1:
+            continue
         rising = bool(read["word"] >> bit & 1)
         crossed = waves.crossing(output(bit), vdd / 2, edge, rising=rising, before=edge + expected["period_ns"] * 1e-9)
         if crossed is None:
@@ -157,7 +166,10 @@ def retention_figures(waves, expected, vdd):
     request = waves.crossing("v(clk)", vdd / 2, wake_edge - 2e-9, rising=True)
     if request is None:
         raise ReadbackError("no clock edge where ret is taken low")
-    wake, untoggled = settle_time(waves, expected, expected["first_read_cycle"], request * 1e9, vdd)
+    # Q is driven from VDD, so after VDD was off it holds no known word and the
+    # first read need not toggle every bit
+    off = "vdd_fall_ns" in expected
+    wake, untoggled = settle_time(waves, expected, expected["first_read_cycle"], request * 1e9, vdd, held_ok=off)
     found["first_read_untoggled"] = untoggled
     found["t_wake_ns"] = wake
     return found, held * 1e9 < expected["hold_ns"] - 1e-6

@@ -66,3 +66,13 @@ def test_bounce_is_antiphase_and_50_mv_peak_to_peak():
     low = patterns.bounce((100.0, 140.0), "0.40", -1)
     assert "101n {0.65 + 0.025}" in high and "101n {0.40 - 0.025}" in low
     assert "111n {0.65 - 0.025}" in high and "111n {0.40 + 0.025}" in low
+
+
+def test_sense_points_cover_the_sense_window_of_every_read():
+    program = patterns.rw_program()
+    words = patterns.sense_points(program)[len("PWL("):-1].split()
+    times = [float(word[:-1]) for word in words[2::2]]
+    assert times == sorted(times)
+    assert len(times) == 19 * len(program.reads())
+    first = patterns.edge(program.reads()[0][0])
+    assert times[0] == first + 1.0 and abs(times[18] - (first + 2.8)) < 1e-9

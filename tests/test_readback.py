@@ -124,3 +124,28 @@ def test_domain_off_matches_the_bounce_phase():
     # the 20 mV spike on every bounce edge counts once the phase is not matched
     waves = readback.Waves(CASES / "readback_domain_off.txt")
     assert readback.domain_off_figures(waves, DOMAIN | {"bounce_period_ns": 0.75})["vddv_exc_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# a first read whose outputs may already hold some of its bits
+# ---------------------------------------------------------------------------
+
+def held_expectation(word):
+    data = expected()
+    data["reads"][0]["word"] = word
+    return data
+
+
+def test_held_bits_are_left_out_only_when_allowed():
+    # bits 12 to 15 were high before and stay expected high; the waveform drops them, so they never rise
+    waves = readback.Waves(CASES / "readback_ascending.txt")
+    strict, untoggled = readback.settle_time(waves, held_expectation(0xF0FF), 0, None, VDD)
+    assert strict is None and untoggled == 4
+    timed, held = readback.settle_time(waves, held_expectation(0xF0FF), 0, None, VDD, held_ok=True)
+    assert timed == pytest.approx(13.1 - EDGE_NS, abs=1e-3)
+    assert held == 0
+
+
+def test_a_read_that_holds_every_bit_cannot_be_timed():
+    waves = readback.Waves(CASES / "readback_ascending.txt")
+    assert readback.settle_time(waves, held_expectation(0xFF00), 0, None, VDD, held_ok=True) == (None, 1)

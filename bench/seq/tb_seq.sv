@@ -525,16 +525,21 @@ module tb_seq;
         idle_read(15);
     endtask
 
-    task automatic setup();
+    // every input low, vdd_ok aside, through three cycles of reset
+    task automatic from_reset(input logic domain_up);
         rst_n  = 1'b0;
         ret    = 1'b0;
-        vdd_ok = 1'b1;
+        vdd_ok = domain_up;
         ce     = 1'b0;
         we     = 1'b0;
         a      = '0;
         d      = '0;
         cycles_of(3);
         release_reset();
+    endtask
+
+    task automatic setup();
+        from_reset(1'b1);
         wait_ready(WAKE_EDGES + 5);
         next_cycle();
         write_all();
@@ -691,16 +696,8 @@ module tb_seq;
     // reset is released with vdd_ok low. The words written next must survive
     // a domain reset in retention.
     task automatic power_up_case(input logic acknowledge);
-        rst_n   = 1'b0;
-        ret     = 1'b0;
-        vdd_ok  = 1'b0;
         ret_ack = acknowledge;
-        ce      = 1'b0;
-        we      = 1'b0;
-        a       = '0;
-        d       = '0;
-        cycles_of(3);
-        release_reset();
+        from_reset(1'b0);
         cycles_of(DOMAIN_WAIT);
         expect_state(acknowledge ? RETAIN : RESET);
         if (!aborted) expect_events(acknowledge ? "R" : "");
@@ -787,6 +784,20 @@ module tb_seq;
         read_back();
     endtask
 
+    // one cycle of seeded ret levels and accesses
+    task automatic random_inputs(inout int hold);
+        if (hold == 0) begin
+            ret  = !ret;
+            hold = 1 + {$random(seed)} % (WAIT_CYCLES + 12);
+        end
+        hold--;
+
+        ce = ({$random(seed)} % 4) != 0;
+        we = {$random(seed)} % 2;
+        a  = $random(seed);
+        d  = $random(seed);
+    endtask
+
     // seeded ret levels of 1 to WAIT_CYCLES + 12 cycles, with random accesses
     task automatic random_case(input int start_seed, input bit resets);
         int hold = 0;
@@ -794,16 +805,7 @@ module tb_seq;
         setup();
         seed = start_seed;
         for (int step = 0; step < RANDOM_STEPS; step++) begin
-            if (hold == 0) begin
-                ret  = !ret;
-                hold = 1 + {$random(seed)} % (WAIT_CYCLES + 12);
-            end
-            hold--;
-
-            ce = ({$random(seed)} % 4) != 0;
-            we = {$random(seed)} % 2;
-            a  = $random(seed);
-            d  = $random(seed);
+            random_inputs(hold);
 
             if (resets && {$random(seed)} % 150 == 0) begin
                 #({$random(seed)} % (PERIOD - 10));
@@ -826,16 +828,7 @@ module tb_seq;
         setup();
         seed = start_seed;
         for (int step = 0; step < RANDOM_STEPS; step++) begin
-            if (hold == 0) begin
-                ret  = !ret;
-                hold = 1 + {$random(seed)} % (WAIT_CYCLES + 12);
-            end
-            hold--;
-
-            ce = ({$random(seed)} % 4) != 0;
-            we = {$random(seed)} % 2;
-            a  = $random(seed);
-            d  = $random(seed);
+            random_inputs(hold);
 
             if (off > 0) begin
                 off--;

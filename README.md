@@ -50,20 +50,20 @@ The table below gives each locked row with its limit and the worst value over it
 |-----|-------|-------|---------------------|--------|
 | function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches and CTRL driver |
 | patterns: the same at every corner | 0 | 0 at every corner | all five | extracted array, switches and CTRL driver |
-| access: clock edge to latched data | at most 5 ns | 2.685 ns | slow_cold | extracted tile loads |
-| retention: 256 bits after 1 us under bounce | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
-| wake: wake request to first correct read | at most 100 ns | 52.67 ns | slow_cold | extracted array, switches and CTRL driver |
-| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.307 mW | tt | extracted array, switches and CTRL driver |
+| access: clock edge to latched data | at most 5 ns | 2.718 ns | slow_cold | extracted tile loads |
+| retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 8 at fast_hot in the run; 0 at every corner when its waveforms are read again (below) | fast_hot | extracted array, switches and CTRL driver |
+| wake: wake request to first correct read | at most 100 ns | no value at fast_hot in the run; 52.72 ns at slow_cold read again (below) | slow_cold | extracted array, switches and CTRL driver |
+| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.308 mW | tt | extracted array, switches and CTRL driver |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
 | leakage_ratio_fast (stretch) | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
 | model_leakage: model against the transistors | at most 15 % | 0.0003 % | tt | model, block runs |
-| break_even_fast (stretch): break-even time on the model | at most 20 us | 4.52 us | fast_hot | model, block runs |
+| break_even_fast (stretch): break-even time on the model | at most 20 us | 4.46 us | fast_hot | model, block runs |
 | sequencer_bench: failed checks of the sequencer's testbench | 0 | 0 | no corner | logic (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | no corner | logic (Icarus) |
 | sequencer_route: routing violations | 0 | 0 | no corner | stock OpenROAD flow |
-| sequencer_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.542 ns | slow | stock OpenROAD flow |
-| sequencer_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.145 ns | fast | stock OpenROAD flow |
+| sequencer_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.529 ns | slow | stock OpenROAD flow |
+| sequencer_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.148 ns | fast | stock OpenROAD flow |
 
 The hold margin per corner, with the three crossing rows of signoff/sawram.toml, is given below (mV, 40 samples each).
 
@@ -87,13 +87,22 @@ The rows of the project's own are listed below: the cell's margins, each at its 
 | bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | split 1050.4 mV | 9.14 mV | 1004.7 mV | slow_cold |
 | model_ratio_tt: the model's retention over idle | at most 10 % | | | 1.36 % | tt |
 
-The model bench printed, at tt and at fast_hot: idle array leakage 8.34 and 761.1 nW, retention 0.113 and 16.82 nW, entry energy 0.399 and 0.608 pJ, wake energy 1.984 and 2.755 pJ, wake time 51.73 and 51.40 ns, and break-even time 289.7 and 4.52 us (doc/notes-model.md).
+The rows on retention with VDD off are listed below with their worst value over the five corners.
 
-The drawn blocks pass their own configurations: tile2x4 (DRC clean, LVS matched, bitline split at least 392.5 mV at slow_cold), pswitch (switch drop at most 28.8 mV at fast_hot, limit 50 mV) and ctrldrv (V_FB settling 22.6 ns at slow_cold, limit 200 ns), each ending SIGNOFF PASS. The leakage ratio per corner at 85 C is 3.9 % at tt, 16.0 % at slow_cold, 2.2 % at fast_hot, 7.1 % at sf_hot and 3.0 % at fs_hot, with the bitlines inside the array's boundary (doc/leakage.rst).
+| row | bar | value | corner |
+|-----|-----|-------|--------|
+| vdd_off_vddv: VDDV - VDDL, largest move while VDD falls, is off and returns | at most 10 mV | 3.12 mV | sf_hot |
+| vdd_off_vssv: VSSV - VSSH, the same | at most 10 mV | 2.07 mV | fs_hot |
+| vdd_off_vfb: V_FB - VDDL, the same | at most 10 mV | 2.60 mV | fs_hot |
+| vdd_off_wordline: highest wordline | at most 100 mV | 0.54 mV | sf_hot |
+| island_share_tt: island over the array's retention power, 85 C | at most 0.5 | 0.79 / 2.54 nW = 0.31 | tt |
+| island_share_fast_hot: the same | at most 0.5 | 3.36 / 16.82 nW = 0.20 | fast_hot |
+| deadrail_share: bitline current into the dead rail over the array's retention current, 85 C | at most 0.1 | at most 0.0024 (tt 0.0074 / 3.04 nA) | tt |
+| pswitch vdd_off_vddv and vdd_off_vssv (signoff/pswitch.toml), VDD off for 4.75 us | at most 10 mV | met at every corner | all five |
 
-The four planted faults were each caught: dminv_rail_swap took hold_mean_tt to -306.4 mV, precharge_clamp_vss took model_ratio_tt to 14.63 %, seq_ps2_early took sequencer_bench to 514 failed checks, and the layout fault layout_ps3_drain_track took switch_drop to 1112.8 mV at fast_hot in the pswitch configuration.
+The five planted faults were each caught: dminv_rail_swap, precharge_clamp_vss and seq_ps2_early in signoff/sawram.toml, layout_ps3_drain_track and ps1_driver_on_vdd (the PS1 gate driver's source left on VDD) in signoff/pswitch.toml.
 
-All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit 2024534. It exited 0, ended SIGNOFF OPEN for sawram, with only the row of signoff/pending failing, and SIGNOFF PASS for tile2x4, pswitch and ctrldrv. rw with 40 mismatch samples at tt ran once outside CI (doc/rw-mismatch.rst).
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit e34ae9e. It exited 2 after 52.1 minutes. tile2x4, pswitch and ctrldrv ended SIGNOFF PASS, and sawram ended SIGNOFF FAIL on retention and wake at fast_hot: the first read after wake left 8 output bits untoggled, so the read-back counted them as errors and gave no wake time. The bits were right at every strobe. Q's latches are on VDD and held no known word after VDD was off, and 8 of them came back already at the new word. The read-back now leaves such held bits out of the wake time of that one read, while every read's value is still judged at its strobe (sawram/readback.py, doc/notes-island.md). Read again with it, the same run's retention waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns. A whole CI run of the commit with that change was not made. rw with 40 mismatch samples at tt ran once outside CI, before the island (doc/rw-mismatch.rst).
 
 ## 3. Use
 
@@ -143,22 +152,21 @@ signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 1
 
 ## 6. CI time
 
-The cost of the sign-off run named in section 2 is listed by bench below. signoff ran with one slot a core (eight here), so each ngspice run had a core to itself, and the model bench runs its simulations one after another. Each figure is the sum over the bench's runs, taken from the rusage record that each whole-macro run writes and from the file times of every other run.
+The cost of the sign-off run named in section 2 is listed by bench below, from the rusage record of each whole-macro run and the file times of every other run folder (the model bench and the sequencer's testbench leave no such folder and are not in it). signoff ran with one slot a core, eight here.
 
 | bench | runs | core-minutes | longest run, minutes |
 |-------|------|--------------|----------------------|
-| rw | 5 | 134.8 | 30.3 |
-| retention | 5 | 103.2 | 21.9 |
-| hold | 320 | 24.3 | 0.2 |
-| model | 2 | 12.7 | 7.8 |
-| leakage | 5 | 11.9 | 5.3 |
-| read_margin, write_margin, sa_offset | 120 | 11.7 | 0.2 |
-| power | 1 | 5.9 | 5.9 |
-| access | 1 | 5.6 | 5.6 |
-| seq_tb, seq_flow | 2 | 2.0 | 2.0 |
-| blk_senseamp | 1 | 0.8 | 0.8 |
-| tile2x4, pswitch and ctrldrv rows | 11 | 2.1 | 0.5 |
-| planted faults: precharge_clamp_vss, dminv_rail_swap, layout_ps3_drain_track, seq_ps2_early | 49 | 11.5 | 7.7 |
-| whole sign-off run, by the runs above | | 326.5 | 30.3 |
+| rw | 5 | 148.6 | 33.1 |
+| retention | 5 | 109.7 | 23.1 |
+| hold | 320 | 17.2 | 0.1 |
+| power | 1 | 6.6 | 6.6 |
+| access | 1 | 5.5 | 5.5 |
+| read_margin, write_margin, sa_offset | 120 | 9.5 | 0.2 |
+| leakage | 5 | 4.5 | 1.3 |
+| island | 5 | 0.6 | 0.1 |
+| seq_flow, blk_senseamp | 2 | 1.4 | 0.8 |
+| tile2x4, pswitch and ctrldrv rows | 21 | 4.2 | 0.5 |
+| planted faults | 56 | 10.2 | 4.7 |
+| by the run folders above | | 317.9 | 33.1 |
 
-The whole run took 325.7 core-minutes of CPU time (324.6 user and 1.1 system, printed by `times` at the end of `make signoff`), and .ci/run took 52.0 minutes of wall time on 8 cores. This misses the budget of 300 core-minutes by 25.7, and stands in signoff/pending as ci-budget. The model bench, its planted fault and the sequencer's benches add 22.4 core-minutes. The rest is the same decks as the run of 2a86937 (265.5 core-minutes), which took 11 to 14 % more time here: rw at tt made the same 50780 iterations in 1554 s in this run and in 1372 s in the mismatch run of the same day, so the time of one iteration moves with the load on the machine. rw and retention are 73 % of the run, and their options are recorded in doc/ci-options.rst. Core-minutes over cores plus the longest run gives 112 minutes on 4 cores (325.7 / 4 + 30.3), so the run fits CI's 120 minutes on 4 cores and not on 3.
+The whole run took 327.4 core-minutes of CPU time (326.2 user and 1.2 system, printed by `times` at the end of `make signoff`), and .ci/run took 52.1 minutes of wall time on 8 cores. This misses the budget of 300 core-minutes by 27.4 and stands in signoff/pending as ci-budget. The time points through every sense window (doc/ci-options.rst, section 9) made rw and retention slower, 148.6 and 109.7 core-minutes against 134.8 and 103.2 in the run of 2024534, while the one-sweep hold and the leakage step limit (section 7) took hold from 24.3 to 17.2 and leakage from 11.9 to 4.5. Core-minutes over cores plus the longest run gives 115 minutes on 4 cores (327.4 / 4 + 33.1), so the run fits CI's 120 minutes on 4 cores and not on 3.

@@ -6,16 +6,17 @@
 
 SAWRAM is a 256-bit synchronous SRAM macro for power-gated scratchpads. It reads and writes at 1.2 V with a 100 MHz clock. When its domain gates off, the array is moved from the full supply to a lowered supply VDDL (0.65 V) and a raised ground VSSH (0.35 V), and every cell is switched into a Schmitt trigger, so that all 256 bits are kept at a cell voltage of 0.30 V. The cell is the dual-mode 10T Schmitt-trigger cell of "Ultralow-Voltage Retention SRAM With a Power Gating Cell Architecture Using Header and Footer Power-Switches" (Section III). Four power switches PS1 to PS4 move the array's virtual rails VDDV and VSSV, and a CTRL driver moves the feedback bias V_FB. A mode sequencer (rtl/sawram_seq.sv) orders entry and wake.
 
-The main figures are listed below. Each comes from the sign-off run named in section 6.
+The main figures are listed below. Each comes from the sign-off run of commit e34ae9e (README, section 2), the wake time from that run's waveforms read again as the README says.
 
 | figure | value | condition |
 |--------|-------|-----------|
-| read access, clock edge to latched data | 2.685 ns | ss, 1.08 V, -20 C |
-| wake request to first correct read | 52.67 ns | ss, 1.08 V, -20 C |
-| average power, alternating read and write at 100 MHz | 0.307 mW | tt, 1.2 V, 27 C |
+| read access, clock edge to latched data | 2.718 ns | ss, 1.08 V, -20 C |
+| wake request to first correct read, VDD off in retention | 52.72 ns | ss, 1.08 V, -20 C |
+| average power, alternating read and write at 100 MHz | 0.308 mW | tt, 1.2 V, 27 C |
 | array leakage, idle / retention | 65.5 nW / 2.54 nW | tt, 1.2 V, 85 C |
 | hold margin in retention, mean - 4 sigma of 40 samples | 43.8 mV at the worst corner | sf, 1.08 V, 85 C |
-| break-even time of retention (model) | 4.52 us | ff, 1.32 V, 85 C |
+| break-even time of retention (model) | 4.46 us | ff, 1.32 V, 85 C |
+| always-on island in retention, VDD at 0 V | 0.79 nW | tt, 1.2 V, 85 C |
 
 ## 2. Block diagram
 
@@ -182,7 +183,7 @@ No feedback amplifier and no self-biased block exists in SAWRAM, so no stability
 
 ## 6. Characteristics
 
-Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value comes from the sign-off run of commit 2024534 on 2026-12-24 (`make check`, run by .ci/run on a clean clone with an empty HOME).
+Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value in the table below comes from the sign-off run of commit 2024534 on 2026-12-24 (`make check`, run by .ci/run on a clean clone with an empty HOME), before the always-on island. The run of commit e34ae9e, with the island, gave the same hold, margin and leakage figures, access 2.718 ns, power 0.3077 mW and break-even 4.46 us; its retention and wake rows are given in README section 2.
 
 | row | figure | limit | value | corner | source |
 |-----|--------|-------|-------|--------|--------|
@@ -253,7 +254,7 @@ The project's own rows on the cell's margins, each at its worst corner with 40 m
 | bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | 1004.7 mV | slow_cold |
 | model ratio of retention over idle (model) | at most 10 % | 1.36 % | tt |
 
-The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings; sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst).
+The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings; sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 reads back with 0 errors under the CI settings (doc/ci-options.rst, section 9).
 
 ## 7. Waveforms
 
@@ -286,6 +287,6 @@ The items below stand in signoff/pending.
 | item | state |
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
-| ci-budget | CIBUDGET_DATASHEET |
+| ci-budget | the sign-off run of e34ae9e took 327.4 core-minutes of CPU time against a budget of 300; it fits CI's 120 minutes on 4 cores and not on 3 (README, CI time). |
 | standby | the standby power of the whole macro, periphery and island included, in idle and in retention with VDD off, is not measured yet. The island bench shows the write drivers' pull-downs taking 5.13 nA from the clamped bitlines at tt, 85 C, beside the array's 3.04 nA (doc/notes-island.md). |
 | model-standby | the model has no VDD_OK port and no island or periphery power by VDD state yet. |

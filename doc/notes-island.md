@@ -36,7 +36,7 @@ The island bench (bench/power/island_leak.sp) holds the retention values with VD
 
 ### 3.1 Thin-oxide gates leaked more than the island's budget
 
-The first island used thin-oxide devices wherever they conduct in retention, and thin-oxide hold-offs. At tt and 85 C the island drew 2.35 nW on VDDAO, against a budget of half the array's 2.54 nW. Gate tunnelling was the cause. The hold-off line alone carried 1.44 nA into 16 thin gates held at VDDAO, about 45 pA each. Every island device is now thick oxide, as are the PS1 driver's pull-up and the PS3 driver's pull-down, except the precharge pull-up. The island bench then read 0.79 nW at tt and 3.36 nW at fast_hot, 85 C.
+The first island used thin-oxide devices wherever they conduct in retention, and thin-oxide hold-offs. At tt and 85 C the island drew 2.35 nW on VDDAO, against a budget of half the array's 2.54 nW. Gate tunnelling was the cause. The hold-off line alone carried 1.44 nA into 16 thin gates held at VDDAO, about 45 pA each. Every island device is now thick oxide, as are the PS1 driver's pull-up and the PS3 driver's pull-down, except the precharge pull-up. The island bench then read 0.79 nW at tt and 3.36 nW at fast_hot, 85 C (`signoff sim signoff/sawram.toml island --corner C --at temp=85` on the design of commit 2f1d78a, which the sign-off run of README section 2 repeats).
 
 ### 3.2 Mixed thin and thick devices in one layout column
 
@@ -48,4 +48,8 @@ With a nodeset on the flag, the operating point still found RET_ACK low, at the 
 
 ### 3.4 Write-driver pull-downs in retention
 
-The island bench also prints the current that the write drivers' pull-downs take from the clamped bitlines into VSS. It was 5.13 nA at tt, 0.46 nA at slow_cold and 25.2 nA at fast_hot (85 C), against the array's own retention current of 3.04 nA at tt. It flows with VDD on as well, since the pull-downs' gates are low in retention, and it is not in the leakage bench's array. It goes into the standby power of the whole macro, which is still to be measured (signoff/pending, standby).
+The island bench also prints the current that the write drivers' pull-downs take from the clamped bitlines into VSS. It was 5.13 nA at tt, 0.46 nA at slow_cold and 25.2 nA at fast_hot (85 C, the same runs), against the array's own retention current of 3.04 nA at tt (`signoff sim signoff/sawram.toml leakage --corner tt --at temp=85` on the same design, from the currents it prints). It flows with VDD on as well, since the pull-downs' gates are low in retention, and it is not in the leakage bench's array. It goes into the standby power of the whole macro, which is still to be measured (signoff/pending, standby).
+
+### 3.5 The first read after VDD was off did not toggle every bit
+
+The sign-off run of commit e34ae9e failed retention and wake at fast_hot with 8 errors. Every bit was right at its strobe, but the read-back times the first read after wake only when every output toggles, so that a read that never fired cannot pass. Q's latches sit on VDD and came back from 0 V holding no known word, and 8 of them held the new word already. For that one read after VDD was off, the read-back now leaves the held bits out of the time and needs at least one bit to toggle, while each read's value is still judged at its strobe. Read again, the run's waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns.
