@@ -281,8 +281,8 @@ XDUT   CLK CE WE {address} {data} {outputs} READY WLON CLAMP S1 S2 S3 S4 ST VDD_
 # The always-on supply and VDD_OK sit at VDDA's level where VDD stays up. Each
 # has a source of its own: a 0 V source from VDDA multiplied the Newton
 # iterations of the access run by seven (doc/ci-options.rst).
-ALWAYS_ON = """VAO    VDDAO  0      {vdd}
-VOK    VDD_OK 0      {vdd}"""
+ALWAYS_ON_SUPPLY = "VAO    VDDAO  0      {vdd}"
+ALWAYS_ON = ALWAYS_ON_SUPPLY + "\nVOK    VDD_OK 0      {vdd}"
 
 
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
@@ -374,11 +374,9 @@ def write_all(folder):
     span = (window["bounce_from_ns"], window["bounce_to_ns"])
     vdd_source = (f"PWL(0 {{vdd}} {window['vdd_fall_ns']:.6g}n {{vdd}} {window['vdd_off_ns']:.6g}n 0 "
                   f"{window['vdd_rise_ns']:.6g}n 0 {window['vdd_up_ns']:.6g}n {{vdd}})")
-    reset = (f"PWL(0 0 25n 0 25.1n {{vdd}} {window['reset_ns']:.6g}n {{vdd}} {window['reset_ns'] + EDGE:.6g}n 0 "
-             f"{window['release_ns']:.6g}n 0 {window['release_ns'] + EDGE:.6g}n {{vdd}})")
-    vdd_ok = ("VAO    VDDAO  0      {vdd}\n"
-              f"VOK    VDD_OK 0      PWL(0 {{vdd}} {window['ok_low_ns']:.6g}n {{vdd}} {window['ok_low_ns'] + EDGE:.6g}n 0 "
-              f"{window['ok_high_ns']:.6g}n 0 {window['ok_high_ns'] + EDGE:.6g}n {{vdd}})")
+    end = edge(program.cycles)
+    reset = pwl([(0.0, 0), (25.0, 1), (window["reset_ns"], 0), (window["release_ns"], 1)], end)
+    vdd_ok = f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {pwl([(0.0, 1), (window['ok_low_ns'], 0), (window['ok_high_ns'], 1)], end)}"
     benches["retention"] = (program, deck(
         "retention", "SAWRAM retention under rail bounce with VDD off, wake and read-back",
         "256 bits through retention with VDD off, wake and read",

@@ -119,9 +119,9 @@ def settle_time(waves, expected, cycle, start_ns, vdd, held_ok=False):
     if edge is None:
         raise ReadbackError(f"no rising clock edge near {read['edge_ns']} ns")
     before = word_at(waves, edge, vdd)
-    untoggled = bin(~(before ^ read["word"]) & 0xFFFF).count("1")
-    latest = -math.inf
     held = ~(before ^ read["word"]) & 0xFFFF
+    untoggled = bin(held).count("1")
+    latest = -math.inf
     if held_ok:
         if held == 0xFFFF:
             return None, 1
