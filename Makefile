@@ -18,7 +18,7 @@ include Makefile.rtl
 # build
 # -----------------------------------------------------------------------------
 GENERATED_DESIGN := design/tile2x4.sp design/array16x16.sp design/sawram.sp bench/array_ic.inc bench/macro_ic.inc
-GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.sp
+GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.sp bench/standby.sp
 
 .PHONY: all netlists benches typ check test signoff pending rails rw-mismatch block clean
 

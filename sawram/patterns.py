@@ -154,6 +154,106 @@ def retention_program(plan):
                      "first_read_cycle": wake + 5, "hold_ns": plan.hold_ns, "settle_ns": plan.settle_ns} | domain
 
 
+@dataclass
+class StandbyPlan:
+    wait_cycles: int = 8        # the sequencer's counted V_FB wait
+    idle_settle_ns: float = 1000.0       # from the clock's stop to the idle window
+    retention_settle_ns: float = 4000.0  # from VDD's arrival at 0 V to the retention window
+    window_ns: float = 2000.0            # two halves that must agree
+    clocked_cycles: int = 20             # windows with the clock running, CE low
+    ramp_ns: float = 10000.0             # VDD down and back up
+    # the domain around the slow ramps, in ns: VDD_OK falls after the clocked
+    # retention window, then the clock stops, the reset is asserted and VDD
+    # falls; after VDD's return the reset is released with the clock running,
+    # then VDD_OK rises
+    clocked_after_ns: float = 30.0       # from PS2 and PS4 closing to the clocked retention window
+    ok_low_ns: float = 20.0              # from that window's end
+    stop_ns: float = 10.0                # the clock's last edge, after VDD_OK's fall
+    reset_ns: float = 10.0               # from the clock's stop
+    fall_ns: float = 20.0
+    release_ns: float = 200.0            # from VDD's return
+    ok_high_ns: float = 300.0
+    request_ns: float = 100.0            # RET falls this long after VDD_OK rises
+
+
+def cycle_after(time):
+    """First cycle whose rising edge comes after time (ns)."""
+    return int((time - FIRST_EDGE) // PERIOD) + 1
+
+
+def standby_program(plan):
+    """Load all 256 bits, idle with the clock running and then stopped, enter retention and run the clock on with
+    VDD up, stop it and take VDD down and back over the slow ramps with the retention window between them, then wake
+    and read every word. Returns the program, the cycles in which the clock runs, and the bench's times."""
+    program = Program()
+    program.idle(READY_CYCLE)
+    for word in range(WORDS):
+        program.write(word, checkerboard(word))
+    program.idle(2)
+
+    # idle, first with the clock running, then stopped after its last falling edge
+    clocked = edge(program.cycles)
+    program.idle(plan.clocked_cycles)
+    idle_clocked = [clocked, edge(program.cycles)]
+    running = [(0, program.cycles)]
+    idle_from = edge(program.cycles) + plan.idle_settle_ns
+    idle_to = idle_from + plan.window_ns
+    resume = cycle_after(idle_to)
+    program.idle(resume + 2 - program.cycles)
+    entry = program.cycles
+    program.ret.append((entry, 1))
+
+    # entry: ready, wl_en and clamp, st, the wait, PS1/PS3 off, PS2/PS4 on;
+    # then retention with VDD up and the clock running
+    closed = edge(entry) + PERIOD / 2 + (3 + plan.wait_cycles + 1) * PERIOD
+    first = cycle_after(closed + plan.clocked_after_ns)
+    retention_clocked = [edge(first), edge(first + plan.clocked_cycles)]
+    ok_low = retention_clocked[1] + plan.ok_low_ns
+    stop = cycle_after(ok_low + plan.stop_ns)
+    running.append((resume, stop))
+    fall = edge(stop) + plan.fall_ns
+    off = fall + plan.ramp_ns
+    retention_from = off + plan.retention_settle_ns
+    retention_to = retention_from + plan.window_ns
+    up = retention_to + plan.ramp_ns
+
+    # VDD back: the clock runs from the reset's release, the sequencer comes
+    # up in retention, VDD_OK rises, then the wake request
+    release = up + plan.release_ns
+    ok_high = up + plan.ok_high_ns
+    wake = cycle_after(ok_high + plan.request_ns)
+    restart = cycle_after(release) - 2
+    program.idle(wake - program.cycles)
+    program.ret.append((wake, 0))
+    program.idle(5)
+    for word in range(WORDS):
+        program.read(word)
+    program.idle(1)
+    running.append((restart, program.cycles))
+
+    times = {"idle_from_ns": idle_from, "idle_to_ns": idle_to, "entry_edge_ns": edge(entry),
+             "ok_low_ns": ok_low, "reset_ns": edge(stop) + plan.reset_ns,
+             "vdd_fall_ns": fall, "vdd_off_ns": off, "retention_from_ns": retention_from,
+             "retention_to_ns": retention_to, "vdd_rise_ns": retention_to, "vdd_up_ns": up,
+             "release_ns": release, "ok_high_ns": ok_high, "wake_cycle": wake, "first_read_cycle": wake + 5,
+             "bounce_period_ns": BOUNCE_PERIOD,
+             "windows": {"idle_clocked": idle_clocked, "idle": [idle_from, idle_to],
+                         "retention_clocked": retention_clocked, "retention": [retention_from, retention_to]}}
+    return program, running, times
+
+
+def clock_pwl(running, end):
+    """PWL text of the bench clock, which runs only in the given [first, last) cycle ranges."""
+    points = ["0 0"]
+    for first, last in running:
+        for cycle in range(first, last):
+            rise = edge(cycle)
+            points.append(f"{rise:.6g}n 0 {rise + EDGE:.6g}n {{vdd}} {rise + PERIOD / 2:.6g}n {{vdd}} "
+                          f"{rise + PERIOD / 2 + EDGE:.6g}n 0")
+    points.append(f"{end:.6g}n 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
 # ---------------------------------------------------------------------------
 # deck text
 # ---------------------------------------------------------------------------
@@ -173,13 +273,14 @@ def pwl(levels, end):
     return "PWL(" + " ".join(points) + ")"
 
 
-def input_levels(program):
-    """{pin: [(time ns, level)]} for CE, WE, A0..A3 and D0..D15, changed shortly after each rising edge."""
+def input_levels(program, park=False):
+    """{pin: [(time ns, level)]} for CE, WE, A0..A3 and D0..D15, changed shortly after each rising edge. With
+    park, every input goes low in a cycle with no operation."""
     pins = {"CE": [], "WE": []} | {f"A{bit}": [] for bit in range(4)} | {f"D{bit}": [] for bit in range(BITS)}
     held = {pin: 0 for pin in pins}
     for cycle, operation in enumerate(program.operations):
         change = 0.0 if cycle == 0 else edge(cycle - 1) + SETUP_AFTER
-        wanted = {"CE": 0}
+        wanted = {pin: 0 for pin in pins} if park else {"CE": 0}
         if operation:
             wanted = {"CE": 1, "WE": int(operation[0] == "w")} | {f"A{bit}": operation[1] >> bit & 1 for bit in range(4)}
             if operation[0] == "w":
@@ -250,7 +351,7 @@ RSSH   VSSHS  VSSH   100
 * ---------------------------------------------------------------------------
 * clock, reset and mode request
 * ---------------------------------------------------------------------------
-VCLK   CLKS   0      PULSE(0 {{vdd}} {first}n {edge}n {edge}n {high}n {period}n)
+VCLK   CLKS   0      {clock}
 XBCLK  CLK    CLKS   VDDB 0 sg13g2_buf_4
 * ivlng sees no level at time zero, so reset is held over the first falling edge
 VRST   RSTS   0      {reset}
@@ -287,9 +388,9 @@ ALWAYS_ON = ALWAYS_ON_SUPPLY + "\nVOK    VDD_OK 0      {vdd}"
 
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
          options=None, max_step=0.5, vdd_source="{vdd}", reset="PWL(0 0 25n 0 25.1n {vdd})", vdd_ok=ALWAYS_ON,
-         sense_steps=False):
+         sense_steps=False, clock=None, park=False, extra=""):
     inputs = []
-    for pin, levels in input_levels(program).items():
+    for pin, levels in input_levels(program, park).items():
         inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
         inputs.append(f"XB{pin:<4} {pin} {' ' * (5 - len(pin))}{pin}S   VDDB 0 sg13g2_buf_1")
     loads = []
@@ -299,7 +400,8 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
     text = HEADER.format(
         title=title, rule="=" * 76, name=name, description=description, vddl=vddl, vssh=vssh,
         vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok,
-        first=FIRST_EDGE, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, ret=pwl(ret_levels(program), end),
+        clock=clock or f"PULSE(0 {{vdd}} {FIRST_EDGE}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)",
+        ret=pwl(ret_levels(program), end),
         inputs="\n".join(inputs), address=" ".join(f"A{bit}" for bit in range(4)), data=" ".join(f"D{bit}" for bit in range(BITS)),
         outputs=" ".join(f"Q{bit}" for bit in range(BITS)), loads="\n".join(loads))
     waves = ["v(clk)", *(f"v(qo{bit})" for bit in range(BITS)), *saved]
@@ -315,6 +417,7 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
 * breakpoints, which hold the steps in the window to about 50 ps.
 VSNS   SNS    0      {sense_points(program)}
 """
+    text += extra
     lines = ""
     if options:
         lines = ("\n* The sequencer's bridges make ngspice cut trtol to 1, which doubles the time\n"
@@ -385,6 +488,30 @@ def write_all(folder):
                "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS))),
         vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok, **long_run),
         expectation(program, **window))
+
+    # Standby: no bounce, the clock stopped in both windows and the slow ramps
+    # between them. Quiet spans take long steps, so a grid of 2 ns breakpoints
+    # holds the step wherever the clock runs.
+    plan = StandbyPlan()
+    program, running, times = standby_program(plan)
+    end = edge(program.cycles)
+    vdd_source = (f"PWL(0 {{vdd}} {times['vdd_fall_ns']:.6g}n {{vdd}} {times['vdd_off_ns']:.6g}n 0 "
+                  f"{times['vdd_rise_ns']:.6g}n 0 {times['vdd_up_ns']:.6g}n {{vdd}})")
+    reset = pwl([(0.0, 0), (25.0, 1), (times["reset_ns"], 0), (times["release_ns"], 1)], end)
+    vdd_ok = f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {pwl([(0.0, 1), (times['ok_low_ns'], 0), (times['ok_high_ns'], 1)], end)}"
+    grid = " ".join(f"{edge(cycle) + step:.6g}n 0" for first, last in running for cycle in range(first, last)
+                    for step in range(0, round(PERIOD), 2))
+    extra = f"\n* a breakpoint every 2 ns while the clock runs\nVGRID  GRID   0      PWL(0 0 {grid} {end:.6g}n 0)\n"
+    benches["standby"] = (program, deck(
+        "standby", "SAWRAM standby power in idle and in retention with VDD off, slow ramps",
+        "standby windows, slow VDD ramps and read-back",
+        program, end,
+        saved=("v(ret)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)",
+               "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS)),
+               "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
+        vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok, clock=clock_pwl(running, end), park=True,
+        options="xtrtol=7 reltol=2e-3", max_step=20, sense_steps=True, extra=extra),
+        expectation(program, **times))
 
     for name, (program, text, expected) in benches.items():
         (folder / f"{name}.sp").write_text(text)

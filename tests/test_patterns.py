@@ -76,3 +76,32 @@ def test_sense_points_cover_the_sense_window_of_every_read():
     assert len(times) == 19 * len(program.reads())
     first = patterns.edge(program.reads()[0][0])
     assert times[0] == first + 1.0 and abs(times[18] - (first + 2.8)) < 1e-9
+
+
+def test_standby_follows_the_power_controller_order():
+    program, running, times = patterns.standby_program(patterns.StandbyPlan())
+    clocked = [(patterns.edge(first), patterns.edge(last)) for first, last in running]
+
+    def clock_runs(time):
+        return any(start <= time < stop for start, stop in clocked)
+
+    # VDD_OK falls with the clock running, the clock stops before the reset and VDD's fall
+    assert clock_runs(times["ok_low_ns"])
+    assert not any(clock_runs(time) for time in (times["reset_ns"], times["vdd_fall_ns"], times["vdd_up_ns"]))
+    assert times["ok_low_ns"] < times["reset_ns"] < times["vdd_fall_ns"] < times["vdd_off_ns"]
+
+    # the stopped windows see no clock, the clocked ones a whole number of periods
+    for name in ("idle", "retention"):
+        start, stop = times["windows"][name]
+        assert not any(clock_runs(time) for time in range(int(start), int(stop)))
+    for name in ("idle_clocked", "retention_clocked"):
+        start, stop = times["windows"][name]
+        assert clock_runs(start) and clock_runs(stop - 1) and (stop - start) % patterns.PERIOD == 0
+    assert times["vdd_off_ns"] < times["windows"]["retention"][0] < times["windows"]["retention"][1] <= times["vdd_rise_ns"]
+
+    # VDD back, then the reset's release with the clock running, VDD_OK, and only then the wake request
+    assert times["vdd_up_ns"] < times["release_ns"] < times["ok_high_ns"]
+    assert clock_runs(times["release_ns"])
+    wake_taken = patterns.ret_levels(program)[-1][0]
+    assert wake_taken > times["ok_high_ns"]
+    assert [word for _, _, word in program.reads()] == [patterns.checkerboard(word) for word in range(16)]

@@ -117,10 +117,38 @@ def model_blocks_case():
     (HERE / "model_blocks.log").write_text("\n".join(lines) + "\n")
 
 
+def standby_case(name, step):
+    """Supplies over an idle window from 10 to 20 ns and a retention window from 30 to 40 ns, VDD falling from 22
+    to 24 ns. Known answers: idle VDD 120 nW, VDDA 12, VDDAO 1.2, VDDL 0 and VSSH -1.4 nW (it sinks, so it is not
+    counted), 133.2 nW in all; retention VDD 0, VDDA a triangle from 2 to 4 nA and back, so 3.6 nW in each half,
+    VDDAO 1.2, VDDL 1.3 and VSSH -1.05 nW, 6.1 nW in all, a ratio of 4.5796 % and an island share of 19.672 %.
+    With step, VDDA's retention current jumps from 2 to 4 nA at 35 ns instead, and the window is not settled."""
+    def vdda_current(time):
+        if time < 25:
+            return -10e-9
+        if step:
+            return -2e-9 if time < 35 else -4e-9
+        return -(2e-9 + 2e-9 * (1 - abs(time - 35) / 5)) if 30 <= time <= 40 else -2e-9
+
+    names = ["time", "v(vdd)", "i(vdd)", "v(vdda)", "i(vdda)", "v(vddao)", "i(vao)", "v(vddls)", "i(vddls)",
+             "v(vsshs)", "i(vsshs)"]
+    lines = ["  ".join(names)]
+    times = sorted({k * 1.0 for k in range(41)} | ({34.999, 35.001} if step else set()))
+    for time in times:
+        vdd = level([(0, VDD), (22, VDD), (24, 0), (40, 0)], time)
+        idle = time < 25
+        row = [time * 1e-9, vdd, -100e-9 if idle else 0.0, VDD, vdda_current(time), VDD, -1e-9,
+               0.65, 0.0 if idle else -2e-9, 0.35, 4e-9 if idle else 3e-9]
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    (HERE / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     retention_case()
     domain_off_case()
     model_blocks_case()
+    standby_case("standby_windows", step=False)
+    standby_case("standby_unsettled", step=True)
     rising = [12.0 + 0.1 * bit for bit in range(16)]
     case("readback_ascending", 0xFF00, 0x00FF, rising, "bit 15 last, at 13.5 ns")
     case("readback_descending", 0xFF00, 0x00FF, rising[::-1], "bit 0 last, at 13.5 ns")
