@@ -156,23 +156,23 @@ def retention_program(plan):
 
 @dataclass
 class StandbyPlan:
-    wait_cycles: int = 8        # the sequencer's counted V_FB wait
+    wait_cycles: int = 8                 # the sequencer's counted V_FB wait
     idle_settle_ns: float = 1000.0       # from the clock's stop to the idle window
     retention_settle_ns: float = 4000.0  # from VDD's arrival at 0 V to the retention window
     window_ns: float = 2000.0            # two halves that must agree
     clocked_cycles: int = 20             # windows with the clock running, CE low
     ramp_ns: float = 10000.0             # VDD down and back up
-    # the domain around the slow ramps, in ns: VDD_OK falls after the clocked
-    # retention window, then the clock stops, the reset is asserted and VDD
-    # falls; after VDD's return the reset is released with the clock running,
-    # then VDD_OK rises
-    clocked_after_ns: float = 30.0       # from PS2 and PS4 closing to the clocked retention window
-    ok_low_ns: float = 20.0              # from that window's end
+    # the domain around the slow ramps, in ns: VDD_OK falls once RET_ACK is
+    # up, then the clock stops, the reset is asserted and VDD falls; after
+    # VDD's return the reset is released with the clock running, the clocked
+    # retention window follows, then VDD_OK rises
+    ok_low_ns: float = 20.0              # from PS2 and PS4 closing
     stop_ns: float = 10.0                # the clock's last edge, after VDD_OK's fall
     reset_ns: float = 10.0               # from the clock's stop
     fall_ns: float = 20.0
     release_ns: float = 200.0            # from VDD's return
-    ok_high_ns: float = 300.0
+    clocked_after_ns: float = 50.0       # from the release to the clocked retention window
+    ok_high_ns: float = 20.0             # from that window's end
     request_ns: float = 100.0            # RET falls this long after VDD_OK rises
 
 
@@ -182,33 +182,30 @@ def cycle_after(time):
 
 
 def standby_program(plan):
-    """Load all 256 bits, idle with the clock running and then stopped, enter retention and run the clock on with
-    VDD up, stop it and take VDD down and back over the slow ramps with the retention window between them, then wake
-    and read every word. Returns the program, the cycles in which the clock runs, and the bench's times."""
+    """Load all 256 bits, idle with the clock stopped and then running, enter retention, stop the clock and take VDD
+    down and back over the slow ramps with the retention window between them, run the clock in retention with VDD
+    up, then wake and read every word. Returns the program, the cycles in which the clock runs, and the bench's
+    times."""
     program = Program()
     program.idle(READY_CYCLE)
     for word in range(WORDS):
         program.write(word, checkerboard(word))
     program.idle(2)
-
-    # idle, first with the clock running, then stopped after its last falling edge
-    clocked = edge(program.cycles)
-    program.idle(plan.clocked_cycles)
-    idle_clocked = [clocked, edge(program.cycles)]
     running = [(0, program.cycles)]
+
+    # idle, first with the clock stopped after its last falling edge, then running
     idle_from = edge(program.cycles) + plan.idle_settle_ns
     idle_to = idle_from + plan.window_ns
     resume = cycle_after(idle_to)
-    program.idle(resume + 2 - program.cycles)
+    program.idle(resume + 1 - program.cycles)
+    idle_clocked = [edge(program.cycles), edge(program.cycles + plan.clocked_cycles)]
+    program.idle(plan.clocked_cycles)
     entry = program.cycles
     program.ret.append((entry, 1))
 
-    # entry: ready, wl_en and clamp, st, the wait, PS1/PS3 off, PS2/PS4 on;
-    # then retention with VDD up and the clock running
+    # entry: ready, wl_en and clamp, st, the wait, PS1/PS3 off, PS2/PS4 on
     closed = edge(entry) + PERIOD / 2 + (3 + plan.wait_cycles + 1) * PERIOD
-    first = cycle_after(closed + plan.clocked_after_ns)
-    retention_clocked = [edge(first), edge(first + plan.clocked_cycles)]
-    ok_low = retention_clocked[1] + plan.ok_low_ns
+    ok_low = closed + plan.ok_low_ns
     stop = cycle_after(ok_low + plan.stop_ns)
     running.append((resume, stop))
     fall = edge(stop) + plan.fall_ns
@@ -217,12 +214,14 @@ def standby_program(plan):
     retention_to = retention_from + plan.window_ns
     up = retention_to + plan.ramp_ns
 
-    # VDD back: the clock runs from the reset's release, the sequencer comes
-    # up in retention, VDD_OK rises, then the wake request
+    # VDD back: the clock runs from the reset's release and the sequencer comes
+    # up in retention; the clocked window, VDD_OK, then the wake request
     release = up + plan.release_ns
-    ok_high = up + plan.ok_high_ns
-    wake = cycle_after(ok_high + plan.request_ns)
     restart = cycle_after(release) - 2
+    first = cycle_after(release + plan.clocked_after_ns)
+    retention_clocked = [edge(first), edge(first + plan.clocked_cycles)]
+    ok_high = retention_clocked[1] + plan.ok_high_ns
+    wake = cycle_after(ok_high + plan.request_ns)
     program.idle(wake - program.cycles)
     program.ret.append((wake, 0))
     program.idle(5)
@@ -237,8 +236,8 @@ def standby_program(plan):
              "retention_to_ns": retention_to, "vdd_rise_ns": retention_to, "vdd_up_ns": up,
              "release_ns": release, "ok_high_ns": ok_high, "wake_cycle": wake, "first_read_cycle": wake + 5,
              "bounce_period_ns": BOUNCE_PERIOD,
-             "windows": {"idle_clocked": idle_clocked, "idle": [idle_from, idle_to],
-                         "retention_clocked": retention_clocked, "retention": [retention_from, retention_to]}}
+             "windows": {"idle": [idle_from, idle_to], "idle_clocked": idle_clocked,
+                         "retention": [retention_from, retention_to], "retention_clocked": retention_clocked}}
     return program, running, times
 
 
