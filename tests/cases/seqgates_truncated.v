@@ -1,0 +1,22 @@
+/* cut off in the middle of an instance */
+module toggle (clk,
+    rst_n,
+    q,
+    qb);
+ input clk;
+ input rst_n;
+ output q;
+ output qb;
+
+ wire _0_;
+ wire \state[0] ;
+ wire net1;
+
+ sg13g2_inv_1 _1_ (.Y(_0_),
+    .A(\state[0] ));
+ sg13g2_dfrbpq_1 \state[0]$_DFF_PN0_  (.RESET_B(rst_n),
+    .D(_0_),
+    .Q(\state[0] ),
+    .CLK(clk));
+ sg13g2_nand2_1 _2_ (.Y(q),
+    .A(\state[0] ),
