@@ -77,6 +77,14 @@ rails:
 rw-mismatch: all
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt --samples 40 -j $(JOBS) --out build/rw-mismatch
 
+# the sequencer as kit cells, from the flow's routed netlist; kept out of all,
+# since the flow takes about 15 minutes
+SEQ_GATES := build/seq_flow/results/ihp-sg13g2/sawram_seq/base/6_final.v
+.PHONY: seqgates
+seqgates:
+	$(PYTHON) flow/seq_flow.py
+	$(PYTHON) design/gen_seqgates.py --verilog $(SEQ_GATES)
+
 # one block bench at a corner: make block BENCH=blk_ctrldrv CORNER=slow_cold
 block: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)-$(CORNER)

@@ -53,24 +53,26 @@ XLST     st_l     st     vdrv  0  sg13g2_buf_1
 
 .control
 save vddseq i(vseq) clk rst_n ready wlon clamp s1 s2 s3 s4 st
-tran 100p 1700n 0 1n
+tran 100p 5000n 0 10n
 
 * windows: 20 clock periods a half from 299 ns, 1 ns before a falling edge,
-* and 350 ns a half from 1000 ns, 200 ns after the last falling edge
+* and 1 us a half from 3 us. The stopped window starts 2.2 us after the last
+* falling edge because leakage settles slowly once the clock stops: at
+* slow_cold, 85 C it still fell 2 % between 0.2 us and 4 us after the stop.
 let q_run1  = 0
 let q_run2  = 0
 let q_stop1 = 0
 let q_stop2 = 0
 meas tran q_run1  integ i(vseq) from=299n  to=499n
 meas tran q_run2  integ i(vseq) from=499n  to=699n
-meas tran q_stop1 integ i(vseq) from=1000n to=1350n
-meas tran q_stop2 integ i(vseq) from=1350n to=1700n
+meas tran q_stop1 integ i(vseq) from=3000n to=4000n
+meas tran q_stop2 integ i(vseq) from=4000n to=5000n
 
 let supply     = mean(v(vddseq))
 let run_first  = -1e6 * supply * q_run1 / 200n
 let run_second = -1e6 * supply * q_run2 / 200n
-let stop_first  = -1e9 * supply * q_stop1 / 350n
-let stop_second = -1e9 * supply * q_stop2 / 350n
+let stop_first  = -1e9 * supply * q_stop1 / 1000n
+let stop_second = -1e9 * supply * q_stop2 / 1000n
 echo "seq_leak: running halves $&run_first and $&run_second uW"
 echo "seq_leak: stopped halves $&stop_first and $&stop_second nW"
 
@@ -79,7 +81,7 @@ echo "seq_leak: stopped halves $&stop_first and $&stop_second nW"
 let high = 0.9 * supply
 let low  = 0.1 * supply
 let active = 1
-foreach at 499n 699n 1350n 1700n
+foreach at 499n 699n 4000n 5000n
   meas tran ready_v find v(ready) at=$at
   meas tran wlon_v  find v(wlon)  at=$at
   meas tran clamp_v find v(clamp) at=$at
@@ -92,7 +94,7 @@ foreach at 499n 699n 1350n 1700n
   let state_ok = state_ok & (clamp_v lt low) & (s2_v lt low) & (s4_v lt low) & (st_v lt low)
   let active = active & state_ok
 end
-meas tran clk_end find v(clk) at=1700n
+meas tran clk_end find v(clk) at=5000n
 let stopped = clk_end lt low
 
 * both halves of a window must agree within 1 %
