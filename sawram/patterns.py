@@ -157,10 +157,10 @@ def retention_program(plan):
 @dataclass
 class StandbyPlan:
     wait_cycles: int = 8                 # the sequencer's counted V_FB wait
-    idle_settle_ns: float = 1000.0       # from the clock's stop to the idle window
-    retention_settle_ns: float = 4000.0  # from VDD's arrival at 0 V to the retention window
+    idle_settle_ns: float = 8000.0       # from the clock's stop to the idle window
+    retention_settle_ns: float = 10000.0 # from VDD's arrival at 0 V to the retention window
     window_ns: float = 2000.0            # two halves that must agree
-    clocked_cycles: int = 20             # windows with the clock running, CE low
+    clocked_cycles: int = 10             # windows with the clock running, CE low
     ramp_ns: float = 10000.0             # VDD down and back up
     # the domain around the slow ramps, in ns: VDD_OK falls once RET_ACK is
     # up, then the clock stops, the reset is asserted and VDD falls; after
@@ -490,7 +490,8 @@ def write_all(folder):
 
     # Standby: no bounce, the clock stopped in both windows and the slow ramps
     # between them. Quiet spans take long steps, so a grid of 2 ns breakpoints
-    # holds the step wherever the clock runs.
+    # holds the step wherever the macro writes, reads or changes mode; the
+    # start-up cycles and the clocked windows move only the clock path.
     plan = StandbyPlan()
     program, running, times = standby_program(plan)
     end = edge(program.cycles)
@@ -498,8 +499,11 @@ def write_all(folder):
                   f"{times['vdd_rise_ns']:.6g}n 0 {times['vdd_up_ns']:.6g}n {{vdd}})")
     reset = pwl([(0.0, 0), (25.0, 1), (times["reset_ns"], 0), (times["release_ns"], 1)], end)
     vdd_ok = f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {pwl([(0.0, 1), (times['ok_low_ns'], 0), (times['ok_high_ns'], 1)], end)}"
-    grid = " ".join(f"{edge(cycle) + step:.6g}n 0" for first, last in running for cycle in range(first, last)
-                    for step in range(0, round(PERIOD), 2))
+    clocked = [(cycle_after(start - PERIOD / 2), cycle_after(stop - PERIOD / 2))
+               for name, (start, stop) in times["windows"].items() if name.endswith("_clocked")]
+    gridded = [cycle for first, last in running for cycle in range(max(first, READY_CYCLE - 1), last)
+               if not any(start <= cycle < stop for start, stop in clocked)]
+    grid = " ".join(f"{edge(cycle) + step:.6g}n 0" for cycle in gridded for step in range(0, round(PERIOD), 2))
     extra = f"\n* a breakpoint every 2 ns while the clock runs\nVGRID  GRID   0      PWL(0 0 {grid} {end:.6g}n 0)\n"
     benches["standby"] = (program, deck(
         "standby", "SAWRAM standby power in idle and in retention with VDD off, slow ramps",
@@ -509,7 +513,7 @@ def write_all(folder):
                "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS)),
                "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
         vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok, clock=clock_pwl(running, end), park=True,
-        options="xtrtol=7 reltol=2e-3", max_step=20, sense_steps=True, extra=extra),
+        options="xtrtol=7 reltol=2e-3", max_step=50, sense_steps=True, extra=extra),
         expectation(program, **times))
 
     for name, (program, text, expected) in benches.items():
