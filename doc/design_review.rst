@@ -319,8 +319,7 @@ sign-off run named in the README, with PS2 as a transmission gate.
 
 The macro was measured with its clock stopped and CE low, and the plan to let
 VDD fall in retention behind an always-on island was reviewed. The findings
-are listed below with the test or run that covers each. The standby parts of
-T8 and T9 are not built yet and stand in ``signoff/pending``.
+are listed below with the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -389,15 +388,24 @@ T8 and T9 are not built yet and stand in ``signoff/pending``.
      - New whole-macro runs on a sign-off already at its budget.
      - Breaks CI
      - The 100 ns ramps ride inside the retention bench's existing hold, so
-       they add no simulated time; slow ramps and standby are to share one
-       run a corner at three corners.
-     - ``ci-budget`` and ``standby`` in ``signoff/pending``; README, CI time.
+       they add no simulated time. The slow ramps, both standby windows and
+       the read-back share one run a corner (bench standby) at tt, slow_cold
+       and fast_hot, 85 C, with the clock stopped in the quiet spans, and its
+       cost was measured before it went into CI (doc/notes-standby.md).
+     - ``ci-budget`` in ``signoff/pending``; README, CI time, by bench.
    * - T9
      - Standby and break-even leave out the clock and VDD's recharge.
      - A row can pass on the wrong quantity
      - The datasheet's order of events says when CLK may stop and when it
-       must run; break-even on VDD's recharge is still to be built.
-     - ``standby`` and ``model-standby`` in ``signoff/pending``.
+       must run. The standby bench gives every window with the clock running
+       and stopped; the sequencer's own power in the kit's cells is measured
+       apart (bench seq_leak) and added to the whole macro's idle power. The
+       model's break-even on the whole macro counts VDD's recharge energy
+       from the periphery's own deck.
+     - Goals standby_ratio_tt, standby_ratio_slow_cold and
+       standby_ratio_fast_hot; rows standby_readback, standby_vddv,
+       standby_vssv, standby_vfb and standby_wordline; row
+       break_even_macro_fast; goal model_standby_tt.
    * - T10
      - The rw and retention settings can stop on a time step at node VDDL
        during a read (rw at sf_hot under xtrtol 7 alone; rw-mismatch sample
