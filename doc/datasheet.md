@@ -256,7 +256,43 @@ The project's own rows on the cell's margins, each at its worst corner with 40 m
 
 The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings; sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 reads back with 0 errors under the CI settings (doc/ci-options.rst, section 9).
 
-## 7. Waveforms
+## 7. Standby power
+
+Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The table below gives it by supply, from @@RUN@@. A negative figure is a supply that sinks, and it is not counted in the total.
+
+| mode | supply | tt (nW) | slow_cold (nW) | fast_hot (nW) |
+|------|--------|---------|----------------|---------------|
+| idle, clock stopped | VDD, periphery | 322.6 | 28.97 | 2466.9 |
+| | VDD, sequencer | 291.5 | 29.46 | 2080.5 |
+| | VDDA | 28.63 | 3.101 | 355.5 |
+| | VDDAO | 7.703 | 0.678 | 62.72 |
+| | VDDL | -0.458 | -0.050 | -4.158 |
+| | VSSH | 0.133 | 0.013 | 0.603 |
+| | total | 650.6 | 62.22 | 4966.2 |
+| retention, VDD off | VDDA | 1.233 | 0.780 | 2.155 |
+| | VDDAO, island | 0.979 | 0.305 | 4.785 |
+| | VDDL | 1.305 | -0.189 | 14.66 |
+| | VSSH | 0.757 | -0.048 | 0.579 |
+| | total | 4.273 | 1.085 | 22.18 |
+| retention over idle | | 0.66 % | 1.74 % | 0.45 % |
+
+The sequencer is co-simulated as RTL in the whole-macro benches, so its stopped-clock leakage is taken from its own bench of the flow's netlist in the kit's cells at the same corner and added to idle. Without it the ratio would be 1.19, 3.31 and 0.77 %. The island takes 23, 28 and 22 % of the retention power at the three corners.
+
+With the clock running at 100 MHz and CE low, the macro's clock path (clock gate and control) and the sequencer draw the power listed below (uW, the same runs). In retention the clock runs with VDD on, so that figure applies while VDD stays up.
+
+| mode | part | tt | slow_cold | fast_hot |
+|------|------|----|-----------|----------|
+| idle, clock running | macro without the sequencer | 1.787 | 1.151 | 4.785 |
+| retention with VDD on, clock running | macro without the sequencer | 1.710 | 1.152 | 3.954 |
+| either, clock running | sequencer | 105.8 | 82.3 | 136.5 |
+
+The clock must therefore stop in retention for the standby figure to hold: with the clock running and VDD on, the sequencer alone draws 25,000 times the retention power at tt.
+
+@@BET@@
+
+The order of events of section 4 was run with VDD's ramps of 100 ns (retention bench, every corner, clock running) and 10 us (standby bench, tt, slow_cold and fast_hot at 85 C, clock stopped from one cycle after VDD_OK falls until 20 ns before the domain's reset is released, 200 ns after VDD is back). Every bit was kept and read back in both. Over the 10 us ramps VDDV moved by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV (slow_cold), and no wordline rose above 0.005 mV. Counted from the start of VDD's 10 us return, the first correct read came 10.54 us later at every corner: the ramp, 200 ns to the release of the domain's reset, 290 ns more to the clock edge that takes RET low, and the 52 ns of wake.
+
+## 8. Waveforms
 
 The timed read at slow_cold is shown below. The read toggles every output bit, and the access time runs from the clock edge to the last output crossing half supply.
 
@@ -264,7 +300,7 @@ The timed read at slow_cold is shown below. The read toggles every output bit, a
 
 The wake panel of the figure in section 4 shows the wake time at tt, from the clock edge that samples RET low to the first correct read. Wake takes five falling edges, one access cycle and the access time, so it varies little with the corner (51.5 to 52.7 ns).
 
-## 8. Layout
+## 9. Layout
 
 The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1151.5 um2 and the CTRL driver 187.3 um2. The periphery is not drawn. The pictures below are drawn from the layouts by layout/pictures.py (`make pictures`), and the areas are those of doc/notes-power-layout.md.
 
@@ -274,13 +310,13 @@ The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by la
 
 ![CTRL driver](layout-ctrldrv.png)
 
-## 9. Model
+## 10. Model
 
 model/sawram_model.sv is a real-number SystemVerilog model of the macro for simulation with the sequencer. Its defaults are the typical corner's. For another corner, run the model bench there (`signoff sim signoff/sawram.toml model --corner C`) and pass the overrides that it writes to window2.svh in its run folder. The model gives read data after the access time, X for a read in retention, during a mode change or of an unwritten word, the array and periphery leakage of the present mode, the entry and wake energy, and a lost flag for a mode order that the cells cannot survive. doc/notes-model.md gives its equations and the bench.
 
 Its parameters come from block runs at the corner (one tile in each state, the switches, the CTRL driver, the columns, the control block and one sense amplifier), never from the whole-array figure it is compared with. The break-even time of retention is the entry and wake energy over the idle minus retention array leakage. It is 4.52 us at fast_hot and 290 us at tt, where idle leakage at 27 C is only 8.3 nW.
 
-## 10. Open items
+## 11. Open items
 
 The items below stand in signoff/pending.
 
