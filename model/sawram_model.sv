@@ -61,9 +61,24 @@ module sawram_model #(
     parameter real COLUMN_RET_VDD    = 3.756e-11,
     parameter real COLUMN_RET_VSSH   = -3.923e-11,
 
+    // the domain's periphery on VDD and the bitline paths on VSSH, with CE
+    // low and the clock stopped; OFF is retention with VDD at 0 V (A)
+    parameter real DOMAIN_IDLE_VDD   = 3.471e-8,
+    parameter real DOMAIN_IDLE_VSSH  = 1.896e-13,
+    parameter real DOMAIN_RET_VDD    = 3.373e-8,
+    parameter real DOMAIN_RET_VSSH   = -3.587e-10,
+    parameter real DOMAIN_OFF_VSSH   = 3.337e-10,
+
+    // always-on island, switch and CTRL gate drivers, precharge wells (A)
+    parameter real ISLAND_IDLE_VDDAO = 5.044e-10,
+    parameter real ISLAND_RET_VDDAO  = 3.015e-10,
+    parameter real ISLAND_OFF_VDDAO  = 2.228e-10,
+
     // switches, CTRL driver and clamps with the array as load (pJ)
     parameter real E_ENTRY_PJ        = 0.3994,
-    parameter real E_WAKE_PJ         = 1.984
+    parameter real E_WAKE_PJ         = 1.984,
+    // VDD's return from 0 V into the periphery
+    parameter real E_RECHARGE_PJ     = 1.245
 ) (
     input  logic        clk,
     input  logic        ce,
@@ -82,9 +97,15 @@ module sawram_model #(
     input  logic        s4,
     input  logic        st,
 
+    // high while VDD is up and settled
+    input  logic        vdd_ok = 1'b1,
+
     // power view
     output real         array_nw,
     output real         periphery_nw,
+    output real         domain_nw,
+    output real         island_nw,
+    output real         standby_nw,
     output real         energy_pj,
     output logic        retained,
     output logic        lost
@@ -167,12 +188,18 @@ module sawram_model #(
     always @(posedge low or negedge clamp)
         if (low && !clamp) lose("bitlines unclamped in retention");
 
+    always @(vdd_ok or low)
+        if (vdd_ok !== 1'b1 && !low) lose("VDD off with the array not retained");
+
     // ------------------------------------------------------------------------
     // access, from the gated clock
     // ------------------------------------------------------------------------
     function automatic logic accessible();
-        return ready && wl_en && !clamp && !st && rails_settled();
+        return vdd_ok === 1'b1 && ready && wl_en && !clamp && !st && rails_settled();
     endfunction
+
+    // Q is driven from the domain
+    always @(negedge vdd_ok) q <= 'x;
 
     always @(posedge clk)
         if (ce === 1'b1) begin
@@ -190,7 +217,7 @@ module sawram_model #(
         end
 
     // ------------------------------------------------------------------------
-    // leakage
+    // leakage and standby power
     // ------------------------------------------------------------------------
     // Cells of an unwritten word are counted half in each state.
     function automatic real ones();
@@ -241,7 +268,32 @@ module sawram_model #(
              + VSSH_V * delivered(vssh) + VSSH_V * delivered(bit_lines);
     endfunction
 
-    always @(low or changes) begin
+    // With VDD off the domain draws nothing from it. The clamped bitlines
+    // still leak into VSS through the write drivers' pull-downs. A domain
+    // off with the array not retained is not characterised, so the island
+    // is given its idle figure there.
+    function automatic real domain_power();
+        if (vdd_ok !== 1'b1)
+            return low ? VSSH_V * delivered(DOMAIN_OFF_VSSH) : 0.0;
+        else if (low)
+            return VDDA_V * delivered(DOMAIN_RET_VDD) + VSSH_V * delivered(DOMAIN_RET_VSSH);
+        else
+            return VDDA_V * delivered(DOMAIN_IDLE_VDD) + VSSH_V * delivered(DOMAIN_IDLE_VSSH);
+    endfunction
+
+    function automatic real island_power();
+        if (low && vdd_ok !== 1'b1)
+            return VDDA_V * delivered(ISLAND_OFF_VDDAO);
+        else if (low)
+            return VDDA_V * delivered(ISLAND_RET_VDDAO);
+        else
+            return VDDA_V * delivered(ISLAND_IDLE_VDDAO);
+    endfunction
+
+    // periphery_nw is the block runs' view with VDD up: the switch and CTRL
+    // drivers on VDDAO and VDD together, and the columns without the write
+    // drivers. It overlaps domain_nw and island_nw and is not in standby_nw.
+    always @(low or changes or vdd_ok) begin
         if (low) begin
             array_nw     = 1e9 * retention_power(ones());
             periphery_nw = 1e9 * (VDDA_V * (SWITCH_RET_VDD + CTRL_RET_VDD + BITS * COLUMN_RET_VDD)
@@ -250,12 +302,20 @@ module sawram_model #(
             array_nw     = 1e9 * idle_power(ones());
             periphery_nw = 1e9 * VDDA_V * (SWITCH_IDLE_VDD + CTRL_IDLE_VDD + BITS * COLUMN_IDLE_VDD);
         end
+        if (vdd_ok !== 1'b1)
+            periphery_nw = 0.0;
+        domain_nw  = 1e9 * domain_power();
+        island_nw  = 1e9 * island_power();
+        standby_nw = array_nw + domain_nw + island_nw;
     end
 
     // ------------------------------------------------------------------------
-    // entry and wake energy
+    // entry, wake and recharge energy
     // ------------------------------------------------------------------------
     always @(posedge low) energy_pj = energy_pj + E_ENTRY_PJ;
     always @(posedge full) if ($realtime > 0) energy_pj = energy_pj + E_WAKE_PJ;
+
+    // VDD is taken to have fallen to 0 V whenever vdd_ok was low
+    always @(posedge vdd_ok) if ($realtime > 0) energy_pj = energy_pj + E_RECHARGE_PJ;
 
 endmodule

@@ -19,11 +19,13 @@ BITS = 16
 
 # block runs, and the whole array beside them
 DECKS = {
-    "blocks":   "bench/model/blocks.sp",
-    "energy":   "bench/model/energy.sp",
-    "control":  "bench/blocks/blk_control.sp",
-    "senseamp": "bench/blocks/blk_senseamp.sp",
-    "array":    "bench/leakage.sp",
+    "blocks":    "bench/model/blocks.sp",
+    "energy":    "bench/model/energy.sp",
+    "control":   "bench/blocks/blk_control.sp",
+    "senseamp":  "bench/blocks/blk_senseamp.sp",
+    "periphery": "bench/model/periphery.sp",
+    "island":    "bench/power/island_leak.sp",
+    "array":     "bench/leakage.sp",
 }
 INCLUDE = re.compile(r"(?im)^(\.include\s+)(bench|design)/(\S+)")
 
@@ -113,6 +115,45 @@ def parameters(blocks, energy, control, senseamp, vdd, window):
     return found
 
 
+def standby_parameters(periphery, island, vdd, window):
+    """Standby parameters of the domain's periphery and the island, after the
+    known answers of the periphery run."""
+    def draw(mode, name):
+        return need(periphery, f"{mode}{window}_{name}")[0]
+
+    # known answers: 1 Gohm in each mode, and 1 pF ramped with VDD
+    for mode in ("idle", "ret"):
+        known = draw(mode, "vkr")
+        if abs(known - vdd / 1e9) > 0.03 * vdd / 1e9:
+            raise SimulationError(f"the 1 Gohm known answer read {known:.4g} A in {mode}{window} at {vdd:.4g} V")
+    known_pj = need(periphery, "known_pj")[0]
+    expected_pj = 0.5 * vdd ** 2
+    if abs(known_pj - expected_pj) > 0.03 * expected_pj:
+        raise SimulationError(f"1 pF ramped to {vdd:.4g} V took {known_pj:.4g} pJ, not {expected_pj:.4g} pJ")
+    if need(periphery, "island_held")[0] != 1:
+        raise SimulationError("the island did not hold retention while VDD returned, or held it after wake")
+
+    # The excess power left at the end of the recharge window, kept up for
+    # as long again, must be small beside the recharge.
+    recharge, tail, settled = need(periphery, "recharge_pj", "recharge_tail_nw", "recharge_settled_nw")
+    if recharge <= 0 or (tail - settled) * 500e-9 * 1e3 > 0.02 * recharge:
+        raise SimulationError(f"VDD's recharge of {recharge:.4g} pJ had not settled: {tail:.4g} nW at the "
+                              f"window's end against {settled:.4g} nW")
+
+    island_nw, vddao_v, clamp_pa = need(island, "island_nw", "vddao_v", "clamp_pa")
+    return {
+        "DOMAIN_IDLE_VDD":   draw("idle", "vdd"),
+        "DOMAIN_IDLE_VSSH":  draw("idle", "vclp"),
+        "DOMAIN_RET_VDD":    draw("ret", "vdd"),
+        "DOMAIN_RET_VSSH":   draw("ret", "vclp"),
+        "DOMAIN_OFF_VSSH":   1e-12 * clamp_pa,
+        "ISLAND_IDLE_VDDAO": draw("idle", "vddao"),
+        "ISLAND_RET_VDDAO":  draw("ret", "vddao"),
+        "ISLAND_OFF_VDDAO":  1e-9 * island_nw / vddao_v,
+        "E_RECHARGE_PJ":     recharge,
+    }
+
+
 def write_parameters(found, path):
     """The parameters as one macro of named overrides for the model."""
     pairs = ", ".join(f".{name}({value:.9g})" for name, value in found.items())
@@ -126,7 +167,9 @@ def write_parameters(found, path):
 
 MODEL_FIGURES = ("model_idle_nw", "model_retention_nw", "model_periphery_idle_nw",
                  "model_periphery_retention_nw", "model_entry_pj", "model_wake_pj",
-                 "model_wake_ns", "model_read_errors")
+                 "model_wake_ns", "model_standby_idle_nw", "model_standby_retention_nw",
+                 "model_domain_idle_nw", "model_island_idle_nw", "model_island_retention_nw",
+                 "model_recharge_pj", "model_read_errors")
 
 
 def run_model(folder, name):
@@ -184,6 +227,24 @@ def compare(model, transistors, other_window):
     }
 
 
+def standby(model):
+    """The whole macro's standby figures from a model run."""
+    idle, retention = need(model, "model_standby_idle_nw", "model_standby_retention_nw")
+    if retention <= 0 or idle <= retention:
+        raise SimulationError(f"no standby saving: idle {idle} nW, retention with VDD off {retention} nW")
+    entry, wake, recharge = need(model, "model_entry_pj", "model_wake_pj", "model_recharge_pj")
+    return {
+        "bet_macro_us": 1000 * (entry + wake + recharge) / (idle - retention),
+        "standby_idle_nw": idle,
+        "standby_retention_nw": retention,
+        "standby_ratio_pct": 100 * retention / idle,
+        "domain_idle_nw": need(model, "model_domain_idle_nw")[0],
+        "island_idle_nw": need(model, "model_island_idle_nw")[0],
+        "island_retention_nw": need(model, "model_island_retention_nw")[0],
+        "recharge_pj": recharge,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters from block runs, and the model "
                                                  "against the whole array's retention leakage")
@@ -203,6 +264,7 @@ def main(argv=None):
             text = ngspice.run(prepare(deck, header, netlist, initial), folder, name, minutes=20)
             results[name] = ngspice.figures(text)
         runs = [results[name] for name in ("blocks", "energy", "control", "senseamp")]
+        standby_runs = [results[name] for name in ("periphery", "island")]
 
         # known answer of the block runs
         known_v, known_i = need(results["blocks"], "known_v", "ret1_vknown")
@@ -211,16 +273,28 @@ def main(argv=None):
 
         models = {}
         for window in (1, 2):
-            write_parameters(parameters(*runs, vdd, window), folder / f"window{window}.svh")
+            found = parameters(*runs, vdd, window) | standby_parameters(*standby_runs, vdd, window)
+            write_parameters(found, folder / f"window{window}.svh")
             models[window] = run_model(folder, f"window{window}")
         figures = compare(models[2], results["array"], models[1])
         if figures["window_pct"] > 1:
             raise SimulationError(f"the model's leakage differs by {figures['window_pct']:.2f} % between windows")
+        macro, other_window = standby(models[2]), standby(models[1])
+        for name in ("standby_idle_nw", "standby_retention_nw"):
+            if abs(other_window[name] - macro[name]) > 0.01 * macro[name]:
+                raise SimulationError(f"the model's {name} differs by more than 1 % between windows")
+
+        # the whole macro's break-even beside the array's
+        printed = {}
+        for name, value in figures.items():
+            printed[name] = value
+            if name == "bet_us":
+                printed |= macro
     except (SimulationError, OSError, subprocess.TimeoutExpired) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0
 

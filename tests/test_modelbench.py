@@ -1,6 +1,7 @@
 # ============================================================================
 # test_modelbench.py  model parameters, model equations and figures
 # ============================================================================
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,11 @@ def read(name):
 def parameters(window=1, senseamp="model_senseamp_fall.log", blocks=None):
     return modelbench.parameters(blocks or read("model_blocks.log"), read("model_energy.log"),
                                  read("model_control.log"), read(senseamp), 1.2, window)
+
+
+def standby_parameters(window=1, periphery=None, island=None):
+    return modelbench.standby_parameters(periphery or read("model_periphery.log"),
+                                         island or read("model_island.log"), 1.2, window)
 
 
 # ---------------------------------------------------------------------------
@@ -63,12 +69,54 @@ def test_a_missing_block_figure_fails():
         parameters(blocks=blocks)
 
 
+def test_standby_parameters_take_each_window_and_supply():
+    found = standby_parameters()
+    assert found["DOMAIN_IDLE_VDD"] == pytest.approx(4e-8)
+    assert standby_parameters(2)["DOMAIN_IDLE_VDD"] == pytest.approx(4.4e-8)
+    assert found["DOMAIN_RET_VDD"] == pytest.approx(3e-8)
+    assert found["DOMAIN_RET_VSSH"] == pytest.approx(-4e-10)
+    assert found["ISLAND_IDLE_VDDAO"] == pytest.approx(5e-10)
+    assert found["ISLAND_RET_VDDAO"] == pytest.approx(3e-10)
+    assert found["E_RECHARGE_PJ"] == pytest.approx(1.5)
+
+
+def test_standby_with_vdd_off_comes_from_the_island_bench():
+    found = standby_parameters()
+    # 0.3 nW at 1.2 V, and 400 pA delivered by the clamps' VSSH
+    assert found["ISLAND_OFF_VDDAO"] == pytest.approx(2.5e-10)
+    assert found["DOMAIN_OFF_VSSH"] == pytest.approx(4e-10)
+
+
+@pytest.mark.parametrize("name, value", [("idle2_vkr", 2.4e-9), ("ret1_vkr", 0.6e-9), ("known_pj", 1.44),
+                                         ("known_pj", 0.36), ("island_held", 0), ("recharge_pj", -1.5),
+                                         ("recharge_tail_nw", 250)])
+def test_a_failed_known_answer_or_unsettled_recharge_fails(name, value):
+    periphery = read("model_periphery.log")
+    periphery[name] = value
+    with pytest.raises(SimulationError):
+        for window in (1, 2):
+            standby_parameters(window, periphery=periphery)
+
+
+def test_a_missing_or_failed_standby_figure_fails():
+    periphery = read("model_periphery.log")
+    del periphery["idle1_vclp"]
+    with pytest.raises(SimulationError):
+        standby_parameters(periphery=periphery)
+    island = read("model_island.log")
+    del island["clamp_pa"]
+    with pytest.raises(SimulationError):
+        standby_parameters(island=island)
+    with pytest.raises(SimulationError):
+        read("model_island_failed.log")
+
+
 # ---------------------------------------------------------------------------
 # model equations, run in Icarus
 # ---------------------------------------------------------------------------
 
 def test_model_rebuilds_each_supply_from_the_block_currents(tmp_path):
-    modelbench.write_parameters(parameters(), tmp_path / "case.svh")
+    modelbench.write_parameters(parameters() | standby_parameters(), tmp_path / "case.svh")
     found = modelbench.run_model(tmp_path, "case")
 
     # 128 cells in each state: VDDA 80.4 pA, VDDL 1.926 nA, VSSH sinks, bitlines 32 pA
@@ -79,6 +127,33 @@ def test_model_rebuilds_each_supply_from_the_block_currents(tmp_path):
     assert found["model_wake_pj"] == pytest.approx(2.0)
     # five falling edges after the request, then the access
     assert found["model_wake_ns"] == pytest.approx(51.5)
+
+    # the domain's 40 nA on VDD, the clamps' 0.2 pA on VSSH and 0.5 nA on VDDAO beside the array in idle;
+    # with VDD off, 400 pA from VSSH and 0.25 nA on VDDAO beside it in retention
+    assert found["model_domain_idle_nw"] == pytest.approx(1.2 * 40 + 0.35 * 2e-4, rel=1e-4)
+    assert found["model_island_idle_nw"] == pytest.approx(0.6, rel=1e-4)
+    assert found["model_standby_idle_nw"] == pytest.approx(found["model_idle_nw"] + 48.00007 + 0.6, rel=1e-4)
+    assert found["model_island_retention_nw"] == pytest.approx(0.3, rel=1e-4)
+    assert found["model_standby_retention_nw"] == pytest.approx(found["model_retention_nw"] + 0.35 * 0.4 + 0.3,
+                                                                rel=1e-4)
+    assert found["model_recharge_pj"] == pytest.approx(1.5)
+
+
+def test_vdd_off_keeps_a_retained_array_and_loses_one_that_is_not(tmp_path):
+    vvp = tmp_path / "vdd_off.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_vdd_off_tb", "-o", str(vvp),
+                    str(modelbench.ROOT / "model/sawram_model.sv"), str(CASES / "model_vdd_off_tb.sv")], check=True)
+    found = ngspice.figures(subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True,
+                                           check=True).stdout)
+    assert found["read_before"] == 1 and found["read_retained"] == 1 and found["lost_retained"] == 0
+    assert found["q_unknown_off"] == 1 and found["periphery_off_nw"] == 0
+    # 400 pA at VSSH and 0.25 nA at VDDAO while VDD is off
+    assert found["domain_off_nw"] == pytest.approx(0.14)
+    assert found["island_off_nw"] == pytest.approx(0.3)
+    # entry, recharge and wake, then one more recharge
+    assert found["energy_pj"] == pytest.approx(3.4)
+    assert found["energy_after_pj"] == pytest.approx(4.4)
+    assert found["lost_unretained"] == 1 and found["q_unknown_after"] == 1
 
 
 # ---------------------------------------------------------------------------
@@ -99,6 +174,25 @@ def test_leakage_error_is_absolute_and_break_even_in_microseconds():
     # 2 pJ over 100 nW
     assert above["bet_us"] == pytest.approx(20)
     assert above["ratio_pct"] == pytest.approx(100 / 101)
+
+
+def test_break_even_on_the_whole_macro_counts_the_recharge():
+    found = modelbench.standby(read("model_figures.log"))
+    # 0.5 + 1.5 + 1 pJ over 99 nW
+    assert found["bet_macro_us"] == pytest.approx(3000 / 99)
+    assert found["standby_ratio_pct"] == pytest.approx(1)
+    assert found["island_retention_nw"] == pytest.approx(0.3)
+
+
+def test_no_standby_saving_or_a_missing_recharge_fails():
+    swapped = read("model_figures.log")
+    swapped["model_standby_idle_nw"], swapped["model_standby_retention_nw"] = 1, 100
+    with pytest.raises(SimulationError):
+        modelbench.standby(swapped)
+    missing = read("model_figures.log")
+    del missing["model_recharge_pj"]
+    with pytest.raises(SimulationError):
+        modelbench.standby(missing)
 
 
 def test_window_agreement_takes_the_worse_figure_in_either_order():

@@ -19,21 +19,35 @@ module figures_tb;
     logic [3:0]  a = '0;
     logic [15:0] d = '0;
     logic [15:0] q;
+    logic        vdd_ok = 1'b1;
+    logic        ret_ack = 1'b0;
     logic        ready, wl_en, clamp, s1, s2, s3, s4, st;
-    real         array_nw, periphery_nw, energy_pj;
+    logic        isolated;
+    logic [6:0]  applied;
+    real         array_nw, periphery_nw, domain_nw, island_nw, standby_nw, energy_pj;
     logic        retained, lost;
 
-    // the domain stays up and the array starts unretained
     sawram_seq sequencer (
-        .clk, .rst_n, .ret, .vdd_ok(1'b1), .ret_ack(1'b0),
+        .clk, .rst_n, .ret, .vdd_ok, .ret_ack,
         .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st
     );
 
     sawram_model #(`SAWRAM_MODEL_PARAMETERS) macro (
         .clk, .ce, .we, .a, .d, .q,
-        .ready, .wl_en, .clamp, .s1, .s2, .s3, .s4, .st,
-        .array_nw, .periphery_nw, .energy_pj, .retained, .lost
+        .ready, .wl_en(applied[6]), .clamp(applied[5]), .s1(applied[4]), .s2(applied[3]),
+        .s3(applied[2]), .s4(applied[1]), .st(applied[0]), .vdd_ok,
+        .array_nw, .periphery_nw, .domain_nw, .island_nw, .standby_nw, .energy_pj, .retained, .lost
     );
+
+    // always-on island: isolation to the retention values, and RET_ACK
+    assign isolated = ret_ack === 1'b1 && vdd_ok === 1'b0;
+    assign applied  = isolated ? 7'b0_1_0_1_0_1_1 : {wl_en, clamp, s1, s2, s3, s4, st};
+
+    always @(applied or vdd_ok)
+        if (applied[3] === 1'b1 && applied[1] === 1'b1)
+            ret_ack = 1'b1;
+        else if (vdd_ok === 1'b1 && applied[3] === 1'b0 && applied[1] === 1'b0)
+            ret_ack = 1'b0;
 
     // first rising edge at 10 ns, as in the transistor benches
     initial begin
@@ -61,8 +75,21 @@ module figures_tb;
     endfunction
 
     real idle_nw, retention_nw, periphery_idle_nw, periphery_retention_nw;
-    real energy_start_pj, energy_entry_pj, wake_ns, request_ps;
+    real energy_start_pj, energy_entry_pj, energy_wake_pj, wake_ns, request_ps;
+    real standby_idle_nw, standby_retention_nw, domain_idle_nw, island_idle_nw, island_retention_nw;
+    real energy_off_pj, recharge_pj;
     int  errors;
+
+    task automatic read_back();
+        for (int address = 0; address < 16; address++) begin
+            cycle(1'b1, 1'b0, address, '0);
+            @(posedge clk);
+            #(PERIOD_PS - 1000.0);
+            if (q !== checkerboard(address))
+                errors++;
+        end
+        cycle(1'b0, 1'b0, 0, '0);
+    endtask
 
     initial begin
         errors = 0;
@@ -76,6 +103,9 @@ module figures_tb;
         repeat (4) @(posedge clk);
         idle_nw           = array_nw;
         periphery_idle_nw = periphery_nw;
+        standby_idle_nw   = standby_nw;
+        domain_idle_nw    = domain_nw;
+        island_idle_nw    = island_nw;
 
         // entry, taken on the next rising edge; the wake that followed reset
         // release is already in energy_pj
@@ -101,16 +131,35 @@ module figures_tb;
         @(posedge clk);
         #1000 ce = 1'b0;
         wait (q === checkerboard(15));
-        wake_ns = ($realtime - request_ps) / 1000.0;
+        wake_ns        = ($realtime - request_ps) / 1000.0;
+        energy_wake_pj = energy_pj - energy_start_pj - energy_entry_pj;
 
         // every word after wake
-        for (int address = 0; address < 16; address++) begin
-            cycle(1'b1, 1'b0, address, '0);
-            @(posedge clk);
-            #(PERIOD_PS - 1000.0);
-            if (q !== checkerboard(address))
-                errors++;
-        end
+        read_back();
+
+        // retention again, with VDD off and the domain held in reset
+        @(posedge clk);
+        #1000 ret = 1'b1;
+        wait (retained === 1'b1 && ret_ack === 1'b1);
+        repeat (2) @(posedge clk);
+        #1000 vdd_ok = 1'b0;
+        rst_n = 1'b0;
+        repeat (4) @(posedge clk);
+        standby_retention_nw = standby_nw;
+        island_retention_nw  = island_nw;
+
+        // VDD back: the sequencer leaves reset in retention, then VDD_OK
+        // rises and the wake request follows
+        energy_off_pj = energy_pj;
+        #2000 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        #2000 vdd_ok = 1'b1;
+        repeat (4) @(posedge clk);
+        recharge_pj = energy_pj - energy_off_pj;
+        #1000 ret = 1'b0;
+        wait (ready === 1'b1);
+        repeat (2) @(posedge clk);
+        read_back();
         if (lost)
             errors++;
 
@@ -119,17 +168,23 @@ module figures_tb;
         $display("model_periphery_idle_nw = %0.6g", periphery_idle_nw);
         $display("model_periphery_retention_nw = %0.6g", periphery_retention_nw);
         $display("model_entry_pj = %0.6g", energy_entry_pj);
-        $display("model_wake_pj = %0.6g", energy_pj - energy_start_pj - energy_entry_pj);
+        $display("model_wake_pj = %0.6g", energy_wake_pj);
         $display("model_wake_ns = %0.6g", wake_ns);
+        $display("model_standby_idle_nw = %0.6g", standby_idle_nw);
+        $display("model_standby_retention_nw = %0.6g", standby_retention_nw);
+        $display("model_domain_idle_nw = %0.6g", domain_idle_nw);
+        $display("model_island_idle_nw = %0.6g", island_idle_nw);
+        $display("model_island_retention_nw = %0.6g", island_retention_nw);
+        $display("model_recharge_pj = %0.6g", recharge_pj);
         $display("model_read_errors = %0d", errors);
         $finish;
     end
 
     // a run that hangs is a failed run
     initial begin
-        #2000000;
+        #4000000;
         $display("model_timeout = 1");
-        $fatal(1, "figures_tb: no result after 2 us");
+        $fatal(1, "figures_tb: no result after 4 us");
     end
 
 endmodule
