@@ -4,7 +4,9 @@
 
 `timescale 1ps / 1ps
 
-// Defaults are the typical corner's, from the model bench at tt (2a8cd34).
+// Defaults are the typical corner's, from the model bench at tt: the array,
+// switch and CTRL terms from 2a8cd34, the standby terms from the tt run of
+// the model notes, section 6.
 module sawram_model #(
     // supplies (V)
     parameter real VDDA_V            = 1.2,
@@ -63,22 +65,24 @@ module sawram_model #(
 
     // the domain's periphery on VDD and the bitline paths on VSSH, with CE
     // low and the clock stopped; OFF is retention with VDD at 0 V (A)
-    parameter real DOMAIN_IDLE_VDD   = 3.471e-8,
+    parameter real DOMAIN_IDLE_VDD   = 3.444e-8,
     parameter real DOMAIN_IDLE_VSSH  = 1.896e-13,
-    parameter real DOMAIN_RET_VDD    = 3.373e-8,
-    parameter real DOMAIN_RET_VSSH   = -3.587e-10,
+    parameter real DOMAIN_RET_VDD    = 3.350e-8,
+    parameter real DOMAIN_RET_VSSH   = -3.588e-10,
     parameter real DOMAIN_OFF_VSSH   = 3.337e-10,
+    // the sequencer's gates, clock stopped, in any mode with VDD up
+    parameter real SEQUENCER_VDD     = 3.282e-8,
 
     // always-on island, switch and CTRL gate drivers, precharge wells (A)
     parameter real ISLAND_IDLE_VDDAO = 5.044e-10,
-    parameter real ISLAND_RET_VDDAO  = 3.015e-10,
+    parameter real ISLAND_RET_VDDAO  = 3.017e-10,
     parameter real ISLAND_OFF_VDDAO  = 2.228e-10,
 
     // switches, CTRL driver and clamps with the array as load (pJ)
     parameter real E_ENTRY_PJ        = 0.3994,
     parameter real E_WAKE_PJ         = 1.984,
     // VDD's return from 0 V into the periphery
-    parameter real E_RECHARGE_PJ     = 1.245
+    parameter real E_RECHARGE_PJ     = 1.271
 ) (
     input  logic        clk,
     input  logic        ce,
@@ -276,9 +280,9 @@ module sawram_model #(
         if (vdd_ok !== 1'b1)
             return low ? VSSH_V * delivered(DOMAIN_OFF_VSSH) : 0.0;
         else if (low)
-            return VDDA_V * delivered(DOMAIN_RET_VDD) + VSSH_V * delivered(DOMAIN_RET_VSSH);
+            return VDDA_V * delivered(DOMAIN_RET_VDD + SEQUENCER_VDD) + VSSH_V * delivered(DOMAIN_RET_VSSH);
         else
-            return VDDA_V * delivered(DOMAIN_IDLE_VDD) + VSSH_V * delivered(DOMAIN_IDLE_VSSH);
+            return VDDA_V * delivered(DOMAIN_IDLE_VDD + SEQUENCER_VDD) + VSSH_V * delivered(DOMAIN_IDLE_VSSH);
     endfunction
 
     function automatic real island_power();

@@ -25,9 +25,11 @@ DECKS = {
     "senseamp":  "bench/blocks/blk_senseamp.sp",
     "periphery": "bench/model/periphery.sp",
     "island":    "bench/power/island_leak.sp",
+    "sequencer": "bench/seq/seq_leak.sp",
     "array":     "bench/leakage.sp",
 }
 INCLUDE = re.compile(r"(?im)^(\.include\s+)(bench|design)/(\S+)")
+UPWARD = re.compile(r"(?im)^(\.include\s+)(\.\./\S+)")
 
 
 # ---------------------------------------------------------------------------
@@ -54,13 +56,15 @@ def array_ic(folder, vdd):
 
 def prepare(deck, header, netlist, initial):
     """A project deck made ready to run in the run folder: the corner and the
-    cells after its title line, its includes from the project's root, and the
-    checkerboard in place of the array's own initial state."""
+    cells after its title line, its includes from the project's root or from
+    its own folder, and the checkerboard in place of the array's own initial
+    state."""
     lines = Path(ROOT, deck).read_text().split("\n")
     body = "\n".join(lines[1:])
     body = body.replace(".include bench/array_ic.inc", f".include {initial}")
     body = body.replace(".include ARRAY_IC", f".include {initial}")
     body = INCLUDE.sub(lambda match: f"{match[1]}{ROOT}/{match[2]}/{match[3]}", body)
+    body = UPWARD.sub(lambda match: f"{match[1]}{(Path(ROOT, deck).parent / match[2]).resolve()}", body)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
 
 
@@ -115,9 +119,9 @@ def parameters(blocks, energy, control, senseamp, vdd, window):
     return found
 
 
-def standby_parameters(periphery, island, vdd, window):
-    """Standby parameters of the domain's periphery and the island, after the
-    known answers of the periphery run."""
+def standby_parameters(periphery, island, sequencer, vdd, window):
+    """Standby parameters of the domain's periphery, the sequencer and the
+    island, after the known answers of the periphery run."""
     def draw(mode, name):
         return need(periphery, f"{mode}{window}_{name}")[0]
 
@@ -150,6 +154,7 @@ def standby_parameters(periphery, island, vdd, window):
         "ISLAND_IDLE_VDDAO": draw("idle", "vddao"),
         "ISLAND_RET_VDDAO":  draw("ret", "vddao"),
         "ISLAND_OFF_VDDAO":  1e-9 * island_nw / vddao_v,
+        "SEQUENCER_VDD":     1e-9 * need(sequencer, "stopped_nw")[0] / vdd,
         "E_RECHARGE_PJ":     recharge,
     }
 
@@ -264,7 +269,7 @@ def main(argv=None):
             text = ngspice.run(prepare(deck, header, netlist, initial), folder, name, minutes=20)
             results[name] = ngspice.figures(text)
         runs = [results[name] for name in ("blocks", "energy", "control", "senseamp")]
-        standby_runs = [results[name] for name in ("periphery", "island")]
+        standby_runs = [results[name] for name in ("periphery", "island", "sequencer")]
 
         # known answer of the block runs
         known_v, known_i = need(results["blocks"], "known_v", "ret1_vknown")

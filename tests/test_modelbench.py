@@ -21,9 +21,9 @@ def parameters(window=1, senseamp="model_senseamp_fall.log", blocks=None):
                                  read("model_control.log"), read(senseamp), 1.2, window)
 
 
-def standby_parameters(window=1, periphery=None, island=None):
-    return modelbench.standby_parameters(periphery or read("model_periphery.log"),
-                                         island or read("model_island.log"), 1.2, window)
+def standby_parameters(window=1, periphery=None, island=None, sequencer=None):
+    return modelbench.standby_parameters(periphery or read("model_periphery.log"), island or read("model_island.log"),
+                                         sequencer or read("model_sequencer.log"), 1.2, window)
 
 
 # ---------------------------------------------------------------------------
@@ -78,6 +78,8 @@ def test_standby_parameters_take_each_window_and_supply():
     assert found["ISLAND_IDLE_VDDAO"] == pytest.approx(5e-10)
     assert found["ISLAND_RET_VDDAO"] == pytest.approx(3e-10)
     assert found["E_RECHARGE_PJ"] == pytest.approx(1.5)
+    # 12 nW stopped at 1.2 V
+    assert found["SEQUENCER_VDD"] == pytest.approx(1e-8)
 
 
 def test_standby_with_vdd_off_comes_from_the_island_bench():
@@ -109,6 +111,10 @@ def test_a_missing_or_failed_standby_figure_fails():
         standby_parameters(island=island)
     with pytest.raises(SimulationError):
         read("model_island_failed.log")
+    sequencer = read("model_sequencer.log")
+    del sequencer["stopped_nw"]
+    with pytest.raises(SimulationError):
+        standby_parameters(sequencer=sequencer)
 
 
 # ---------------------------------------------------------------------------
@@ -128,11 +134,11 @@ def test_model_rebuilds_each_supply_from_the_block_currents(tmp_path):
     # five falling edges after the request, then the access
     assert found["model_wake_ns"] == pytest.approx(51.5)
 
-    # the domain's 40 nA on VDD, the clamps' 0.2 pA on VSSH and 0.5 nA on VDDAO beside the array in idle;
-    # with VDD off, 400 pA from VSSH and 0.25 nA on VDDAO beside it in retention
-    assert found["model_domain_idle_nw"] == pytest.approx(1.2 * 40 + 0.35 * 2e-4, rel=1e-4)
+    # the domain's 40 nA and the sequencer's 10 nA on VDD, the clamps' 0.2 pA on VSSH and 0.5 nA on VDDAO
+    # beside the array in idle; with VDD off, 400 pA from VSSH and 0.25 nA on VDDAO beside it in retention
+    assert found["model_domain_idle_nw"] == pytest.approx(1.2 * 50 + 0.35 * 2e-4, rel=1e-4)
     assert found["model_island_idle_nw"] == pytest.approx(0.6, rel=1e-4)
-    assert found["model_standby_idle_nw"] == pytest.approx(found["model_idle_nw"] + 48.00007 + 0.6, rel=1e-4)
+    assert found["model_standby_idle_nw"] == pytest.approx(found["model_idle_nw"] + 60.00007 + 0.6, rel=1e-4)
     assert found["model_island_retention_nw"] == pytest.approx(0.3, rel=1e-4)
     assert found["model_standby_retention_nw"] == pytest.approx(found["model_retention_nw"] + 0.35 * 0.4 + 0.3,
                                                                 rel=1e-4)
@@ -242,3 +248,9 @@ def test_a_deck_takes_the_corner_cells_and_checkerboard():
     assert f".include {modelbench.ROOT}/design/array16x16.sp" in text
     assert ".include /run/array_ic.inc" in text
     assert "bench/array_ic.inc" not in text
+
+
+def test_a_deck_below_the_root_finds_its_includes():
+    text = modelbench.prepare("bench/seq/seq_leak.sp", "/run/header.spice", "/run/cells.spice", "/run/array_ic.inc")
+    assert f".include {modelbench.ROOT}/design/seqgates.sp" in text
+    assert "../" not in text
