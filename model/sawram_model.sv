@@ -43,6 +43,8 @@ module sawram_model #(
     parameter real SWITCH_IDLE_VDDA  = 4.507e-14,
     parameter real SWITCH_IDLE_VDDV  = 8.736e-11,
     parameter real SWITCH_IDLE_VDD   = 2.728e-10,
+    parameter real SWITCH_IDLE_VDDL  = 0.0,
+    parameter real SWITCH_IDLE_VSSH  = 0.0,
     parameter real SWITCH_RET_VDDA   = 2.155e-12,
     parameter real SWITCH_RET_VDDV   = 6.662e-13,
     parameter real SWITCH_RET_VSSV   = -1.104e-12,
@@ -110,6 +112,11 @@ module sawram_model #(
     output real         domain_nw,
     output real         island_nw,
     output real         standby_nw,
+    output real         vdd_nw,
+    output real         vdda_nw,
+    output real         vddao_nw,
+    output real         vddl_nw,
+    output real         vssh_nw,
     output real         energy_pj,
     output logic        retained,
     output logic        lost
@@ -272,10 +279,63 @@ module sawram_model #(
              + VSSH_V * delivered(vssh) + VSSH_V * delivered(bit_lines);
     endfunction
 
-    // With VDD off the domain draws nothing from it. The clamped bitlines
-    // still leak into VSS through the write drivers' pull-downs. A domain
-    // off with the array not retained is not characterised, so the island
-    // is given its idle figure there.
+    // ------------------------------------------------------------------------
+    // standby, net current into the macro at each supply pin (A)
+    // ------------------------------------------------------------------------
+    // Every block's draw on a pin is added with its sign before the pin is
+    // counted, so a supply that feeds one block and takes current from
+    // another is counted once, as its net.
+    function automatic real vdd_current(input real count_one);
+        if (vdd_ok !== 1'b1)
+            return 0.0;
+        else if (low)
+            return DOMAIN_RET_VDD + SEQUENCER_VDD;
+        else
+            return cells(CELL_IDLE_BIT_0, CELL_IDLE_BIT_1, count_one) + DOMAIN_IDLE_VDD + SEQUENCER_VDD;
+    endfunction
+
+    function automatic real vdda_current(input real count_one);
+        if (low)
+            return cells(CELL_RET_VNW_0, CELL_RET_VNW_1, count_one) + SWITCH_RET_VDDA + CTRL_RET_VNW;
+        else
+            return cells(CELL_IDLE_VDDV_0, CELL_IDLE_VDDV_1, count_one)
+                 + cells(CELL_IDLE_VNW_0, CELL_IDLE_VNW_1, count_one)
+                 + SWITCH_IDLE_VDDA + SWITCH_IDLE_VDDV + CTRL_IDLE_VNW;
+    endfunction
+
+    // In idle PS2 leaks from VDDV into VDDL, which can outweigh the CTRL
+    // driver's draw and leave VDDL taking current in.
+    function automatic real vddl_current(input real count_one);
+        if (low)
+            return cells(CELL_RET_VDDV_0, CELL_RET_VDDV_1, count_one) + SWITCH_RET_VDDV + SWITCH_RET_VDDL
+                 + cells(CELL_RET_VFB_0, CELL_RET_VFB_1, count_one) + CTRL_RET_VDDL;
+        else
+            return CTRL_IDLE_VDDL + SWITCH_IDLE_VDDL;
+    endfunction
+
+    // In retention VSSH feeds the bitlines through the clamps and takes the
+    // cells' current from VSSV through PS4.
+    function automatic real vssh_current(input real count_one);
+        real array_rails;
+        if (!low)
+            return SWITCH_IDLE_VSSH + DOMAIN_IDLE_VSSH;
+        array_rails = cells(CELL_RET_VSSV_0, CELL_RET_VSSV_1, count_one) + SWITCH_RET_VSSV + SWITCH_RET_VSSH
+                    + cells(CELL_RET_BIT_0, CELL_RET_BIT_1, count_one);
+        return array_rails + ((vdd_ok === 1'b1) ? DOMAIN_RET_VSSH : DOMAIN_OFF_VSSH);
+    endfunction
+
+    // A domain off with the array not retained is not characterised, so the
+    // island is given its idle figure there.
+    function automatic real vddao_current();
+        if (low && vdd_ok !== 1'b1)
+            return ISLAND_OFF_VDDAO;
+        else if (low)
+            return ISLAND_RET_VDDAO;
+        else
+            return ISLAND_IDLE_VDDAO;
+    endfunction
+
+    // the domain's own terms, each counted while it delivers
     function automatic real domain_power();
         if (vdd_ok !== 1'b1)
             return low ? VSSH_V * delivered(DOMAIN_OFF_VSSH) : 0.0;
@@ -285,18 +345,10 @@ module sawram_model #(
             return VDDA_V * delivered(DOMAIN_IDLE_VDD + SEQUENCER_VDD) + VSSH_V * delivered(DOMAIN_IDLE_VSSH);
     endfunction
 
-    function automatic real island_power();
-        if (low && vdd_ok !== 1'b1)
-            return VDDA_V * delivered(ISLAND_OFF_VDDAO);
-        else if (low)
-            return VDDA_V * delivered(ISLAND_RET_VDDAO);
-        else
-            return VDDA_V * delivered(ISLAND_IDLE_VDDAO);
-    endfunction
-
     // periphery_nw is the block runs' view with VDD up: the switch and CTRL
     // drivers on VDDAO and VDD together, and the columns without the write
-    // drivers. It overlaps domain_nw and island_nw and is not in standby_nw.
+    // drivers. It overlaps domain_nw and island_nw and is not in standby_nw,
+    // which is taken from the pins and is not the sum of the parts.
     always @(low or changes or vdd_ok) begin
         if (low) begin
             array_nw     = 1e9 * retention_power(ones());
@@ -308,9 +360,16 @@ module sawram_model #(
         end
         if (vdd_ok !== 1'b1)
             periphery_nw = 0.0;
-        domain_nw  = 1e9 * domain_power();
-        island_nw  = 1e9 * island_power();
-        standby_nw = array_nw + domain_nw + island_nw;
+        domain_nw = 1e9 * domain_power();
+        island_nw = 1e9 * VDDA_V * delivered(vddao_current());
+
+        vdd_nw     = 1e9 * VDDA_V * vdd_current(ones());
+        vdda_nw    = 1e9 * VDDA_V * vdda_current(ones());
+        vddao_nw   = 1e9 * VDDA_V * vddao_current();
+        vddl_nw    = 1e9 * VDDL_V * vddl_current(ones());
+        vssh_nw    = 1e9 * VSSH_V * vssh_current(ones());
+        standby_nw = delivered(vdd_nw) + delivered(vdda_nw) + delivered(vddao_nw)
+                   + delivered(vddl_nw) + delivered(vssh_nw);
     end
 
     // ------------------------------------------------------------------------

@@ -29,6 +29,12 @@ DECKS = {
     "array":     "bench/leakage.sp",
 }
 INCLUDE = re.compile(r"(?im)^(\.include\s+)(bench|design)/(\S+)")
+SUPPLIES = ("vdd", "vdda", "vddao", "vddl", "vssh")
+
+# The model takes the sequencer's stopped-clock figure alone, so its deck
+# runs with the clock cut short after ACTIVE is reached.
+CLOCK_PULSES = re.compile(r"(?m)^\.param clock_pulses = 80$")
+STOPPED_CLOCK_PULSES = 24
 UPWARD = re.compile(r"(?im)^(\.include\s+)(\.\./\S+)")
 
 
@@ -68,6 +74,14 @@ def prepare(deck, header, netlist, initial):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
 
 
+def stopped_clock_only(text):
+    """The sequencer's power deck with its running window cut."""
+    cut, count = CLOCK_PULSES.subn(f".param clock_pulses = {STOPPED_CLOCK_PULSES}", text)
+    if count != 1:
+        raise SimulationError("the sequencer's power deck has no single '.param clock_pulses = 80' to cut")
+    return cut
+
+
 # ---------------------------------------------------------------------------
 # parameters
 # ---------------------------------------------------------------------------
@@ -102,8 +116,9 @@ def parameters(blocks, energy, control, senseamp, vdd, window):
         found[f"CTRL_{mode}_VNW"] = draw(prefix, "vctn")
         found[f"CTRL_{mode}_VDD"] = draw(prefix, "vctd")
     found["SWITCH_RET_VSSV"] = draw("ret", "vswb")
-    found["SWITCH_RET_VDDL"] = draw("ret", "vswl")
-    found["SWITCH_RET_VSSH"] = draw("ret", "vswh")
+    for mode, prefix in (("IDLE", "idle"), ("RET", "ret")):
+        found[f"SWITCH_{mode}_VDDL"] = draw(prefix, "vswl")
+        found[f"SWITCH_{mode}_VSSH"] = draw(prefix, "vswh")
 
     # one column's precharge and clamps, less what enters the tiles
     found["COLUMN_IDLE_VDD"] = (draw("idle", "vpcd") - draw("idle", "bit_all")) / COLUMNS_PER_RUN
@@ -174,7 +189,8 @@ MODEL_FIGURES = ("model_idle_nw", "model_retention_nw", "model_periphery_idle_nw
                  "model_periphery_retention_nw", "model_entry_pj", "model_wake_pj",
                  "model_wake_ns", "model_standby_idle_nw", "model_standby_retention_nw",
                  "model_domain_idle_nw", "model_island_idle_nw", "model_island_retention_nw",
-                 "model_recharge_pj", "model_read_errors")
+                 "model_recharge_pj", "model_read_errors",
+                 *(f"model_standby_{mode}_{supply}_nw" for mode in ("idle", "retention") for supply in SUPPLIES))
 
 
 def run_model(folder, name):
@@ -232,17 +248,35 @@ def compare(model, transistors, other_window):
     }
 
 
-def standby(model):
-    """The whole macro's standby figures from a model run."""
+def standby(model, sequencer_nw):
+    """The whole macro's standby figures from a model run, and the idle
+    figures without the sequencer's stopped-clock leakage."""
     idle, retention = need(model, "model_standby_idle_nw", "model_standby_retention_nw")
     if retention <= 0 or idle <= retention:
         raise SimulationError(f"no standby saving: idle {idle} nW, retention with VDD off {retention} nW")
+
+    # the total counts each supply pin only while it delivers
+    pins = {}
+    for mode, total in (("idle", idle), ("retention", retention)):
+        net = need(model, *(f"model_standby_{mode}_{supply}_nw" for supply in SUPPLIES))
+        counted = sum(max(value, 0.0) for value in net)
+        if abs(counted - total) > 1e-4 * total:
+            raise SimulationError(f"standby {mode} of {total:.6g} nW is not its pins' {counted:.6g} nW")
+        pins |= {f"standby_{mode}_{supply}_nw": value for supply, value in zip(SUPPLIES, net)}
+
+    # The sequencer sits on VDD alone, whose net is far above it in idle.
+    if sequencer_nw < 0 or sequencer_nw >= pins["standby_idle_vdd_nw"]:
+        raise SimulationError(f"the sequencer's {sequencer_nw:.6g} nW does not fit VDD's "
+                              f"{pins['standby_idle_vdd_nw']:.6g} nW in idle")
     entry, wake, recharge = need(model, "model_entry_pj", "model_wake_pj", "model_recharge_pj")
     return {
         "bet_macro_us": 1000 * (entry + wake + recharge) / (idle - retention),
         "standby_idle_nw": idle,
         "standby_retention_nw": retention,
         "standby_ratio_pct": 100 * retention / idle,
+        "standby_idle_no_sequencer_nw": idle - sequencer_nw,
+        "standby_ratio_no_sequencer_pct": 100 * retention / (idle - sequencer_nw),
+        **pins,
         "domain_idle_nw": need(model, "model_domain_idle_nw")[0],
         "island_idle_nw": need(model, "model_island_idle_nw")[0],
         "island_retention_nw": need(model, "model_island_retention_nw")[0],
@@ -266,7 +300,10 @@ def main(argv=None):
         initial = array_ic(folder, vdd)
         results = {}
         for name, deck in DECKS.items():
-            text = ngspice.run(prepare(deck, header, netlist, initial), folder, name, minutes=20)
+            text = prepare(deck, header, netlist, initial)
+            if name == "sequencer":
+                text = stopped_clock_only(text)
+            text = ngspice.run(text, folder, name, minutes=20)
             results[name] = ngspice.figures(text)
         runs = [results[name] for name in ("blocks", "energy", "control", "senseamp")]
         standby_runs = [results[name] for name in ("periphery", "island", "sequencer")]
@@ -284,7 +321,8 @@ def main(argv=None):
         figures = compare(models[2], results["array"], models[1])
         if figures["window_pct"] > 1:
             raise SimulationError(f"the model's leakage differs by {figures['window_pct']:.2f} % between windows")
-        macro, other_window = standby(models[2]), standby(models[1])
+        sequencer_nw = need(results["sequencer"], "stopped_nw")[0]
+        macro, other_window = standby(models[2], sequencer_nw), standby(models[1], sequencer_nw)
         for name in ("standby_idle_nw", "standby_retention_nw"):
             if abs(other_window[name] - macro[name]) > 0.01 * macro[name]:
                 raise SimulationError(f"the model's {name} differs by more than 1 % between windows")

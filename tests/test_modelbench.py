@@ -54,6 +54,12 @@ def test_columns_leave_out_what_enters_the_tiles():
     assert found["SWITCH_RET_VSSV"] == pytest.approx(7e-12)
 
 
+def test_switches_give_their_retention_supply_ports_in_both_modes():
+    found = parameters()
+    assert (found["SWITCH_IDLE_VDDL"], found["SWITCH_RET_VDDL"]) == (pytest.approx(-5e-11), pytest.approx(2e-12))
+    assert (found["SWITCH_IDLE_VSSH"], found["SWITCH_RET_VSSH"]) == (pytest.approx(3e-11), pytest.approx(-1e-12))
+
+
 def test_access_takes_the_slower_sense_edge_in_either_order():
     assert parameters(senseamp="model_senseamp_fall.log")["T_ACCESS_NS"] == pytest.approx(1.5)
     assert parameters(senseamp="model_senseamp_rise.log")["T_ACCESS_NS"] == pytest.approx(1.5)
@@ -134,15 +140,32 @@ def test_model_rebuilds_each_supply_from_the_block_currents(tmp_path):
     # five falling edges after the request, then the access
     assert found["model_wake_ns"] == pytest.approx(51.5)
 
-    # the domain's 40 nA and the sequencer's 10 nA on VDD, the clamps' 0.2 pA on VSSH and 0.5 nA on VDDAO
-    # beside the array in idle; with VDD off, 400 pA from VSSH and 0.25 nA on VDDAO beside it in retention
+    # idle: bitlines 32 pA, the domain's 40 nA and the sequencer's 10 nA on VDD; VDDL nets the CTRL driver's
+    # 6 pA against PS2's -50 pA; PS4's 30 pA and the clamps' 0.2 pA on VSSH; 0.5 nA on VDDAO
+    idle = {"vdd": 1.2 * 50.032, "vdda": 1.2 * 0.4758, "vddao": 0.6, "vddl": -0.65 * 0.044, "vssh": 0.35 * 0.0302}
+    for supply, value in idle.items():
+        assert found[f"model_standby_idle_{supply}_nw"] == pytest.approx(value, rel=1e-4)
+    assert found["model_standby_idle_nw"] == pytest.approx(sum(idle.values()) - idle["vddl"], rel=1e-4)
     assert found["model_domain_idle_nw"] == pytest.approx(1.2 * 50 + 0.35 * 2e-4, rel=1e-4)
     assert found["model_island_idle_nw"] == pytest.approx(0.6, rel=1e-4)
-    assert found["model_standby_idle_nw"] == pytest.approx(found["model_idle_nw"] + 60.00007 + 0.6, rel=1e-4)
+
+    # retention with VDD off: VSSH nets the cells' and PS4's -506 pA, the bitlines' 32 pA and the clamps' 400 pA
+    retention = {"vdd": 0.0, "vdda": 1.2 * 0.0804, "vddao": 0.3, "vddl": 0.65 * 1.926, "vssh": -0.35 * 0.074}
+    for supply, value in retention.items():
+        assert found[f"model_standby_retention_{supply}_nw"] == pytest.approx(value, rel=1e-4, abs=1e-9)
+    assert found["model_standby_retention_nw"] == pytest.approx(1.64838, rel=1e-4)
     assert found["model_island_retention_nw"] == pytest.approx(0.3, rel=1e-4)
-    assert found["model_standby_retention_nw"] == pytest.approx(found["model_retention_nw"] + 0.35 * 0.4 + 0.3,
-                                                                rel=1e-4)
     assert found["model_recharge_pj"] == pytest.approx(1.5)
+
+
+def test_vssh_nets_the_clamps_against_the_array_before_it_counts(tmp_path):
+    found = standby_parameters(island=read("model_island_clamps_high.log"))
+    modelbench.write_parameters(parameters() | found, tmp_path / "case.svh")
+    found = modelbench.run_model(tmp_path, "case")
+
+    # 600 pA into the clamps less the array's 474 pA: 126 pA, not the 632 pA that VSSH feeds into the bitlines
+    assert found["model_standby_retention_vssh_nw"] == pytest.approx(0.35 * 0.126, rel=1e-4)
+    assert found["model_standby_retention_nw"] == pytest.approx(1.64838 + 0.35 * 0.126, rel=1e-4)
 
 
 def test_vdd_off_keeps_a_retained_array_and_loses_one_that_is_not(tmp_path):
@@ -183,22 +206,47 @@ def test_leakage_error_is_absolute_and_break_even_in_microseconds():
 
 
 def test_break_even_on_the_whole_macro_counts_the_recharge():
-    found = modelbench.standby(read("model_figures.log"))
+    found = modelbench.standby(read("model_figures.log"), 20)
     # 0.5 + 1.5 + 1 pJ over 99 nW
     assert found["bet_macro_us"] == pytest.approx(3000 / 99)
     assert found["standby_ratio_pct"] == pytest.approx(1)
     assert found["island_retention_nw"] == pytest.approx(0.3)
+    # 20 nW of the sequencer taken off idle
+    assert found["standby_idle_no_sequencer_nw"] == pytest.approx(80)
+    assert found["standby_ratio_no_sequencer_pct"] == pytest.approx(1.25)
+    assert found["standby_retention_vssh_nw"] == pytest.approx(-0.1)
+    assert found["standby_idle_vddl_nw"] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("name, value", [("model_standby_retention_vssh_nw", 0.1),
+                                         ("model_standby_idle_vdd_nw", 45)])
+def test_a_total_that_is_not_its_pins_sum_fails(name, value):
+    found = read("model_figures.log")
+    found[name] = value
+    with pytest.raises(SimulationError):
+        modelbench.standby(found, 20)
+
+
+def test_a_missing_pin_or_an_oversized_sequencer_fails():
+    missing = read("model_figures.log")
+    del missing["model_standby_retention_vddl_nw"]
+    with pytest.raises(SimulationError):
+        modelbench.standby(missing, 20)
+    with pytest.raises(SimulationError):
+        modelbench.standby(read("model_figures.log"), 95)
+    with pytest.raises(SimulationError):
+        modelbench.standby(read("model_figures.log"), -1)
 
 
 def test_no_standby_saving_or_a_missing_recharge_fails():
     swapped = read("model_figures.log")
     swapped["model_standby_idle_nw"], swapped["model_standby_retention_nw"] = 1, 100
     with pytest.raises(SimulationError):
-        modelbench.standby(swapped)
+        modelbench.standby(swapped, 20)
     missing = read("model_figures.log")
     del missing["model_recharge_pj"]
     with pytest.raises(SimulationError):
-        modelbench.standby(missing)
+        modelbench.standby(missing, 20)
 
 
 def test_window_agreement_takes_the_worse_figure_in_either_order():
@@ -254,3 +302,14 @@ def test_a_deck_below_the_root_finds_its_includes():
     text = modelbench.prepare("bench/seq/seq_leak.sp", "/run/header.spice", "/run/cells.spice", "/run/array_ic.inc")
     assert f".include {modelbench.ROOT}/design/seqgates.sp" in text
     assert "../" not in text
+
+
+def test_the_model_runs_the_sequencer_deck_with_its_clock_cut():
+    deck = modelbench.prepare("bench/seq/seq_leak.sp", "/run/header.spice", "/run/cells.spice", "/run/array_ic.inc")
+    assert ".param clock_pulses = 80" in deck
+    cut = modelbench.stopped_clock_only(deck)
+    assert ".param clock_pulses = 24" in cut and ".param clock_pulses = 80" not in cut
+    with pytest.raises(SimulationError):
+        modelbench.stopped_clock_only(cut)
+    with pytest.raises(SimulationError):
+        modelbench.stopped_clock_only(deck + "\n.param clock_pulses = 80\n")

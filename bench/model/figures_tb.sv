@@ -25,6 +25,7 @@ module figures_tb;
     logic        isolated;
     logic [6:0]  applied;
     real         array_nw, periphery_nw, domain_nw, island_nw, standby_nw, energy_pj;
+    real         vdd_nw, vdda_nw, vddao_nw, vddl_nw, vssh_nw;
     logic        retained, lost;
 
     sawram_seq sequencer (
@@ -36,7 +37,8 @@ module figures_tb;
         .clk, .ce, .we, .a, .d, .q,
         .ready, .wl_en(applied[6]), .clamp(applied[5]), .s1(applied[4]), .s2(applied[3]),
         .s3(applied[2]), .s4(applied[1]), .st(applied[0]), .vdd_ok,
-        .array_nw, .periphery_nw, .domain_nw, .island_nw, .standby_nw, .energy_pj, .retained, .lost
+        .array_nw, .periphery_nw, .domain_nw, .island_nw, .standby_nw,
+        .vdd_nw, .vdda_nw, .vddao_nw, .vddl_nw, .vssh_nw, .energy_pj, .retained, .lost
     );
 
     // always-on island: isolation to the retention values, and RET_ACK
@@ -78,6 +80,8 @@ module figures_tb;
     real energy_start_pj, energy_entry_pj, energy_wake_pj, wake_ns, request_ps;
     real standby_idle_nw, standby_retention_nw, domain_idle_nw, island_idle_nw, island_retention_nw;
     real energy_off_pj, recharge_pj;
+    real idle_pins_nw [5], retention_pins_nw [5];
+    string pin_names [5] = '{"vdd", "vdda", "vddao", "vddl", "vssh"};
     int  errors;
 
     task automatic read_back();
@@ -106,6 +110,7 @@ module figures_tb;
         standby_idle_nw   = standby_nw;
         domain_idle_nw    = domain_nw;
         island_idle_nw    = island_nw;
+        idle_pins_nw      = '{vdd_nw, vdda_nw, vddao_nw, vddl_nw, vssh_nw};
 
         // entry, taken on the next rising edge; the wake that followed reset
         // release is already in energy_pj
@@ -147,6 +152,7 @@ module figures_tb;
         repeat (4) @(posedge clk);
         standby_retention_nw = standby_nw;
         island_retention_nw  = island_nw;
+        retention_pins_nw    = '{vdd_nw, vdda_nw, vddao_nw, vddl_nw, vssh_nw};
 
         // VDD back: the sequencer leaves reset in retention, then VDD_OK
         // rises and the wake request follows
@@ -176,6 +182,10 @@ module figures_tb;
         $display("model_island_idle_nw = %0.6g", island_idle_nw);
         $display("model_island_retention_nw = %0.6g", island_retention_nw);
         $display("model_recharge_pj = %0.6g", recharge_pj);
+        foreach (pin_names[pin]) begin
+            $display("model_standby_idle_%s_nw = %0.6g", pin_names[pin], idle_pins_nw[pin]);
+            $display("model_standby_retention_%s_nw = %0.6g", pin_names[pin], retention_pins_nw[pin]);
+        end
         $display("model_read_errors = %0d", errors);
         $finish;
     end

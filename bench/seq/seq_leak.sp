@@ -20,8 +20,13 @@ VDRV   vdrv    0  {vdd}
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* 100 MHz, rising at 5 ns + k 10 ns, 80 pulses, then low from 800 ns on
-VCLK   clk_src  0  PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 80)
+* 100 MHz, rising at 5 ns + k 10 ns, 80 pulses, then low from 800 ns on.
+* The model bench needs the stopped window alone and sets 24 pulses, which
+* reach ACTIVE and stop the clock at 240 ns; the running figure is then
+* not printed, because its window sees no clock.
+.param clock_pulses = 80
+.csparam clock_pulses = clock_pulses
+VCLK   clk_src  0  PULSE(0 {vdd} 5n 100p 100p 4.9n 10n {clock_pulses})
 XBCLK  clk      clk_src  vdrv  0  sg13g2_buf_4
 
 * reset released at 22 ns; ret low, vdd_ok high and ret_ack low throughout,
@@ -101,12 +106,16 @@ let stopped = clk_end lt low
 let run_spread  = abs(run_first - run_second) / abs(run_first + run_second) * 2
 let stop_spread = abs(stop_first - stop_second) / abs(stop_first + stop_second) * 2
 
-if active & stopped & (run_first gt 0) & (run_spread lt 0.01)
-  let running_uw = (run_first + run_second) / 2
-  print running_uw
+if clock_pulses lt 80
+  echo seq_leak: running window not simulated with $&clock_pulses clock pulses
 else
-  echo seq_leak: not in ACTIVE, or the running halves differ by more than 1 %
-  echo running_uw = failed
+  if active & stopped & (run_first gt 0) & (run_spread lt 0.01)
+    let running_uw = (run_first + run_second) / 2
+    print running_uw
+  else
+    echo seq_leak: not in ACTIVE, or the running halves differ by more than 1 %
+    echo running_uw = failed
+  end
 end
 if active & stopped & (stop_first gt 0) & (stop_spread lt 0.01)
   let stopped_nw = (stop_first + stop_second) / 2
