@@ -4,7 +4,9 @@
 
 `timescale 1ps / 1ps
 
-// Defaults are the typical corner's, from the model bench at tt (2a8cd34).
+// Defaults are the typical corner's, from the model bench at tt: the array,
+// switch and CTRL terms from 2a8cd34, the standby terms from the tt run of
+// the model notes, section 6.
 module sawram_model #(
     // supplies (V)
     parameter real VDDA_V            = 1.2,
@@ -41,6 +43,8 @@ module sawram_model #(
     parameter real SWITCH_IDLE_VDDA  = 4.507e-14,
     parameter real SWITCH_IDLE_VDDV  = 8.736e-11,
     parameter real SWITCH_IDLE_VDD   = 2.728e-10,
+    parameter real SWITCH_IDLE_VDDL  = 0.0,
+    parameter real SWITCH_IDLE_VSSH  = 0.0,
     parameter real SWITCH_RET_VDDA   = 2.155e-12,
     parameter real SWITCH_RET_VDDV   = 6.662e-13,
     parameter real SWITCH_RET_VSSV   = -1.104e-12,
@@ -61,9 +65,26 @@ module sawram_model #(
     parameter real COLUMN_RET_VDD    = 3.756e-11,
     parameter real COLUMN_RET_VSSH   = -3.923e-11,
 
+    // the domain's periphery on VDD and the bitline paths on VSSH, with CE
+    // low and the clock stopped; OFF is retention with VDD at 0 V (A)
+    parameter real DOMAIN_IDLE_VDD   = 3.444e-8,
+    parameter real DOMAIN_IDLE_VSSH  = 1.896e-13,
+    parameter real DOMAIN_RET_VDD    = 3.350e-8,
+    parameter real DOMAIN_RET_VSSH   = -3.588e-10,
+    parameter real DOMAIN_OFF_VSSH   = 3.337e-10,
+    // the sequencer's gates, clock stopped, in any mode with VDD up
+    parameter real SEQUENCER_VDD     = 3.282e-8,
+
+    // always-on island, switch and CTRL gate drivers, precharge wells (A)
+    parameter real ISLAND_IDLE_VDDAO = 5.044e-10,
+    parameter real ISLAND_RET_VDDAO  = 3.017e-10,
+    parameter real ISLAND_OFF_VDDAO  = 2.228e-10,
+
     // switches, CTRL driver and clamps with the array as load (pJ)
     parameter real E_ENTRY_PJ        = 0.3994,
-    parameter real E_WAKE_PJ         = 1.984
+    parameter real E_WAKE_PJ         = 1.984,
+    // VDD's return from 0 V into the periphery
+    parameter real E_RECHARGE_PJ     = 1.271
 ) (
     input  logic        clk,
     input  logic        ce,
@@ -82,9 +103,20 @@ module sawram_model #(
     input  logic        s4,
     input  logic        st,
 
+    // high while VDD is up and settled
+    input  logic        vdd_ok = 1'b1,
+
     // power view
     output real         array_nw,
     output real         periphery_nw,
+    output real         domain_nw,
+    output real         island_nw,
+    output real         standby_nw,
+    output real         vdd_nw,
+    output real         vdda_nw,
+    output real         vddao_nw,
+    output real         vddl_nw,
+    output real         vssh_nw,
     output real         energy_pj,
     output logic        retained,
     output logic        lost
@@ -167,12 +199,18 @@ module sawram_model #(
     always @(posedge low or negedge clamp)
         if (low && !clamp) lose("bitlines unclamped in retention");
 
+    always @(vdd_ok or low)
+        if (vdd_ok !== 1'b1 && !low) lose("VDD off with the array not retained");
+
     // ------------------------------------------------------------------------
     // access, from the gated clock
     // ------------------------------------------------------------------------
     function automatic logic accessible();
-        return ready && wl_en && !clamp && !st && rails_settled();
+        return vdd_ok === 1'b1 && ready && wl_en && !clamp && !st && rails_settled();
     endfunction
+
+    // Q is driven from the domain
+    always @(negedge vdd_ok) q <= 'x;
 
     always @(posedge clk)
         if (ce === 1'b1) begin
@@ -190,7 +228,7 @@ module sawram_model #(
         end
 
     // ------------------------------------------------------------------------
-    // leakage
+    // leakage and standby power
     // ------------------------------------------------------------------------
     // Cells of an unwritten word are counted half in each state.
     function automatic real ones();
@@ -241,7 +279,77 @@ module sawram_model #(
              + VSSH_V * delivered(vssh) + VSSH_V * delivered(bit_lines);
     endfunction
 
-    always @(low or changes) begin
+    // ------------------------------------------------------------------------
+    // standby, net current into the macro at each supply pin (A)
+    // ------------------------------------------------------------------------
+    // Every block's draw on a pin is added with its sign before the pin is
+    // counted, so a supply that feeds one block and takes current from
+    // another is counted once, as its net.
+    function automatic real vdd_current(input real count_one);
+        if (vdd_ok !== 1'b1)
+            return 0.0;
+        else if (low)
+            return DOMAIN_RET_VDD + SEQUENCER_VDD;
+        else
+            return cells(CELL_IDLE_BIT_0, CELL_IDLE_BIT_1, count_one) + DOMAIN_IDLE_VDD + SEQUENCER_VDD;
+    endfunction
+
+    function automatic real vdda_current(input real count_one);
+        if (low)
+            return cells(CELL_RET_VNW_0, CELL_RET_VNW_1, count_one) + SWITCH_RET_VDDA + CTRL_RET_VNW;
+        else
+            return cells(CELL_IDLE_VDDV_0, CELL_IDLE_VDDV_1, count_one)
+                 + cells(CELL_IDLE_VNW_0, CELL_IDLE_VNW_1, count_one)
+                 + SWITCH_IDLE_VDDA + SWITCH_IDLE_VDDV + CTRL_IDLE_VNW;
+    endfunction
+
+    // In idle PS2 leaks from VDDV into VDDL, which can outweigh the CTRL
+    // driver's draw and leave VDDL taking current in.
+    function automatic real vddl_current(input real count_one);
+        if (low)
+            return cells(CELL_RET_VDDV_0, CELL_RET_VDDV_1, count_one) + SWITCH_RET_VDDV + SWITCH_RET_VDDL
+                 + cells(CELL_RET_VFB_0, CELL_RET_VFB_1, count_one) + CTRL_RET_VDDL;
+        else
+            return CTRL_IDLE_VDDL + SWITCH_IDLE_VDDL;
+    endfunction
+
+    // In retention VSSH feeds the bitlines through the clamps and takes the
+    // cells' current from VSSV through PS4.
+    function automatic real vssh_current(input real count_one);
+        real array_rails;
+        if (!low)
+            return SWITCH_IDLE_VSSH + DOMAIN_IDLE_VSSH;
+        array_rails = cells(CELL_RET_VSSV_0, CELL_RET_VSSV_1, count_one) + SWITCH_RET_VSSV + SWITCH_RET_VSSH
+                    + cells(CELL_RET_BIT_0, CELL_RET_BIT_1, count_one);
+        return array_rails + ((vdd_ok === 1'b1) ? DOMAIN_RET_VSSH : DOMAIN_OFF_VSSH);
+    endfunction
+
+    // A domain off with the array not retained is not characterised, so the
+    // island is given its idle figure there.
+    function automatic real vddao_current();
+        if (low && vdd_ok !== 1'b1)
+            return ISLAND_OFF_VDDAO;
+        else if (low)
+            return ISLAND_RET_VDDAO;
+        else
+            return ISLAND_IDLE_VDDAO;
+    endfunction
+
+    // the domain's own terms, each counted while it delivers
+    function automatic real domain_power();
+        if (vdd_ok !== 1'b1)
+            return low ? VSSH_V * delivered(DOMAIN_OFF_VSSH) : 0.0;
+        else if (low)
+            return VDDA_V * delivered(DOMAIN_RET_VDD + SEQUENCER_VDD) + VSSH_V * delivered(DOMAIN_RET_VSSH);
+        else
+            return VDDA_V * delivered(DOMAIN_IDLE_VDD + SEQUENCER_VDD) + VSSH_V * delivered(DOMAIN_IDLE_VSSH);
+    endfunction
+
+    // periphery_nw is the block runs' view with VDD up: the switch and CTRL
+    // drivers on VDDAO and VDD together, and the columns without the write
+    // drivers. It overlaps domain_nw and island_nw and is not in standby_nw,
+    // which is taken from the pins and is not the sum of the parts.
+    always @(low or changes or vdd_ok) begin
         if (low) begin
             array_nw     = 1e9 * retention_power(ones());
             periphery_nw = 1e9 * (VDDA_V * (SWITCH_RET_VDD + CTRL_RET_VDD + BITS * COLUMN_RET_VDD)
@@ -250,12 +358,27 @@ module sawram_model #(
             array_nw     = 1e9 * idle_power(ones());
             periphery_nw = 1e9 * VDDA_V * (SWITCH_IDLE_VDD + CTRL_IDLE_VDD + BITS * COLUMN_IDLE_VDD);
         end
+        if (vdd_ok !== 1'b1)
+            periphery_nw = 0.0;
+        domain_nw = 1e9 * domain_power();
+        island_nw = 1e9 * VDDA_V * delivered(vddao_current());
+
+        vdd_nw     = 1e9 * VDDA_V * vdd_current(ones());
+        vdda_nw    = 1e9 * VDDA_V * vdda_current(ones());
+        vddao_nw   = 1e9 * VDDA_V * vddao_current();
+        vddl_nw    = 1e9 * VDDL_V * vddl_current(ones());
+        vssh_nw    = 1e9 * VSSH_V * vssh_current(ones());
+        standby_nw = delivered(vdd_nw) + delivered(vdda_nw) + delivered(vddao_nw)
+                   + delivered(vddl_nw) + delivered(vssh_nw);
     end
 
     // ------------------------------------------------------------------------
-    // entry and wake energy
+    // entry, wake and recharge energy
     // ------------------------------------------------------------------------
     always @(posedge low) energy_pj = energy_pj + E_ENTRY_PJ;
     always @(posedge full) if ($realtime > 0) energy_pj = energy_pj + E_WAKE_PJ;
+
+    // VDD is taken to have fallen to 0 V whenever vdd_ok was low
+    always @(posedge vdd_ok) if ($realtime > 0) energy_pj = energy_pj + E_RECHARGE_PJ;
 
 endmodule

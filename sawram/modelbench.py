@@ -19,13 +19,23 @@ BITS = 16
 
 # block runs, and the whole array beside them
 DECKS = {
-    "blocks":   "bench/model/blocks.sp",
-    "energy":   "bench/model/energy.sp",
-    "control":  "bench/blocks/blk_control.sp",
-    "senseamp": "bench/blocks/blk_senseamp.sp",
-    "array":    "bench/leakage.sp",
+    "blocks":    "bench/model/blocks.sp",
+    "energy":    "bench/model/energy.sp",
+    "control":   "bench/blocks/blk_control.sp",
+    "senseamp":  "bench/blocks/blk_senseamp.sp",
+    "periphery": "bench/model/periphery.sp",
+    "island":    "bench/power/island_leak.sp",
+    "sequencer": "bench/seq/seq_leak.sp",
+    "array":     "bench/leakage.sp",
 }
 INCLUDE = re.compile(r"(?im)^(\.include\s+)(bench|design)/(\S+)")
+SUPPLIES = ("vdd", "vdda", "vddao", "vddl", "vssh")
+
+# The model takes the sequencer's stopped-clock figure alone, so its deck
+# runs with the clock cut short after ACTIVE is reached.
+CLOCK_PULSES = re.compile(r"(?m)^\.param clock_pulses = 80$")
+STOPPED_CLOCK_PULSES = 24
+UPWARD = re.compile(r"(?im)^(\.include\s+)(\.\./\S+)")
 
 
 # ---------------------------------------------------------------------------
@@ -52,14 +62,24 @@ def array_ic(folder, vdd):
 
 def prepare(deck, header, netlist, initial):
     """A project deck made ready to run in the run folder: the corner and the
-    cells after its title line, its includes from the project's root, and the
-    checkerboard in place of the array's own initial state."""
+    cells after its title line, its includes from the project's root or from
+    its own folder, and the checkerboard in place of the array's own initial
+    state."""
     lines = Path(ROOT, deck).read_text().split("\n")
     body = "\n".join(lines[1:])
     body = body.replace(".include bench/array_ic.inc", f".include {initial}")
     body = body.replace(".include ARRAY_IC", f".include {initial}")
     body = INCLUDE.sub(lambda match: f"{match[1]}{ROOT}/{match[2]}/{match[3]}", body)
+    body = UPWARD.sub(lambda match: f"{match[1]}{(Path(ROOT, deck).parent / match[2]).resolve()}", body)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
+
+
+def stopped_clock_only(text):
+    """The sequencer's power deck with its running window cut."""
+    cut, count = CLOCK_PULSES.subn(f".param clock_pulses = {STOPPED_CLOCK_PULSES}", text)
+    if count != 1:
+        raise SimulationError("the sequencer's power deck has no single '.param clock_pulses = 80' to cut")
+    return cut
 
 
 # ---------------------------------------------------------------------------
@@ -96,8 +116,9 @@ def parameters(blocks, energy, control, senseamp, vdd, window):
         found[f"CTRL_{mode}_VNW"] = draw(prefix, "vctn")
         found[f"CTRL_{mode}_VDD"] = draw(prefix, "vctd")
     found["SWITCH_RET_VSSV"] = draw("ret", "vswb")
-    found["SWITCH_RET_VDDL"] = draw("ret", "vswl")
-    found["SWITCH_RET_VSSH"] = draw("ret", "vswh")
+    for mode, prefix in (("IDLE", "idle"), ("RET", "ret")):
+        found[f"SWITCH_{mode}_VDDL"] = draw(prefix, "vswl")
+        found[f"SWITCH_{mode}_VSSH"] = draw(prefix, "vswh")
 
     # one column's precharge and clamps, less what enters the tiles
     found["COLUMN_IDLE_VDD"] = (draw("idle", "vpcd") - draw("idle", "bit_all")) / COLUMNS_PER_RUN
@@ -113,6 +134,46 @@ def parameters(blocks, energy, control, senseamp, vdd, window):
     return found
 
 
+def standby_parameters(periphery, island, sequencer, vdd, window):
+    """Standby parameters of the domain's periphery, the sequencer and the
+    island, after the known answers of the periphery run."""
+    def draw(mode, name):
+        return need(periphery, f"{mode}{window}_{name}")[0]
+
+    # known answers: 1 Gohm in each mode, and 1 pF ramped with VDD
+    for mode in ("idle", "ret"):
+        known = draw(mode, "vkr")
+        if abs(known - vdd / 1e9) > 0.03 * vdd / 1e9:
+            raise SimulationError(f"the 1 Gohm known answer read {known:.4g} A in {mode}{window} at {vdd:.4g} V")
+    known_pj = need(periphery, "known_pj")[0]
+    expected_pj = 0.5 * vdd ** 2
+    if abs(known_pj - expected_pj) > 0.03 * expected_pj:
+        raise SimulationError(f"1 pF ramped to {vdd:.4g} V took {known_pj:.4g} pJ, not {expected_pj:.4g} pJ")
+    if need(periphery, "island_held")[0] != 1:
+        raise SimulationError("the island did not hold retention while VDD returned, or held it after wake")
+
+    # The excess power left at the end of the recharge window, kept up for
+    # as long again, must be small beside the recharge.
+    recharge, tail, settled = need(periphery, "recharge_pj", "recharge_tail_nw", "recharge_settled_nw")
+    if recharge <= 0 or (tail - settled) * 500e-9 * 1e3 > 0.02 * recharge:
+        raise SimulationError(f"VDD's recharge of {recharge:.4g} pJ had not settled: {tail:.4g} nW at the "
+                              f"window's end against {settled:.4g} nW")
+
+    island_nw, vddao_v, clamp_pa = need(island, "island_nw", "vddao_v", "clamp_pa")
+    return {
+        "DOMAIN_IDLE_VDD":   draw("idle", "vdd"),
+        "DOMAIN_IDLE_VSSH":  draw("idle", "vclp"),
+        "DOMAIN_RET_VDD":    draw("ret", "vdd"),
+        "DOMAIN_RET_VSSH":   draw("ret", "vclp"),
+        "DOMAIN_OFF_VSSH":   1e-12 * clamp_pa,
+        "ISLAND_IDLE_VDDAO": draw("idle", "vddao"),
+        "ISLAND_RET_VDDAO":  draw("ret", "vddao"),
+        "ISLAND_OFF_VDDAO":  1e-9 * island_nw / vddao_v,
+        "SEQUENCER_VDD":     1e-9 * need(sequencer, "stopped_nw")[0] / vdd,
+        "E_RECHARGE_PJ":     recharge,
+    }
+
+
 def write_parameters(found, path):
     """The parameters as one macro of named overrides for the model."""
     pairs = ", ".join(f".{name}({value:.9g})" for name, value in found.items())
@@ -126,7 +187,10 @@ def write_parameters(found, path):
 
 MODEL_FIGURES = ("model_idle_nw", "model_retention_nw", "model_periphery_idle_nw",
                  "model_periphery_retention_nw", "model_entry_pj", "model_wake_pj",
-                 "model_wake_ns", "model_read_errors")
+                 "model_wake_ns", "model_standby_idle_nw", "model_standby_retention_nw",
+                 "model_domain_idle_nw", "model_island_idle_nw", "model_island_retention_nw",
+                 "model_recharge_pj", "model_read_errors",
+                 *(f"model_standby_{mode}_{supply}_nw" for mode in ("idle", "retention") for supply in SUPPLIES))
 
 
 def run_model(folder, name):
@@ -184,6 +248,42 @@ def compare(model, transistors, other_window):
     }
 
 
+def standby(model, sequencer_nw):
+    """The whole macro's standby figures from a model run, and the idle
+    figures without the sequencer's stopped-clock leakage."""
+    idle, retention = need(model, "model_standby_idle_nw", "model_standby_retention_nw")
+    if retention <= 0 or idle <= retention:
+        raise SimulationError(f"no standby saving: idle {idle} nW, retention with VDD off {retention} nW")
+
+    # the total counts each supply pin only while it delivers
+    pins = {}
+    for mode, total in (("idle", idle), ("retention", retention)):
+        net = need(model, *(f"model_standby_{mode}_{supply}_nw" for supply in SUPPLIES))
+        counted = sum(max(value, 0.0) for value in net)
+        if abs(counted - total) > 1e-4 * total:
+            raise SimulationError(f"standby {mode} of {total:.6g} nW is not its pins' {counted:.6g} nW")
+        pins |= {f"standby_{mode}_{supply}_nw": value for supply, value in zip(SUPPLIES, net)}
+
+    # The sequencer sits on VDD alone, whose net is far above it in idle.
+    if sequencer_nw < 0 or sequencer_nw >= pins["standby_idle_vdd_nw"]:
+        raise SimulationError(f"the sequencer's {sequencer_nw:.6g} nW does not fit VDD's "
+                              f"{pins['standby_idle_vdd_nw']:.6g} nW in idle")
+    entry, wake, recharge = need(model, "model_entry_pj", "model_wake_pj", "model_recharge_pj")
+    return {
+        "bet_macro_us": 1000 * (entry + wake + recharge) / (idle - retention),
+        "standby_idle_nw": idle,
+        "standby_retention_nw": retention,
+        "standby_ratio_pct": 100 * retention / idle,
+        "standby_idle_no_sequencer_nw": idle - sequencer_nw,
+        "standby_ratio_no_sequencer_pct": 100 * retention / (idle - sequencer_nw),
+        **pins,
+        "domain_idle_nw": need(model, "model_domain_idle_nw")[0],
+        "island_idle_nw": need(model, "model_island_idle_nw")[0],
+        "island_retention_nw": need(model, "model_island_retention_nw")[0],
+        "recharge_pj": recharge,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters from block runs, and the model "
                                                  "against the whole array's retention leakage")
@@ -200,9 +300,13 @@ def main(argv=None):
         initial = array_ic(folder, vdd)
         results = {}
         for name, deck in DECKS.items():
-            text = ngspice.run(prepare(deck, header, netlist, initial), folder, name, minutes=20)
+            text = prepare(deck, header, netlist, initial)
+            if name == "sequencer":
+                text = stopped_clock_only(text)
+            text = ngspice.run(text, folder, name, minutes=20)
             results[name] = ngspice.figures(text)
         runs = [results[name] for name in ("blocks", "energy", "control", "senseamp")]
+        standby_runs = [results[name] for name in ("periphery", "island", "sequencer")]
 
         # known answer of the block runs
         known_v, known_i = need(results["blocks"], "known_v", "ret1_vknown")
@@ -211,16 +315,29 @@ def main(argv=None):
 
         models = {}
         for window in (1, 2):
-            write_parameters(parameters(*runs, vdd, window), folder / f"window{window}.svh")
+            found = parameters(*runs, vdd, window) | standby_parameters(*standby_runs, vdd, window)
+            write_parameters(found, folder / f"window{window}.svh")
             models[window] = run_model(folder, f"window{window}")
         figures = compare(models[2], results["array"], models[1])
         if figures["window_pct"] > 1:
             raise SimulationError(f"the model's leakage differs by {figures['window_pct']:.2f} % between windows")
+        sequencer_nw = need(results["sequencer"], "stopped_nw")[0]
+        macro, other_window = standby(models[2], sequencer_nw), standby(models[1], sequencer_nw)
+        for name in ("standby_idle_nw", "standby_retention_nw"):
+            if abs(other_window[name] - macro[name]) > 0.01 * macro[name]:
+                raise SimulationError(f"the model's {name} differs by more than 1 % between windows")
+
+        # the whole macro's break-even beside the array's
+        printed = {}
+        for name, value in figures.items():
+            printed[name] = value
+            if name == "bet_us":
+                printed |= macro
     except (SimulationError, OSError, subprocess.TimeoutExpired) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0
 
