@@ -5,8 +5,9 @@
 `timescale 1ps / 1ps
 
 // Defaults are the typical corner's, from the model bench at tt: the array,
-// switch and CTRL terms from 2a8cd34, the standby terms from the tt run of
-// the model notes, section 6.
+// switch and CTRL terms from 2a8cd34 (the switches' idle VDDL and VSSH terms
+// from 859b303), the standby terms from the tt run of the model notes,
+// section 6.
 module sawram_model #(
     // supplies (V)
     parameter real VDDA_V            = 1.2,
@@ -43,8 +44,8 @@ module sawram_model #(
     parameter real SWITCH_IDLE_VDDA  = 4.507e-14,
     parameter real SWITCH_IDLE_VDDV  = 8.736e-11,
     parameter real SWITCH_IDLE_VDD   = 2.728e-10,
-    parameter real SWITCH_IDLE_VDDL  = 0.0,
-    parameter real SWITCH_IDLE_VSSH  = 0.0,
+    parameter real SWITCH_IDLE_VDDL  = -8.626e-11,
+    parameter real SWITCH_IDLE_VSSH  = 2.663e-11,
     parameter real SWITCH_RET_VDDA   = 2.155e-12,
     parameter real SWITCH_RET_VDDV   = 6.662e-13,
     parameter real SWITCH_RET_VSSV   = -1.104e-12,

@@ -12,9 +12,10 @@ model/sawram_model.sv is a SystemVerilog model of the macro with real-valued pow
 | vdd_ok | input | high while VDD is up and settled; high when left unconnected |
 | array_nw | output | array leakage of the present mode (nW), by the definition of the leakage bench |
 | periphery_nw | output | switch and CTRL gate drivers and the 16 column precharge and clamp blocks as the block runs draw them, with VDD up (nW); 0 while vdd_ok is low |
-| domain_nw | output | the VDD domain's periphery and sequencer on VDD, and the bitline paths on VSSH outside the array (nW) |
+| domain_nw | output | the VDD domain's periphery and sequencer on VDD, and the bitline paths on VSSH outside the array, each counted while it delivers (nW) |
 | island_nw | output | the always-on island, the switch and CTRL gate drivers and the precharge wells on VDDAO (nW) |
-| standby_nw | output | array_nw + domain_nw + island_nw, the whole macro with CE low and the clock stopped (nW) |
+| vdd_nw, vdda_nw, vddao_nw, vddl_nw, vssh_nw | output | net power that each supply pin delivers into the macro, negative while the pin takes current in (nW) |
+| standby_nw | output | the whole macro with CE low and the clock stopped, the sum of the pins' figures that are positive (nW) |
 | energy_pj | output | entry, wake and VDD recharge energy since time zero (pJ) |
 | retained | output | PS2 and PS4 on, PS1 and PS3 off |
 | lost | output | the contents were lost by an order the cell cannot survive |
@@ -41,20 +42,19 @@ Each block draws a current from each rail that it touches, measured by the model
 
 SWITCH_IDLE_VDDV is the leakage of PS2 from VDDV into VDDL, which VDDA supplies through PS1, and SWITCH_RET_VDDV is PS1's leakage into VDDV, which PS2 no longer has to carry. array_nw is the sum of each delivered current times its supply voltage.
 
-Standby power is the power that every supply delivers into the whole macro with CE low and the clock stopped. standby_nw adds the terms below to array_nw, each counted only while it delivers. VDD and VDDAO are at VDDH (VDDA_V).
+Standby power is the power that every supply pin delivers into the whole macro with CE low and the clock stopped. The currents of all blocks on one pin are added with their signs, and the pin counts only while the sum flows into the macro. A supply that feeds one block and takes current from another is therefore counted at its net. The currents drawn from each pin are listed below. VDD and VDDAO are at VDDH (VDDA_V).
 
-| mode | supply | current delivered |
-|------|--------|-------------------|
-| idle | VDD | DOMAIN_IDLE_VDD + SEQUENCER_VDD |
-| idle | VSSH (clamps) | DOMAIN_IDLE_VSSH |
-| idle | VDDAO | ISLAND_IDLE_VDDAO |
-| retention, VDD up | VDD | DOMAIN_RET_VDD + SEQUENCER_VDD |
-| retention, VDD up | VSSH (clamps) | DOMAIN_RET_VSSH |
-| retention, VDD up | VDDAO | ISLAND_RET_VDDAO |
-| retention, VDD off | VSSH (clamps) | DOMAIN_OFF_VSSH |
-| retention, VDD off | VDDAO | ISLAND_OFF_VDDAO |
+| pin | idle | retention, VDD up | retention, VDD off |
+|-----|------|-------------------|--------------------|
+| VDD | I_BIT + DOMAIN_IDLE_VDD + SEQUENCER_VDD | DOMAIN_RET_VDD + SEQUENCER_VDD | 0 |
+| VDDA | I_VDDV + I_VNW + SWITCH_IDLE_VDDA + SWITCH_IDLE_VDDV + CTRL_IDLE_VNW | I_VNW + SWITCH_RET_VDDA + CTRL_RET_VNW | as with VDD up |
+| VDDAO | ISLAND_IDLE_VDDAO | ISLAND_RET_VDDAO | ISLAND_OFF_VDDAO |
+| VDDL | CTRL_IDLE_VDDL + SWITCH_IDLE_VDDL | I_VDDV + SWITCH_RET_VDDV + SWITCH_RET_VDDL + I_VFB + CTRL_RET_VDDL | as with VDD up |
+| VSSH | SWITCH_IDLE_VSSH + DOMAIN_IDLE_VSSH | I_VSSV + SWITCH_RET_VSSV + SWITCH_RET_VSSH + I_BIT + DOMAIN_RET_VSSH | I_VSSV + SWITCH_RET_VSSV + SWITCH_RET_VSSH + I_BIT + DOMAIN_OFF_VSSH |
 
-The clamp terms are what VSSH delivers into the bitlines outside the array, mainly into the write drivers' pull-downs, whose gates are low in retention whether VDD is up or not. The sequencer's leakage is taken from its ACTIVE state and used in both modes.
+In idle PS2 leaks from VDDV into VDDL, so SWITCH_IDLE_VDDL is negative and VDDL can take in more than the CTRL driver draws. In retention VSSH feeds the bitlines through the clamps (the cells' I_BIT, and the write drivers' pull-downs, whose gates are low whether VDD is up or not), while it takes the cells' current from VSSV through PS4. The two nearly cancel on the pin. The sequencer's leakage is taken from its ACTIVE state and used in both modes.
+
+array_nw keeps the leakage bench's definition above, in which each rail of the array counts apart, and domain_nw and island_nw count each of their own terms while it delivers. Their sum is therefore not standby_nw.
 
 ## 3. Model bench
 
@@ -68,7 +68,7 @@ The model bench (command `python3 -m sawram.modelbench`, bench model of signoff/
 | bench/blocks/blk_senseamp.sp | SAE to Q, the slower of a read of 1 and of 0 |
 | bench/model/periphery.sp | every block but the array, each VDD block and VDDAO group on its own source, CE low and the clock stopped: VDD's recharge from 0 V in a 100 ns ramp, then retention with VDD up and idle, two windows each; a 1 Gohm and a 1 pF known answer |
 | bench/power/island_leak.sp | the island and the clamped bitlines with VDD at 0 V: ISLAND_OFF_VDDAO and DOMAIN_OFF_VSSH |
-| bench/seq/seq_leak.sp | the sequencer as the flow's kit cells, clock stopped in ACTIVE: SEQUENCER_VDD |
+| bench/seq/seq_leak.sp | the sequencer as the flow's kit cells, clock stopped in ACTIVE: SEQUENCER_VDD; run with its clock cut to 24 pulses, so the 100 MHz window is left out |
 | bench/leakage.sp | the whole array, switches, CTRL driver and columns, holding the checkerboard that the model writes: idle and retention leakage on transistors |
 
 Icarus then runs bench/model/figures_tb.sv, the sequencer with the model and the island's isolation, once with each window's parameters. The testbench writes the checkerboard, enters retention, wakes, and reads every word back. It then enters retention again, lowers VDD_OK and resets the domain, brings VDD back with the sequencer leaving reset in retention, raises VDD_OK, wakes, and reads every word back once more. The bench prints the figures below.
@@ -81,6 +81,8 @@ Icarus then runs bench/model/figures_tb.sv, the sequencer with the model and the
 | standby_idle_nw | standby power of the whole macro in idle, VDD up |
 | standby_retention_nw | standby power of the whole macro in retention, VDD off |
 | standby_ratio_pct | standby_retention_nw over standby_idle_nw (%) |
+| standby_idle_no_sequencer_nw, standby_ratio_no_sequencer_pct | the same without the sequencer's stopped-clock leakage, as a whole-macro bench that co-simulates the sequencer as RTL sees them |
+| standby_idle_PIN_nw, standby_retention_PIN_nw | net power of each supply pin (PIN is vdd, vdda, vddao, vddl or vssh), in idle and in retention with VDD off; a negative figure is not counted |
 | domain_idle_nw | the domain's part of standby_idle_nw, the sequencer included |
 | island_idle_nw, island_retention_nw | the island's part in idle and in retention with VDD off |
 | recharge_pj | energy that VDD delivers at its return from 0 V |
@@ -92,7 +94,7 @@ Icarus then runs bench/model/figures_tb.sv, the sequencer with the model and the
 | wake_ns | wake request to first correct read, with the sequencer |
 | window_pct | the larger change of the model's idle and retention leakage between the two windows |
 
-The bench fails when a deck reports an error or a failed measure, a figure is missing, a known answer is off by more than 3 %, the windows differ by more than 1 % (the array's leakage, and the whole macro's standby in each mode), the island does not hold retention while VDD returns or does not let go at wake, the recharge has not settled (the excess power at the end of its window, kept up for 500 ns, exceeds 2 % of it), standby retention is not below standby idle, the model reads back a wrong word, or Icarus prints no figures.
+The bench fails when a deck reports an error or a failed measure, a figure is missing, a known answer is off by more than 3 %, the windows differ by more than 1 % (the array's leakage, and the whole macro's standby in each mode), the island does not hold retention while VDD returns or does not let go at wake, the recharge has not settled (the excess power at the end of its window, kept up for 500 ns, exceeds 2 % of it), standby retention is not below standby idle, a standby total differs from the sum of its pins' positive figures by more than 0.01 %, the sequencer's leakage exceeds VDD's idle figure, the sequencer's deck has no single clock-pulse count to cut, the model reads back a wrong word, or Icarus prints no figures.
 
 The recharge window runs from the start of VDD's ramp to 400 ns after its end, and the settled retention leakage over those 500 ns is taken off, since standby already counts it. The periphery deck starts with VDD at 0 V, so every periphery node is recharged from 0 V. The sequencer, its buffers and the VDD rail's own wiring are left out of the recharge. The wordlines and bitlines take no charge, because the hold-offs and clamps keep them at 0 V and VSSH.
 
@@ -128,36 +130,71 @@ Standby power is what every supply delivers into the whole macro (array, periphe
 
 ### 6.1 Figures
 
-The figures below are from `signoff sim signoff/sawram.toml model --corner tt` and `signoff sim signoff/sawram.toml model --corner fast_hot` on commit 200f54c, with the drawn blocks extracted. The first command also made the run at tt, 85 C, because the row standby_ratio_tt asks for it. The parts in the table are the model's terms at the same runs.
+The figures below are from `signoff sim signoff/sawram.toml model --corner tt -j 1` and `signoff sim signoff/sawram.toml model --corner fast_hot -j 1` on commit 859b303, with the drawn blocks extracted. The first command also made the run at tt, 85 C, because the row standby_ratio_tt asks for it. Each pin's figure is its net power, and a negative one is not counted.
 
 | figure | tt | tt, 85 C | fast_hot |
 |--------|----|----------|----------|
-| standby_idle_nw | 89.65 | 643.3 | 4909 |
-| array, idle | 8.341 | 65.53 | 761.1 |
-| periphery on VDD, idle | 41.33 | 278.6 | 2005 |
-| sequencer, clock stopped | 39.38 | 291.5 | 2081 |
-| island_idle_nw | 0.605 | 7.702 | 62.70 |
-| standby_retention_nw | 0.4974 | 5.084 | 28.63 |
-| array, retention | 0.1132 | 2.540 | 16.82 |
-| bitlines into the periphery, VSSH, VDD off | 0.1168 | 1.750 | 8.452 |
-| island_retention_nw | 0.2674 | 0.7939 | 3.358 |
-| standby_ratio_pct | 0.555 | 0.790 | 0.583 |
-| entry_pj + wake_pj | 2.344 | 2.398 | 3.322 |
+| standby_idle_nw | 89.63 | 643.5 | 4908 |
+| sequencer, clock stopped | 39.38 | 291.8 | 2081 |
+| standby_idle_no_sequencer_nw | 50.26 | 351.7 | 2827 |
+| standby_idle_vdd_nw | 82.69 | 606.8 | 4489 |
+| standby_idle_vdda_nw | 6.327 | 28.89 | 355.7 |
+| standby_idle_vddao_nw | 0.605 | 7.702 | 62.70 |
+| standby_idle_vddl_nw | -0.0304 | -0.458 | -4.169 |
+| standby_idle_vssh_nw | 0.0094 | 0.133 | 0.603 |
+| standby_retention_nw | 0.4421 | 4.087 | 20.76 |
+| standby_retention_vdda_nw | 0.0065 | 1.233 | 2.154 |
+| standby_retention_vddao_nw | 0.2674 | 0.7939 | 3.358 |
+| standby_retention_vddl_nw | 0.1062 | 1.305 | 14.66 |
+| standby_retention_vssh_nw | 0.0620 | 0.7556 | 0.578 |
+| standby_ratio_pct | 0.493 | 0.635 | 0.423 |
+| standby_ratio_no_sequencer_pct | 0.880 | 1.162 | 0.734 |
+| entry_pj + wake_pj | 2.343 | 2.398 | 3.322 |
 | recharge_pj | 1.271 | 1.242 | 1.351 |
 | bet_us (array) | 284.8 | 38.07 | 4.463 |
-| bet_macro_us | 40.54 | 5.703 | 0.957 |
+| bet_macro_us | 40.53 | 5.693 | 0.956 |
 
-The rows of these figures are the project's own: break_even_macro_fast (binding, at most 20 us at fast_hot), break_even_macro_tt (stretch, the same bar at tt) and standby_ratio_tt (stretch, printed at tt, 85 C). The binding row is met with 0.957 us. At tt the whole macro breaks even in 40.5 us, against 284.8 us for the array alone, because the periphery and the sequencer leak far more than the array in idle and nearly nothing with VDD off.
+The rows of these figures are the project's own: break_even_macro_fast (binding, at most 20 us at fast_hot), break_even_macro_tt (stretch, the same bar at tt) and standby_ratio_tt (stretch, printed at tt, 85 C). The binding row is met with 0.956 us. At tt the whole macro breaks even in 40.5 us, against 284.8 us for the array alone, because the periphery and the sequencer leak far more than the array in idle and nearly nothing with VDD off.
 
-The sequencer as the flow's kit cells draws about half of the domain's idle power at every corner. The whole-macro benches co-simulate the sequencer as RTL, which draws nothing, so a whole-macro standby bench compared with standby_ratio_pct must add the sequencer's stopped leakage to its idle power. Without it the model's ratio at tt, 85 C is 1.445 % in place of 0.790 %.
+Before the pins were netted (commit 200f54c), the model added the write drivers' pull-downs on VSSH (5.0 nA at tt, 85 C) to the array's rails, each counted while it delivered. The array's own VSSH term is negative in retention, because the cells' current into VSSV leaves through PS4, so VSSH was counted at 1.75 nW where its net is 0.756 nW. Standby retention fell from 5.084 to 4.087 nW at tt, 85 C and from 28.63 to 20.76 nW at fast_hot, and the idle figures moved by less than 0.2 %.
 
-The island's idle power at fast_hot (62.7 nW) is mainly the thin-oxide pull-up of the precharge gate driver, which is off while PREB is low in idle. It is not drawn in retention, where PREB is high. Of the retention power with VDD off, the bitline paths into the write drivers' pull-downs take 5.0 nA from VSSH at tt, 85 C, as the island bench shows.
+The whole-macro standby bench (bench standby, with the sequencer co-simulated as RTL) counts each supply pin by the same rule. Its figures at tt, 85 C and fast_hot were taken from its runs on the standby branch and were not repeated here. They are compared below with the model's figures without the sequencer (nW).
+
+| pin | tt, 85 C, bench | tt, 85 C, model | fast_hot, bench | fast_hot, model |
+|-----|-----------------|-----------------|-----------------|-----------------|
+| idle, VDD | 320.3 | 314.9 | 2464.8 | 2408.3 |
+| idle, VDDA | 28.16 | 28.89 | 355.3 | 355.7 |
+| idle, VDDAO | 7.714 | 7.702 | 62.75 | 62.70 |
+| idle, VDDL | -0.458 | -0.458 | -4.16 | -4.169 |
+| idle, VSSH | 0.133 | 0.133 | 0.603 | 0.603 |
+| idle, counted | 356.3 | 351.7 | 2883.4 | 2827.3 |
+| retention, VDDA | 1.233 | 1.233 | 2.155 | 2.154 |
+| retention, VDDAO | 0.972 | 0.794 | 4.786 | 3.358 |
+| retention, VDDL | 1.305 | 1.305 | 14.66 | 14.66 |
+| retention, VSSH | 0.768 | 0.756 | 0.579 | 0.578 |
+| retention, counted | 4.277 | 4.087 | 22.18 | 20.76 |
+
+Every pin agrees with the bench within 3 % but the island's VDDAO with VDD off, which is 18 % low at tt, 85 C and 30 % low at fast_hot. Standby retention on the model is therefore 4.4 % and 6.4 % below the bench, and standby idle 1.3 % and 1.9 % below it, mostly on VDD. The island bench and the whole macro differ there, and the cause was not looked into.
+
+The sequencer as the flow's kit cells draws 42 to 45 % of the idle power at every corner. A whole-macro bench that co-simulates the sequencer as RTL must therefore be compared with standby_ratio_no_sequencer_pct, or have the sequencer's stopped leakage added to its idle power.
+
+The island's idle power at fast_hot (62.7 nW) is mainly the thin-oxide pull-up of the precharge gate driver, which is off while PREB is low in idle. It is not drawn in retention, where PREB is high.
 
 VDD's recharge is 1.24 to 1.35 pJ over the three runs. It was integrated from a 100 ns ramp, the ramp of the retention bench. Slower ramps were not simulated.
 
 ### 6.2 Run time
 
-The bench took 1112 s of CPU time for the runs at tt and tt, 85 C together, and 1189 s for fast_hot and its copy at 85 C, which is fast_hot's own temperature. One run is therefore about 9.5 CPU minutes, against 4.5 minutes for the bench before the standby decks (272 s at tt on commit 690036c). The sequencer's deck takes 254 to 268 s of each run, because it also runs the sequencer clocked at 100 MHz, which the model does not use. The periphery deck took 39 s in a run of its own at fast_hot, and the island bench 8 s. In CI the model bench now runs at tt, tt with 85 C and fast_hot, about 28 CPU minutes against 9 before.
+The model uses only the sequencer's stopped-clock figure, so it runs the sequencer's deck with 24 clock pulses in place of 80. The sequencer's RTL reaches ACTIVE at 90 ns, and the clock now stops at 240 ns in place of 800 ns. The deck's own check that the sequencer is in ACTIVE from 499 ns on still applies. The stopped windows (3 to 5 us) and their 1 % agreement check are unchanged. The standalone bench bench/seq/seq_leak.sp keeps its 80 pulses and prints both running_uw and stopped_nw, and it was not rerun after the pulse count became a parameter. The stopped figure moved by 0.13 % at tt, 85 C (291.8 against 291.5 nW), which is within the spread of its two halves.
+
+The CPU times of the bench are listed below, from `/usr/bin/time` around the signoff command with `-j 1`. The run before the cut is at tt, 85 C alone, on a copy of the tree at commit 9feae8a. The others are the runs of section 6.1, each command holding two runs (fast_hot's copy at 85 C is at its own temperature).
+
+| command | commit | runs | CPU time | sequencer deck, each run |
+|---------|--------|------|----------|--------------------------|
+| `--corner tt --at temp=85` | 9feae8a | 1 | 594 s | 264 s |
+| `--corner tt` | 859b303 | 2 | 908 s | 97 s and 108 s |
+| `--corner fast_hot` | 859b303 | 2 | 860 s | 120 s and 107 s |
+
+One run now takes about 440 CPU seconds (7.3 minutes), against about 590 s before, and the three model runs in CI take about 22 CPU minutes, against about 30 before. The periphery deck took 39 s in a run of its own at fast_hot, and the island bench 8 s. Scaled from the 56 pulses that were cut (about 3 s each), the 24 that are left take about 70 s of the sequencer deck. Fewer pulses were not tried.
 
 ### 6.3 Design failures
 
