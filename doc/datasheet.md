@@ -258,7 +258,7 @@ The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed sa
 
 ## 7. Standby power
 
-Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The table below gives it by supply, from @@RUN@@. A negative figure is a supply that sinks, and it is not counted in the total.
+Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The table below gives it by supply, from the standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba. A negative figure is a supply that sinks, and it is not counted in the total.
 
 | mode | supply | tt (nW) | slow_cold (nW) | fast_hot (nW) |
 |------|--------|---------|----------------|---------------|
@@ -288,7 +288,13 @@ With the clock running at 100 MHz and CE low, the macro's clock path (clock gate
 
 The clock must therefore stop in retention for the standby figure to hold: with the clock running and VDD on, the sequencer alone draws 25,000 times the retention power at tt.
 
-@@BET@@
+Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (model bench on commit 859b303, doc/notes-model.md section 6). The model's standby ratio at tt, 85 C is 0.635 %, against 0.657 % from the standby bench and the sequencer's bench.
+
+| corner | array (us) | whole macro (us) |
+|--------|------------|------------------|
+| tt, 27 C | 284.8 | 40.53 |
+| tt, 85 C | 38.07 | 5.693 |
+| fast_hot | 4.463 | 0.956 |
 
 The order of events of section 4 was run with VDD's ramps of 100 ns (retention bench, every corner, clock running) and 10 us (standby bench, tt, slow_cold and fast_hot at 85 C, clock stopped from one cycle after VDD_OK falls until 20 ns before the domain's reset is released, 200 ns after VDD is back). Every bit was kept and read back in both. Over the 10 us ramps VDDV moved by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV (slow_cold), and no wordline rose above 0.005 mV. Counted from the start of VDD's 10 us return, the first correct read came 10.54 us later at every corner: the ramp, 200 ns to the release of the domain's reset, 290 ns more to the clock edge that takes RET low, and the 52 ns of wake.
 

@@ -130,7 +130,7 @@ Standby power is what every supply delivers into the whole macro (array, periphe
 
 ### 6.1 Figures
 
-The figures below are from `signoff sim signoff/sawram.toml model --corner tt -j 1` and `signoff sim signoff/sawram.toml model --corner fast_hot -j 1` on commit 859b303, with the drawn blocks extracted. The first command also made the run at tt, 85 C, because the row standby_ratio_tt asks for it. Each pin's figure is its net power, and a negative one is not counted.
+The figures below are from `signoff sim signoff/sawram.toml model --corner tt -j 1` and `signoff sim signoff/sawram.toml model --corner fast_hot -j 1` on commit 859b303, with the drawn blocks extracted. The first command also made the run at tt, 85 C, because the row model_standby_ratio_tt asks for it. Each pin's figure is its net power, and a negative one is not counted.
 
 | figure | tt | tt, 85 C | fast_hot |
 |--------|----|----------|----------|
@@ -154,7 +154,7 @@ The figures below are from `signoff sim signoff/sawram.toml model --corner tt -j
 | bet_us (array) | 284.8 | 38.07 | 4.463 |
 | bet_macro_us | 40.53 | 5.693 | 0.956 |
 
-The rows of these figures are the project's own: break_even_macro_fast (binding, at most 20 us at fast_hot), break_even_macro_tt (stretch, the same bar at tt) and standby_ratio_tt (stretch, printed at tt, 85 C). The binding row is met with 0.956 us. At tt the whole macro breaks even in 40.5 us, against 284.8 us for the array alone, because the periphery and the sequencer leak far more than the array in idle and nearly nothing with VDD off.
+The rows of these figures are the project's own: break_even_macro_fast (binding, at most 20 us at fast_hot), break_even_macro_tt (stretch, printed at tt) and model_standby_ratio_tt (stretch, printed at tt, 85 C). The goal model_standby_tt holds the last within 15 % of the whole macro's standby ratio from the standby bench and the sequencer's bench at the same corner. The binding row is met with 0.956 us. At tt the whole macro breaks even in 40.5 us, against 284.8 us for the array alone, because the periphery and the sequencer leak far more than the array in idle and nearly nothing with VDD off.
 
 Before the pins were netted (commit 200f54c), the model added the write drivers' pull-downs on VSSH (5.0 nA at tt, 85 C) to the array's rails, each counted while it delivered. The array's own VSSH term is negative in retention, because the cells' current into VSSV leaves through PS4, so VSSH was counted at 1.75 nW where its net is 0.756 nW. Standby retention fell from 5.084 to 4.087 nW at tt, 85 C and from 28.63 to 20.76 nW at fast_hot, and the idle figures moved by less than 0.2 %.
 
