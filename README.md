@@ -119,12 +119,12 @@ The two commands below set up and run everything on a fresh machine.
 
 | configuration | kind | holds |
 |---------------|------|-------|
-| signoff/sawram.toml | models | every locked row of the macro, the margin and crossing rows, the model bench, the sequencer's bench, reset test and flow, and the planted circuit and logic faults; the drawn blocks are simulated from their extracted netlists |
+| signoff/sawram.toml | models | every locked row of the macro, the margin and crossing rows, the whole macro's standby, the island and the sequencer's own power, the model bench, the sequencer's bench, reset test and flow, and the planted circuit and logic faults; the drawn blocks are simulated from their extracted netlists |
 | signoff/tile2x4.toml | analog | the drawn 2 by 4 cell tile: DRC, LVS and the bitline split of one cell read on a 16-row column |
 | signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, VDDV and VSSV while VDD falls and stays off, and the two planted layout faults |
 | signoff/ctrldrv.toml | analog | the drawn CTRL driver: DRC, LVS and V_FB settling at slow_cold into the whole array's load |
 
-Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
+Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
 
 ## 4. Contents
 
@@ -132,23 +132,23 @@ The repository is laid out as follows.
 
 | path | holds |
 |------|-------|
-| design/ | one SPICE subcircuit a block, and gen_regular.py, which writes the tile, the array, the top and the cells' initial conditions |
+| design/ | one SPICE subcircuit a block, gen_regular.py, which writes the tile, the array, the top and the cells' initial conditions, and gen_seqgates.py, which writes the sequencer in the kit's cells from the flow's netlist |
 | layout/ | draw.py, the klayout.db script that draws tile2x4, pswitch and ctrldrv with the kit's PCells, and pictures.py, which draws their pictures for doc/ |
 | rtl/ | the mode sequencer |
 | model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints and the script that runs and reads it |
-| bench/ | the whole-macro benches, written by sawram/patterns.py, and the hold, leakage and margin benches |
+| bench/ | the whole-macro benches (rw, access, power, retention, standby), written by sawram/patterns.py, and the hold, leakage and margin benches |
 | bench/blocks/, bench/power/, bench/tile/ | one short bench a block, used while designing, for the crossing runs and for the rows of the drawn blocks |
 | bench/model/ | the block runs that give the model's parameters and the model's figures testbench |
-| bench/seq/ | the sequencer's self-checking testbench, its reset test and the script that runs them |
-| sawram/ | Python: stimulus and expected reads, read-back of the waveforms, the rails sweep, the model bench and the datasheet's plots |
+| bench/seq/ | the sequencer's self-checking testbench, its reset test, the script that runs them, and the bench of its own power in the kit's cells |
+| sawram/ | Python: stimulus and expected reads, read-back of the waveforms, the standby windows, the rails sweep, the model bench and the datasheet's plots |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, their cases, and the planted faults |
 | doc/ | the datasheet, design notes, the leakage, rails and mismatch records, the crossing runs, the simulator options, plots, layout pictures and the review table |
 
 ## 5. Open items
 
-signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst) and met at the other four corners, and ci-budget, the sign-off run's cost against a budget of 300 core-minutes (section 6). It also lists the parts of retention with the domain off that are not built yet: the standby bench of the whole macro and the model's standby figures. No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
+signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst) and met at the other four corners, and ci-budget, the sign-off run's cost against a budget of 300 core-minutes (section 6). No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
 
 ## 6. CI time
 
