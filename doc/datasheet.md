@@ -330,5 +330,3 @@ The items below stand in signoff/pending.
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
 | ci-budget | the sign-off run of e34ae9e took 327.4 core-minutes of CPU time against a budget of 300; it fits CI's 120 minutes on 4 cores and not on 3 (README, CI time). |
-| standby | the standby power of the whole macro, periphery and island included, in idle and in retention with VDD off, is not measured yet. The island bench shows the write drivers' pull-downs taking 5.13 nA from the clamped bitlines at tt, 85 C, beside the array's 3.04 nA (doc/notes-island.md). |
-| model-standby | the model has no VDD_OK port and no island or periphery power by VDD state yet. |
