@@ -230,8 +230,9 @@ def figures(waves, expected, vdd):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="read data, access and wake times from a macro bench's waveforms")
+def post(argv, program, description, measure):
+    """A bench's post step: reads the expected JSON, the waveforms and the supply, and prints measure()'s figures."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("expected", help="the bench's JSON of expected reads")
     parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
@@ -240,14 +241,18 @@ def main(argv=None):
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         waves = Waves(args.waves or Path(os.environ["SIGNOFF_DIR"]) / "waves.txt")
         expected = json.loads(Path(args.expected).read_text())
-        found = figures(waves, expected, vdd)
+        found = measure(waves, expected, vdd)
     except (KeyError, ValueError, OSError, ReadbackError) as error:
-        print(f"readback: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"{program}: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
     # A read that never settled is the circuit's miss, printed as failed, not a broken run.
     for name, value in found.items():
         print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return post(argv, "readback", "read data, access and wake times from a macro bench's waveforms", figures)
 
 
 if __name__ == "__main__":

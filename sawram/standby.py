@@ -1,13 +1,9 @@
 # ============================================================================
 # standby.py  standby power windows and read-back of the macro
 # ============================================================================
-import argparse
-import json
-import os
 import sys
-from pathlib import Path
 
-from sawram.readback import ReadbackError, Waves, bit_errors, domain_off_figures, settle_time
+from sawram.readback import ReadbackError, bit_errors, domain_off_figures, post, settle_time
 
 # source voltage and current of each supply into the macro
 SUPPLIES = {
@@ -84,22 +80,7 @@ def figures(waves, expected, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="standby power windows, slow-ramp excursions and read-back")
-    parser.add_argument("expected", help="the bench's JSON of windows and expected reads")
-    parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
-    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        waves = Waves(args.waves or Path(os.environ["SIGNOFF_DIR"]) / "waves.txt")
-        expected = json.loads(Path(args.expected).read_text())
-        found = figures(waves, expected, vdd)
-    except (KeyError, ValueError, OSError, ReadbackError) as error:
-        print(f"standby: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
-    for name, value in found.items():
-        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
-    return 0
+    return post(argv, "standby", "standby power windows, slow-ramp excursions and read-back", figures)
 
 
 if __name__ == "__main__":
