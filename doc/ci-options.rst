@@ -553,8 +553,10 @@ reads and writes at fs_hot that stopped at 422 ns was not repeated, since its
 deck is not among the project's benches. The window's margins at fast_hot and
 slow_cold were not measured.
 
-The sign-off run of commit e34ae9e (README, section 2), after the always-on
-island, then ran rw and power with the time points at every corner with 0
-errors, and retention at every corner, whose waveforms read back with 0 errors
-(see doc/notes-island.md, section 3.5). None of its runs stopped on a time
+The sign-off run of commit e34ae9e, after the always-on island, then ran rw
+and power with the time points at every corner with 0 errors, and retention at
+every corner, whose waveforms read back with 0 errors (see doc/notes-island.md,
+section 3.5). The sign-off runs of commits 690036c and ede0cb4 (README,
+section 2) read back rw, retention and power with 0 errors at every corner and
+the standby bench at its three corners. None of their runs stopped on a time
 step.

@@ -51,8 +51,8 @@ The table below gives each locked row with its limit and the worst value over it
 | function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches and CTRL driver |
 | patterns: the same at every corner | 0 | 0 at every corner | all five | extracted array, switches and CTRL driver |
 | access: clock edge to latched data | at most 5 ns | 2.718 ns | slow_cold | extracted tile loads |
-| retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 8 at fast_hot in the run; 0 at every corner when its waveforms are read again (below) | fast_hot | extracted array, switches and CTRL driver |
-| wake: wake request to first correct read | at most 100 ns | no value at fast_hot in the run; 52.72 ns at slow_cold read again (below) | slow_cold | extracted array, switches and CTRL driver |
+| retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
+| wake: wake request to first correct read | at most 100 ns | 52.72 ns | slow_cold | extracted array, switches and CTRL driver |
 | power: alternating read and write at 100 MHz | at most 0.6 mW | 0.308 mW | tt | extracted array, switches and CTRL driver |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
@@ -100,9 +100,23 @@ The rows on retention with VDD off are listed below with their worst value over 
 | deadrail_share: bitline current into the dead rail over the array's retention current, 85 C | at most 0.1 | at most 0.0024 (tt 0.0074 / 3.04 nA) | tt |
 | pswitch vdd_off_vddv and vdd_off_vssv (signoff/pswitch.toml), VDD off for 4.75 us | at most 10 mV | met at every corner | all five |
 
+The rows on the whole macro's standby are listed below. Standby power is what every supply delivers into the whole macro with CE low and the clock stopped, in idle with VDD on and in retention with VDD off, at 85 C. The standby bench ramps VDD down and back over 10 us each way. Its idle power is taken with the sequencer's own stopped-clock leakage added from the sequencer's kit-cell bench, since the whole-macro benches co-simulate it as RTL (doc/notes-standby.md).
+
+| row | bar | tt | slow_cold | fast_hot |
+|-----|-----|----|-----------|----------|
+| standby_ratio: retention over idle, whole macro | at most 3 % | 4.27 / 650.6 nW = 0.66 % | 1.08 / 62.2 nW = 1.74 % | 22.2 / 4966 nW = 0.45 % |
+| the same without the sequencer's leakage (printed) | | 1.19 % | 3.31 % | 0.77 % |
+| standby_readback: wrong bits after the slow ramps | 0 | 0 | 0 | 0 |
+| standby_vddv, standby_vssv, standby_vfb: largest move over the slow ramps | at most 10 mV each | 1.45, 0.57, 0.12 mV | 3.72, 1.83, 0.74 mV | 0.06, 0.04, 0.01 mV |
+| standby_wordline: highest wordline | at most 100 mV | 0.001 mV | 0.001 mV | 0.004 mV |
+| island's part of retention (printed) | | 0.98 nW | 0.31 nW | 4.78 nW |
+| sequencer, clock stopped / running at 100 MHz (printed) | | 291 nW / 106 uW | 29.5 nW / 82.3 uW | 2081 nW / 136 uW |
+| break_even_macro_fast: entry, wake and VDD's recharge over the standby saving (model) | at most 20 us | 40.5 us at 27 C (printed) | | 0.956 us |
+| model_standby_tt: the model's standby ratio over the bench's | 0.85 to 1.15 | 0.635 / 0.657 % = 0.97 | | |
+
 The five planted faults were each caught: dminv_rail_swap, precharge_clamp_vss and seq_ps2_early in signoff/sawram.toml, layout_ps3_drain_track and ps1_driver_on_vdd (the PS1 gate driver's source left on VDD) in signoff/pswitch.toml.
 
-All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit e34ae9e. It exited 2 after 52.1 minutes. tile2x4, pswitch and ctrldrv ended SIGNOFF PASS, and sawram ended SIGNOFF FAIL on retention and wake at fast_hot: the first read after wake left 8 output bits untoggled, so the read-back counted them as errors and gave no wake time. The bits were right at every strobe. Q's latches are on VDD and held no known word after VDD was off, and 8 of them came back already at the new word. The read-back now leaves such held bits out of the wake time of that one read, while every read's value is still judged at its strobe (sawram/readback.py, doc/notes-island.md). Read again with it, the same run's retention waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns. A whole CI run of the commit with that change was not made. rw with 40 mismatch samples at tt ran once outside CI, before the island (doc/rw-mismatch.rst).
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit ede0cb4. It exited 0 after 64.4 minutes: tile2x4, pswitch and ctrldrv ended SIGNOFF PASS, and sawram ended SIGNOFF OPEN with leakage_ratio its only open item (34 of 35 spec items and all 23 goals passed). The commit before the standby work, 690036c, was run the same way and exited 0 with the same figures for every row that both runs hold. rw with 40 mismatch samples at tt ran once outside CI, before the island (doc/rw-mismatch.rst).
 
 ## 3. Use
 
@@ -152,21 +166,24 @@ signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 1
 
 ## 6. CI time
 
-The cost of the sign-off run named in section 2 is listed by bench below, from the rusage record of each whole-macro run and the file times of every other run folder (the model bench and the sequencer's testbench leave no such folder and are not in it). signoff ran with one slot a core, eight here.
+The cost of the sign-off run named in section 2 is listed by bench below, from the rusage record of each whole-macro and sequencer run and the file times of every other run folder, the model bench's included (the sequencer's testbench leaves only its log and is counted from that). signoff ran with one slot a core, eight here. The standby bench's cost, 58.8 core-minutes for its three runs, was measured before it went into CI (doc/notes-standby.md).
 
 | bench | runs | core-minutes | longest run, minutes |
 |-------|------|--------------|----------------------|
-| rw | 5 | 148.6 | 33.1 |
-| retention | 5 | 109.7 | 23.1 |
-| hold | 320 | 17.2 | 0.1 |
-| power | 1 | 6.6 | 6.6 |
-| access | 1 | 5.5 | 5.5 |
-| read_margin, write_margin, sa_offset | 120 | 9.5 | 0.2 |
-| leakage | 5 | 4.5 | 1.3 |
-| island | 5 | 0.6 | 0.1 |
-| seq_flow, blk_senseamp | 2 | 1.4 | 0.8 |
-| tile2x4, pswitch and ctrldrv rows | 21 | 4.2 | 0.5 |
-| planted faults | 56 | 10.2 | 4.7 |
-| by the run folders above | | 317.9 | 33.1 |
+| rw | 5 | 149.0 | 32.9 |
+| retention | 5 | 108.9 | 23.6 |
+| standby | 3 | 52.1 | 18.1 |
+| model | 3 | 19.6 | 6.7 |
+| hold | 320 | 15.9 | 0.1 |
+| seq_leak | 3 | 11.3 | 4.2 |
+| power | 1 | 6.2 | 6.2 |
+| access | 1 | 5.4 | 5.4 |
+| read_margin, write_margin, sa_offset | 120 | 8.6 | 0.1 |
+| leakage | 5 | 4.1 | 1.3 |
+| island | 5 | 0.5 | 0.1 |
+| seq_flow, seq_tb, blk_senseamp | 4 | 3.4 | 2.0 |
+| tile2x4, pswitch and ctrldrv rows | 16 | 4.0 | 0.5 |
+| planted faults | 57 | 19.5 | 6.8 |
+| by the run folders above | | 408.5 | 32.9 |
 
-The whole run took 327.4 core-minutes of CPU time (326.2 user and 1.2 system, printed by `times` at the end of `make signoff`), and .ci/run took 52.1 minutes of wall time on 8 cores. This misses the budget of 300 core-minutes by 27.4 and stands in signoff/pending as ci-budget. The time points through every sense window (doc/ci-options.rst, section 9) made rw and retention slower, 148.6 and 109.7 core-minutes against 134.8 and 103.2 in the run of 2024534, while the one-sweep hold and the leakage step limit (section 7) took hold from 24.3 to 17.2 and leakage from 11.9 to 4.5. Core-minutes over cores plus the longest run gives 115 minutes on 4 cores (327.4 / 4 + 33.1), so the run fits CI's 120 minutes on 4 cores and not on 3.
+The whole run took 399.7 core-minutes of CPU time (398.5 user and 1.3 system, printed by `times` at the end of `make signoff`), and .ci/run took 64.4 minutes of wall time on 8 cores. The run folders add up to a little more than the CPU time, because a folder's file times also hold the time its runs waited. This misses the budget of 300 core-minutes by 99.7 and stands in signoff/pending as ci-budget. The run of 690036c, before the standby bench, the sequencer's kit-cell bench and the model's standby block runs, took 339.1 core-minutes (its last part shared the machine with other simulations). The rise comes from the standby bench (52.1), the sequencer's kit-cell bench (11.3) and the model bench's new block runs, which the planted fault precharge_clamp_vss runs again. Core-minutes over cores plus the longest run gives 133 minutes on 4 cores (399.7 / 4 + 32.9) and 113 minutes on 5, so the run fits CI's 120 minutes on 5 cores and not on 4.

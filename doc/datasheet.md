@@ -6,7 +6,7 @@
 
 SAWRAM is a 256-bit synchronous SRAM macro for power-gated scratchpads. It reads and writes at 1.2 V with a 100 MHz clock. When its domain gates off, the array is moved from the full supply to a lowered supply VDDL (0.65 V) and a raised ground VSSH (0.35 V), and every cell is switched into a Schmitt trigger, so that all 256 bits are kept at a cell voltage of 0.30 V. The cell is the dual-mode 10T Schmitt-trigger cell of "Ultralow-Voltage Retention SRAM With a Power Gating Cell Architecture Using Header and Footer Power-Switches" (Section III). Four power switches PS1 to PS4 move the array's virtual rails VDDV and VSSV, and a CTRL driver moves the feedback bias V_FB. A mode sequencer (rtl/sawram_seq.sv) orders entry and wake.
 
-The main figures are listed below. Each comes from the sign-off run of commit e34ae9e (README, section 2), the wake time from that run's waveforms read again as the README says.
+The main figures are listed below. Each comes from the sign-off run of commit ede0cb4 (README, section 2).
 
 | figure | value | condition |
 |--------|-------|-----------|
@@ -17,6 +17,8 @@ The main figures are listed below. Each comes from the sign-off run of commit e3
 | hold margin in retention, mean - 4 sigma of 40 samples | 43.8 mV at the worst corner | sf, 1.08 V, 85 C |
 | break-even time of retention (model) | 4.46 us | ff, 1.32 V, 85 C |
 | always-on island in retention, VDD at 0 V | 0.79 nW | tt, 1.2 V, 85 C |
+| whole macro in standby, idle / retention with VDD off, clock stopped | 650.6 nW / 4.27 nW | tt, 1.2 V, 85 C |
+| break-even time of retention on the whole macro (model) | 0.956 us | ff, 1.32 V, 85 C |
 
 ## 2. Block diagram
 
@@ -183,16 +185,16 @@ No feedback amplifier and no self-biased block exists in SAWRAM, so no stability
 
 ## 6. Characteristics
 
-Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value in the table below comes from the sign-off run of commit 2024534 on 2026-12-24 (`make check`, run by .ci/run on a clean clone with an empty HOME), before the always-on island. The run of commit e34ae9e, with the island, gave the same hold, margin and leakage figures, access 2.718 ns, power 0.3077 mW and break-even 4.46 us; its retention and wake rows are given in README section 2.
+Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value in the table below comes from the sign-off run of commit ede0cb4 on 2026-12-24 (`make check`, run by .ci/run on a clean clone with an empty HOME).
 
 | row | figure | limit | value | corner | source |
 |-----|--------|-------|-------|--------|--------|
 | function_typ | rw.errors | at most 0 | 0 | tt | extracted |
 | patterns | rw.errors | at most 0 | 0 at every corner | all five | extracted |
-| access | access.t_access_ns | at most 5 ns | 2.685 ns | slow_cold | extracted |
+| access | access.t_access_ns | at most 5 ns | 2.718 ns | slow_cold | extracted |
 | retention | retention.errors | at most 0 | 0 at every corner | all five | extracted |
-| wake | retention.t_wake_ns | at most 100 ns | 52.67 ns (worst) | slow_cold | extracted |
-| power | power.avg_power_mw | at most 0.6 mW | 0.3065 mW | tt | extracted |
+| wake | retention.t_wake_ns | at most 100 ns | 52.72 ns (worst) | slow_cold | extracted |
+| power | power.avg_power_mw | at most 0.6 mW | 0.3077 mW | tt | extracted |
 | hold_mean_tt | hold.qsnm_mv, mean of 40 | at least 20 mV | 130.8 mV | tt | schematic cell, extracted switches |
 | hold_sigma_tt | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 7.61 mV | tt | schematic cell, extracted switches |
 | goal hold_m4s_tt | mean - 4 sigma | at least 20 mV | 100.3 mV | tt | schematic cell, extracted switches |
@@ -211,12 +213,12 @@ Every locked row of the specification is listed below with its limit, its worst 
 | leakage_ratio | leakage.ratio_pct at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted |
 | leakage_ratio_fast (stretch) | leakage.ratio_pct at 85 C | at most 3 % | 2.21 % | fast_hot | extracted |
 | model_leakage | model.leak_err_pct | at most 15 % | 0.0003 % | tt | model |
-| break_even_fast (stretch) | model.bet_us | at most 20 us | 4.52 us | fast_hot | model |
+| break_even_fast (stretch) | model.bet_us | at most 20 us | 4.46 us | fast_hot | model |
 | sequencer_bench | seq_tb.failures | at most 0 | 0 | no corner | logic |
 | sequencer_reset | seq_tb.unknown_outputs | at most 0 | 0 | no corner | logic |
 | sequencer_route | seq_flow.drc_violations | at most 0 | 0 | no corner | logic |
-| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 0.542 ns | slow, 5 % derate | logic |
-| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.145 ns | fast, 5 % derate | logic |
+| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 0.529 ns | slow, 5 % derate | logic |
+| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.148 ns | fast, 5 % derate | logic |
 
 The sequencer's rows were made by `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` inside that run, and the model rows by `python3 -m sawram.modelbench` at tt and fast_hot.
 
@@ -258,7 +260,7 @@ The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed sa
 
 ## 7. Standby power
 
-Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The table below gives it by supply, from the standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba. A negative figure is a supply that sinks, and it is not counted in the total.
+Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The table below gives it by supply, from the sign-off run of commit ede0cb4, which repeated the standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba with the same figures. A negative figure is a supply that sinks, and it is not counted in the total.
 
 | mode | supply | tt (nW) | slow_cold (nW) | fast_hot (nW) |
 |------|--------|---------|----------------|---------------|
@@ -320,7 +322,7 @@ The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by la
 
 model/sawram_model.sv is a real-number SystemVerilog model of the macro for simulation with the sequencer. Its defaults are the typical corner's. For another corner, run the model bench there (`signoff sim signoff/sawram.toml model --corner C`) and pass the overrides that it writes to window2.svh in its run folder. The model gives read data after the access time, X for a read in retention, during a mode change or of an unwritten word, the array and periphery leakage of the present mode, the entry and wake energy, and a lost flag for a mode order that the cells cannot survive. doc/notes-model.md gives its equations and the bench.
 
-Its parameters come from block runs at the corner (one tile in each state, the switches, the CTRL driver, the columns, the control block and one sense amplifier), never from the whole-array figure it is compared with. The break-even time of retention is the entry and wake energy over the idle minus retention array leakage. It is 4.52 us at fast_hot and 290 us at tt, where idle leakage at 27 C is only 8.3 nW.
+Its parameters come from block runs at the corner (one tile in each state, the switches, the CTRL driver, the columns, the control block and one sense amplifier), never from the whole-array figure it is compared with. The break-even time of retention is the entry and wake energy over the idle minus retention array leakage. It is 4.46 us at fast_hot and 285 us at tt, where idle leakage at 27 C is only 8.3 nW. On the whole macro, with VDD off in retention and its recharge counted, it is 0.956 us at fast_hot and 40.5 us at tt (section 7).
 
 ## 11. Open items
 
@@ -329,4 +331,4 @@ The items below stand in signoff/pending.
 | item | state |
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
-| ci-budget | the sign-off run of e34ae9e took 327.4 core-minutes of CPU time against a budget of 300; it fits CI's 120 minutes on 4 cores and not on 3 (README, CI time). |
+| ci-budget | the sign-off run of ede0cb4 took 399.7 core-minutes of CPU time against a budget of 300, 52.1 of them in the standby bench; it fits CI's 120 minutes on 5 cores and not on 4 (README, CI time). |

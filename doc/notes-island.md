@@ -48,8 +48,8 @@ With a nodeset on the flag, the operating point still found RET_ACK low, at the 
 
 ### 3.4 Write-driver pull-downs in retention
 
-The island bench also prints the current that the write drivers' pull-downs take from the clamped bitlines into VSS. It was 5.13 nA at tt, 0.46 nA at slow_cold and 25.2 nA at fast_hot (85 C, the same runs), against the array's own retention current of 3.04 nA at tt (`signoff sim signoff/sawram.toml leakage --corner tt --at temp=85` on the same design, from the currents it prints). It flows with VDD on as well, since the pull-downs' gates are low in retention, and it is not in the leakage bench's array. It goes into the standby power of the whole macro, which is still to be measured (signoff/pending, standby).
+The island bench also prints the current that the write drivers' pull-downs take from the clamped bitlines into VSS. It was 5.13 nA at tt, 0.46 nA at slow_cold and 25.2 nA at fast_hot (85 C, the same runs), against the array's own retention current of 3.04 nA at tt (`signoff sim signoff/sawram.toml leakage --corner tt --at temp=85` on the same design, from the currents it prints). It flows with VDD on as well, since the pull-downs' gates are low in retention, and it is not in the leakage bench's array. It goes into the standby power of the whole macro, where on the VSSH pin it nets against the array's current that VSSH sinks through PS4, so that VSSH delivers 0.76 nW in retention at tt, 85 C (doc/notes-standby.md).
 
 ### 3.5 The first read after VDD was off did not toggle every bit
 
-The sign-off run of commit e34ae9e failed retention and wake at fast_hot with 8 errors. Every bit was right at its strobe, but the read-back times the first read after wake only when every output toggles, so that a read that never fired cannot pass. Q's latches sit on VDD and came back from 0 V holding no known word, and 8 of them held the new word already. For that one read after VDD was off, the read-back now leaves the held bits out of the time and needs at least one bit to toggle, while each read's value is still judged at its strobe. Read again, the run's waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns.
+The sign-off run of commit e34ae9e failed retention and wake at fast_hot with 8 errors. Every bit was right at its strobe, but the read-back times the first read after wake only when every output toggles, so that a read that never fired cannot pass. Q's latches sit on VDD and came back from 0 V holding no known word, and 8 of them held the new word already. For that one read after VDD was off, the read-back now leaves the held bits out of the time and needs at least one bit to toggle, while each read's value is still judged at its strobe. Read again, the run's waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns. The sign-off runs of commits 690036c and ede0cb4 gave the same, 0 errors and 51.53 to 52.72 ns at every corner.
