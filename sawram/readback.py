@@ -162,6 +162,14 @@ def retention_figures(waves, expected, vdd):
     found["vssv_err_mv"] = 1000 * abs(waves.at("v(xdut.vssv)", start) - waves.at("v(vssh)", start))
     held = woke - max(closed + expected["settle_ns"] * 1e-9, start)
     found["hold_ns"] = held * 1e9
+    _, wake, found["first_read_untoggled"] = wake_time(waves, expected, vdd)
+    found["t_wake_ns"] = wake
+    return found, held * 1e9 < expected["hold_ns"] - 1e-6
+
+
+def wake_time(waves, expected, vdd):
+    """The clock edge that takes ret low (s), the time from it until the first read after wake has settled (ns),
+    and that read's untoggled bits."""
     wake_edge = (expected["first_edge_ns"] + expected["wake_cycle"] * expected["period_ns"]) * 1e-9
     request = waves.crossing("v(clk)", vdd / 2, wake_edge - 2e-9, rising=True)
     if request is None:
@@ -170,9 +178,7 @@ def retention_figures(waves, expected, vdd):
     # first read need not toggle every bit
     off = "vdd_fall_ns" in expected
     wake, untoggled = settle_time(waves, expected, expected["first_read_cycle"], request * 1e9, vdd, held_ok=off)
-    found["first_read_untoggled"] = untoggled
-    found["t_wake_ns"] = wake
-    return found, held * 1e9 < expected["hold_ns"] - 1e-6
+    return request, wake, untoggled
 
 
 def difference(waves, node, rail, time):

@@ -3,7 +3,7 @@
 # ============================================================================
 import sys
 
-from sawram.readback import ReadbackError, bit_errors, domain_off_figures, post, settle_time
+from sawram.readback import ReadbackError, bit_errors, domain_off_figures, post, wake_time
 
 # source voltage and current of each supply into the macro
 SUPPLIES = {
@@ -65,12 +65,7 @@ def power_figures(waves, windows):
 def figures(waves, expected, vdd):
     found = {"errors": bit_errors(waves, expected, vdd)} | power_figures(waves, expected["windows"])
 
-    # wake from RET's fall; the first read after VDD was off is timed on the bits that change
-    request_edge = (expected["first_edge_ns"] + expected["wake_cycle"] * expected["period_ns"]) * 1e-9
-    request = waves.crossing("v(clk)", vdd / 2, request_edge - 2e-9, rising=True)
-    if request is None:
-        raise ReadbackError("no clock edge where ret is taken low")
-    wake, untoggled = settle_time(waves, expected, expected["first_read_cycle"], request * 1e9, vdd, held_ok=True)
+    request, wake, untoggled = wake_time(waves, expected, vdd)
     found["errors"] += untoggled
     found["t_wake_ns"] = wake
     if wake is not None:
