@@ -445,6 +445,15 @@ def expectation(program, **extra):
                       for cycle, address, word in program.reads()]} | extra
 
 
+def domain_sources(times, end):
+    """VDD, the domain's reset and VDD_OK of a bench that takes VDD down and back, as deck() takes them."""
+    vdd = (f"PWL(0 {{vdd}} {times['vdd_fall_ns']:.6g}n {{vdd}} {times['vdd_off_ns']:.6g}n 0 "
+           f"{times['vdd_rise_ns']:.6g}n 0 {times['vdd_up_ns']:.6g}n {{vdd}})")
+    reset = pwl([(0.0, 0), (25.0, 1), (times["reset_ns"], 0), (times["release_ns"], 1)], end)
+    ok = pwl([(0.0, 1), (times["ok_low_ns"], 0), (times["ok_high_ns"], 1)], end)
+    return {"vdd_source": vdd, "reset": reset, "vdd_ok": f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {ok}"}
+
+
 def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -474,18 +483,14 @@ def write_all(folder):
     plan = RetentionPlan()
     program, window = retention_program(plan)
     span = (window["bounce_from_ns"], window["bounce_to_ns"])
-    vdd_source = (f"PWL(0 {{vdd}} {window['vdd_fall_ns']:.6g}n {{vdd}} {window['vdd_off_ns']:.6g}n 0 "
-                  f"{window['vdd_rise_ns']:.6g}n 0 {window['vdd_up_ns']:.6g}n {{vdd}})")
-    end = edge(program.cycles)
-    reset = pwl([(0.0, 0), (25.0, 1), (window["reset_ns"], 0), (window["release_ns"], 1)], end)
-    vdd_ok = f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {pwl([(0.0, 1), (window['ok_low_ns'], 0), (window['ok_high_ns'], 1)], end)}"
+    sources = domain_sources(window, edge(program.cycles))
     benches["retention"] = (program, deck(
         "retention", "SAWRAM retention under rail bounce with VDD off, wake and read-back",
         "256 bits through retention with VDD off, wake and read",
         program, edge(program.cycles), vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
         saved=("v(ret)", "v(s1)", "v(s2)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)",
                "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS))),
-        vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok, **long_run),
+        **sources, **long_run),
         expectation(program, **window))
 
     # Standby: no bounce, the clock stopped in both windows and the slow ramps
@@ -495,10 +500,6 @@ def write_all(folder):
     plan = StandbyPlan()
     program, running, times = standby_program(plan)
     end = edge(program.cycles)
-    vdd_source = (f"PWL(0 {{vdd}} {times['vdd_fall_ns']:.6g}n {{vdd}} {times['vdd_off_ns']:.6g}n 0 "
-                  f"{times['vdd_rise_ns']:.6g}n 0 {times['vdd_up_ns']:.6g}n {{vdd}})")
-    reset = pwl([(0.0, 0), (25.0, 1), (times["reset_ns"], 0), (times["release_ns"], 1)], end)
-    vdd_ok = f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {pwl([(0.0, 1), (times['ok_low_ns'], 0), (times['ok_high_ns'], 1)], end)}"
     clocked = [(cycle_after(start - PERIOD / 2), cycle_after(stop - PERIOD / 2))
                for name, (start, stop) in times["windows"].items() if name.endswith("_clocked")]
     gridded = [cycle for first, last in running for cycle in range(max(first, READY_CYCLE - 1), last)
@@ -512,7 +513,7 @@ def write_all(folder):
         saved=("v(ret)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)",
                "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS)),
                "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
-        vdd_source=vdd_source, reset=reset, vdd_ok=vdd_ok, clock=clock_pwl(running, end), park=True,
+        **domain_sources(times, end), clock=clock_pwl(running, end), park=True,
         options="xtrtol=7 reltol=2e-3", max_step=50, sense_steps=True, extra=extra),
         expectation(program, **times))
 
