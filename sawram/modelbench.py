@@ -134,6 +134,11 @@ def parameters(blocks, energy, control, senseamp, vdd, window):
     return found
 
 
+def near(measured, expected, share=0.03):
+    """A known answer read within its share of the expected value."""
+    return abs(measured - expected) <= share * abs(expected)
+
+
 def standby_parameters(periphery, island, sequencer, vdd, window):
     """Standby parameters of the domain's periphery, the sequencer and the
     island, after the known answers of the periphery run."""
@@ -143,11 +148,11 @@ def standby_parameters(periphery, island, sequencer, vdd, window):
     # known answers: 1 Gohm in each mode, and 1 pF ramped with VDD
     for mode in ("idle", "ret"):
         known = draw(mode, "vkr")
-        if abs(known - vdd / 1e9) > 0.03 * vdd / 1e9:
+        if not near(known, vdd / 1e9):
             raise SimulationError(f"the 1 Gohm known answer read {known:.4g} A in {mode}{window} at {vdd:.4g} V")
     known_pj = need(periphery, "known_pj")[0]
     expected_pj = 0.5 * vdd ** 2
-    if abs(known_pj - expected_pj) > 0.03 * expected_pj:
+    if not near(known_pj, expected_pj):
         raise SimulationError(f"1 pF ramped to {vdd:.4g} V took {known_pj:.4g} pJ, not {expected_pj:.4g} pJ")
     if need(periphery, "island_held")[0] != 1:
         raise SimulationError("the island did not hold retention while VDD returned, or held it after wake")
@@ -310,7 +315,7 @@ def main(argv=None):
 
         # known answer of the block runs
         known_v, known_i = need(results["blocks"], "known_v", "ret1_vknown")
-        if abs(known_i - known_v / 1e9) > 0.03 * known_v / 1e9:
+        if not near(known_i, known_v / 1e9):
             raise SimulationError(f"the 1 Gohm known answer read {known_i:.4g} A at {known_v:.4g} V")
 
         models = {}
