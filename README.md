@@ -100,7 +100,7 @@ The rows on retention with VDD off are listed below with their worst value over 
 | deadrail_share: bitline current into the dead rail over the array's retention current, 85 C | at most 0.1 | at most 0.0024 (tt 0.0074 / 3.04 nA) | tt |
 | pswitch vdd_off_vddv and vdd_off_vssv (signoff/pswitch.toml), VDD off for 4.75 us | at most 10 mV | met at every corner | all five |
 
-The rows on the whole macro's standby are listed below. Standby power is what every supply delivers into the whole macro with CE low and the clock stopped, in idle with VDD on and in retention with VDD off, at 85 C. The standby bench ramps VDD down and back over 10 us each way. Its idle power is taken with the sequencer's own stopped-clock leakage added from the sequencer's kit-cell bench, since the whole-macro benches co-simulate it as RTL (doc/notes-standby.md).
+The rows on the whole macro's standby are listed below. Standby power is what every supply delivers into the whole macro with CE low and the clock stopped, in idle with VDD on and in retention with VDD off, at 85 C. The standby bench ramps VDD down and back over 10 us each way. Its idle power is taken with the sequencer's own stopped-clock leakage added from the sequencer's kit-cell bench, since the whole-macro benches co-simulate it as RTL (doc/notes-standby.md). The standby bench simulates the array, switches and CTRL driver from their extracted netlists and the periphery and island from their schematics; the sequencer's bench simulates the flow's netlist in the kit's cells without wiring parasitics; break-even and the model's ratio come from the model.
 
 | row | bar | tt | slow_cold | fast_hot |
 |-----|-----|----|-----------|----------|

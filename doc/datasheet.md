@@ -260,7 +260,7 @@ The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed sa
 
 ## 7. Standby power
 
-Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The table below gives it by supply, from the sign-off run of commit ede0cb4, which repeated the standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba with the same figures. A negative figure is a supply that sinks, and it is not counted in the total.
+Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The standby bench simulates the array, switches and CTRL driver from their extracted netlists and the periphery and island from their schematics. The sequencer's bench simulates the flow's netlist in the kit's cells without wiring parasitics. The table below gives it by supply, from the sign-off run of commit ede0cb4, which repeated the standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba with the same figures. A negative figure is a supply that sinks, and it is not counted in the total.
 
 | mode | supply | tt (nW) | slow_cold (nW) | fast_hot (nW) |
 |------|--------|---------|----------------|---------------|
@@ -290,7 +290,7 @@ With the clock running at 100 MHz and CE low, the macro's clock path (clock gate
 
 The clock must therefore stop in retention for the standby figure to hold: with the clock running and VDD on, the sequencer alone draws 25,000 times the retention power at tt.
 
-Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (model bench on commit 859b303, doc/notes-model.md section 6). The model's standby ratio at tt, 85 C is 0.635 %, against 0.657 % from the standby bench and the sequencer's bench.
+Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (model bench on commit 859b303, doc/notes-model.md section 6, repeated with the same figures by the sign-off run of ede0cb4). The model's standby ratio at tt, 85 C is 0.635 %, against 0.657 % from the standby bench and the sequencer's bench.
 
 | corner | array (us) | whole macro (us) |
 |--------|------------|------------------|
