@@ -18,9 +18,10 @@ include Makefile.rtl
 # build
 # -----------------------------------------------------------------------------
 GENERATED_DESIGN := design/tile2x4.sp design/array16x16.sp design/sawram.sp bench/array_ic.inc bench/macro_ic.inc
-GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.sp bench/standby.sp
+GENERATED_BENCH  := bench/rw.sp bench/access.sp bench/power.sp bench/retention.sp bench/standby.sp \
+                    $(foreach deck,rw_random retention_random standby_random,bench/robust/$(deck).sp bench/robust/$(deck)_default.sp)
 
-.PHONY: all netlists benches typ check test signoff pending rails rw-mismatch block clean
+.PHONY: all netlists benches typ check test signoff pending rails rw-mismatch robust block clean
 
 all: netlists benches rtl layout
 
@@ -76,6 +77,17 @@ rails:
 # rw with 40 mismatch samples at tt, about 40 runs of the whole macro
 rw-mismatch: all
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt --samples 40 -j $(JOBS) --out build/rw-mismatch
+
+# the robustness set of the long decks' settings: seeded random stimuli at
+# every corner of their kind, under those settings and under ngspice's default
+# tolerances (doc/ci-options.rst, section 10); about 1,000 core-minutes
+ROBUST_CORNERS := tt,slow_cold,fast_hot,sf_hot,fs_hot
+STANDBY_CORNERS := tt,slow_cold,fast_hot
+robust: all
+	$(SIGNOFF) sim signoff/robust.toml rw_random retention_random --corner $(ROBUST_CORNERS) -j $(JOBS) --out build/robust/settings
+	$(SIGNOFF) sim signoff/robust.toml standby_random --corner $(STANDBY_CORNERS) --at temp=85 -j $(JOBS) --out build/robust/standby
+	$(SIGNOFF) sim signoff/robust.toml rw_random_default retention_random_default --corner $(ROBUST_CORNERS) -j $(JOBS) --out build/robust/default
+	$(SIGNOFF) sim signoff/robust.toml standby_random_default --corner $(STANDBY_CORNERS) --at temp=85 -j $(JOBS) --out build/robust/standby_default
 
 # the sequencer as kit cells, from the flow's routed netlist; kept out of all,
 # since the flow takes about 15 minutes

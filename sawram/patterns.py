@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import json
+import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -68,6 +69,33 @@ def walking_one(word):
     return 1 << (word % BITS)
 
 
+def random_rw_program(seed, operations=72):
+    """Every word written with random data, then a seeded random run of reads (about half), writes and idle cycles
+    at random addresses, for the robustness set of the simulator settings."""
+    draw = random.Random(seed)
+    program = Program()
+    program.idle(READY_CYCLE)
+    for word in range(WORDS):
+        program.write(word, draw.getrandbits(BITS))
+    for _ in range(operations):
+        kind = draw.random()
+        if kind < 0.55:
+            program.read(draw.randrange(WORDS))
+        elif kind < 0.9:
+            program.write(draw.randrange(WORDS), draw.getrandbits(BITS))
+        else:
+            program.idle()
+    program.idle(1)
+    return program
+
+
+def random_words(seed):
+    """A word function over a seeded draw of random data, for the retention and standby stimuli."""
+    draw = random.Random(seed)
+    words = [draw.getrandbits(BITS) for _ in range(WORDS)]
+    return lambda word: words[word]
+
+
 def rw_program():
     """Checkerboard, its inverse and a walking one. Consecutive writes change every bit, the first read of each
     pass follows a write of opposite data, and consecutive reads return opposite data."""
@@ -122,17 +150,17 @@ class RetentionPlan:
     ok_high_ns: float = 902.0
 
 
-def retention_program(plan):
-    """Load all 256 bits, read a word that holds the complement of the last write, write the last word on the edge
-    where ret is taken, hold 1 us under bounce once the rails have settled, wake, read that last word first and
-    then every word."""
+def retention_program(plan, data=checkerboard):
+    """Load all 256 bits, read the word before the last (the checkerboard's complement of the last write), write the
+    last word on the edge where ret is taken, hold 1 us under bounce once the rails have settled, wake, read that
+    last word first and then every word."""
     program = Program()
     program.idle(READY_CYCLE)
     for word in range(WORDS - 1):
-        program.write(word, checkerboard(word))
+        program.write(word, data(word))
     program.read(WORDS - 2)
     last = program.cycles
-    program.write(WORDS - 1, checkerboard(WORDS - 1))
+    program.write(WORDS - 1, data(WORDS - 1))
     program.ret.append((last, 1))
     # entry: ready, wl_en and clamp, st, the wait, PS1/PS3 off, PS2/PS4 on; one falling edge each
     closed = edge(last) + PERIOD / 2 + (3 + plan.wait_cycles + 1) * PERIOD
@@ -181,7 +209,7 @@ def cycle_after(time):
     return int((time - FIRST_EDGE) // PERIOD) + 1
 
 
-def standby_program(plan):
+def standby_program(plan, data=checkerboard):
     """Load all 256 bits, idle with the clock stopped and then running, enter retention, stop the clock and take VDD
     down and back over the slow ramps with the retention window between them, run the clock in retention with VDD
     up, then wake and read every word. Returns the program, the cycles in which the clock runs, and the bench's
@@ -189,7 +217,7 @@ def standby_program(plan):
     program = Program()
     program.idle(READY_CYCLE)
     for word in range(WORDS):
-        program.write(word, checkerboard(word))
+        program.write(word, data(word))
     program.idle(2)
     running = [(0, program.cycles)]
 
@@ -454,18 +482,60 @@ def domain_sources(times, end):
     return {"vdd_source": vdd, "reset": reset, "vdd_ok": f"{ALWAYS_ON_SUPPLY}\nVOK    VDD_OK 0      {ok}"}
 
 
-def write_all(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+# The long decks' settings (rw, retention, power, standby): ngspice's usual trtol in place of the 1 that the
+# XSPICE devices force, and a 2 ns step limit, with forced time points through every sense event. They were
+# chosen on the robustness set below (doc/ci-options.rst, section 10). access keeps ngspice's defaults, because
+# trtol 7 moved it by 2 to 3 %.
+LONG_RUN = {"options": "xtrtol=7", "max_step": 2, "sense_steps": True}
+# standby's quiet spans take long steps; its writes, reads and mode changes sit on a 2 ns breakpoint grid
+STANDBY_STEP = 50
+
+RETENTION_SAVED = ("v(ret)", "v(s1)", "v(s2)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)",
+                   "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)",
+                   *(f"v(xdut.wl{row})" for row in range(WORDS)))
+
+
+def rw_bench(program, name, title, description, settings):
+    return program, deck(name, title, description, program, edge(program.cycles), **settings), expectation(program)
+
+
+def retention_bench(data, name, title, description, settings):
+    program, window = retention_program(RetentionPlan(), data)
+    span = (window["bounce_from_ns"], window["bounce_to_ns"])
+    sources = domain_sources(window, edge(program.cycles))
+    text = deck(name, title, description, program, edge(program.cycles),
+                vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
+                saved=RETENTION_SAVED, **sources, **settings)
+    return program, text, expectation(program, **window)
+
+
+def standby_bench(data, name, title, description, settings):
+    """Standby: no bounce, the clock stopped in both windows and the slow ramps between them. Quiet spans take
+    long steps, so a grid of 2 ns breakpoints holds the step wherever the macro writes, reads or changes mode; the
+    start-up cycles and the clocked windows move only the clock path."""
+    program, running, times = standby_program(StandbyPlan(), data)
+    end = edge(program.cycles)
+    clocked = [(cycle_after(start - PERIOD / 2), cycle_after(stop - PERIOD / 2))
+               for window, (start, stop) in times["windows"].items() if window.endswith("_clocked")]
+    gridded = [cycle for first, last in running for cycle in range(max(first, READY_CYCLE - 1), last)
+               if not any(start <= cycle < stop for start, stop in clocked)]
+    grid = " ".join(f"{edge(cycle) + step:.6g}n 0" for cycle in gridded for step in range(0, round(PERIOD), 2))
+    extra = f"\n* a breakpoint every 2 ns while the clock runs\nVGRID  GRID   0      PWL(0 0 {grid} {end:.6g}n 0)\n"
+    text = deck(name, title, description, program, end,
+                saved=("v(ret)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)",
+                       "v(xdut.vddv)", "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)",
+                       *(f"v(xdut.wl{row})" for row in range(WORDS)),
+                       "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
+                **domain_sources(times, end), clock=clock_pwl(running, end), park=True, extra=extra,
+                **settings | {"max_step": STANDBY_STEP})
+    return program, text, expectation(program, **times)
+
+
+def sign_off_benches():
+    """The whole-macro benches of the sign-off run."""
     benches = {}
-
-    # Both long decks: ngspice's usual trtol, reltol 2e-3 and a 2 ns step limit, with forced time points through
-    # every sense event. access keeps the tight defaults, because trtol 7 moved it by 2 to 3 %.
-    long_run = {"options": "xtrtol=7 reltol=2e-3", "max_step": 2, "sense_steps": True}
-
-    program = rw_program()
-    benches["rw"] = (program, deck("rw", "SAWRAM write and read-back of three patterns", "checkerboard, inverse and walking one",
-                                   program, edge(program.cycles), **long_run), expectation(program))
+    benches["rw"] = rw_bench(rw_program(), "rw", "SAWRAM write and read-back of three patterns",
+                             "checkerboard, inverse and walking one", LONG_RUN)
 
     program = access_program()
     benches["access"] = (program, deck("access", "SAWRAM read access, clock edge to latched data", "one timed read that toggles every bit",
@@ -478,45 +548,44 @@ def write_all(folder):
                 "let avg_power_mw = power_w * 1000\nprint avg_power_mw\n")
     benches["power"] = (program, deck("power", "SAWRAM average power, alternating read and write at 100 MHz", "alternating read and write",
                                       program, edge(program.cycles), saved=("i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdd)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
-                                      analysis=analysis, options="xtrtol=7", sense_steps=True), expectation(program))
+                                      analysis=analysis, **LONG_RUN), expectation(program))
 
-    plan = RetentionPlan()
-    program, window = retention_program(plan)
-    span = (window["bounce_from_ns"], window["bounce_to_ns"])
-    sources = domain_sources(window, edge(program.cycles))
-    benches["retention"] = (program, deck(
-        "retention", "SAWRAM retention under rail bounce with VDD off, wake and read-back",
-        "256 bits through retention with VDD off, wake and read",
-        program, edge(program.cycles), vddl=bounce(span, "vddl_nom - dvret", +1), vssh=bounce(span, "vssh_nom + dvret", -1),
-        saved=("v(ret)", "v(s1)", "v(s2)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)", "v(xdut.vssv)",
-               "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS))),
-        **sources, **long_run),
-        expectation(program, **window))
+    benches["retention"] = retention_bench(checkerboard, "retention", "SAWRAM retention under rail bounce with VDD off, wake and read-back",
+                                           "256 bits through retention with VDD off, wake and read", LONG_RUN)
+    benches["standby"] = standby_bench(checkerboard, "standby", "SAWRAM standby power in idle and in retention with VDD off, slow ramps",
+                                       "standby windows, slow VDD ramps and read-back", LONG_RUN)
+    return benches
 
-    # Standby: no bounce, the clock stopped in both windows and the slow ramps
-    # between them. Quiet spans take long steps, so a grid of 2 ns breakpoints
-    # holds the step wherever the macro writes, reads or changes mode; the
-    # start-up cycles and the clocked windows move only the clock path.
-    plan = StandbyPlan()
-    program, running, times = standby_program(plan)
-    end = edge(program.cycles)
-    clocked = [(cycle_after(start - PERIOD / 2), cycle_after(stop - PERIOD / 2))
-               for name, (start, stop) in times["windows"].items() if name.endswith("_clocked")]
-    gridded = [cycle for first, last in running for cycle in range(max(first, READY_CYCLE - 1), last)
-               if not any(start <= cycle < stop for start, stop in clocked)]
-    grid = " ".join(f"{edge(cycle) + step:.6g}n 0" for cycle in gridded for step in range(0, round(PERIOD), 2))
-    extra = f"\n* a breakpoint every 2 ns while the clock runs\nVGRID  GRID   0      PWL(0 0 {grid} {end:.6g}n 0)\n"
-    benches["standby"] = (program, deck(
-        "standby", "SAWRAM standby power in idle and in retention with VDD off, slow ramps",
-        "standby windows, slow VDD ramps and read-back",
-        program, end,
-        saved=("v(ret)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)", "v(xdut.vddv)",
-               "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)", *(f"v(xdut.wl{row})" for row in range(WORDS)),
-               "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
-        **domain_sources(times, end), clock=clock_pwl(running, end), park=True,
-        options="xtrtol=7 reltol=2e-3", max_step=50, sense_steps=True, extra=extra),
-        expectation(program, **times))
 
+# The robustness set: seeded random stimuli of each long deck's kind, run outside CI by `make robust` under the
+# long decks' settings and under ngspice's default tolerances (no option line, so trtol 1 with the XSPICE
+# devices and reltol 1e-3), with the same step limits and time points.
+ROBUST_SEEDS = {"rw_random": 1801, "retention_random": 1802, "standby_random": 1803}
+DEFAULT_TOLERANCES = {key: value for key, value in LONG_RUN.items() if key != "options"}
+
+
+def robust_benches():
+    benches = {}
+    for suffix, settings, said in (("", LONG_RUN, "the long decks' settings"), ("_default", DEFAULT_TOLERANCES, "ngspice's default tolerances")):
+        name = "rw_random" + suffix
+        benches[name] = rw_bench(random_rw_program(ROBUST_SEEDS["rw_random"]), name,
+                                 f"SAWRAM robustness set: random reads and writes, {said}",
+                                 f"seeded random reads, writes and idle cycles, {said}", settings)
+        name = "retention_random" + suffix
+        benches[name] = retention_bench(random_words(ROBUST_SEEDS["retention_random"]), name,
+                                        f"SAWRAM robustness set: random data through retention with VDD off, {said}",
+                                        f"seeded random words through retention with VDD off, wake and read, {said}", settings)
+        name = "standby_random" + suffix
+        benches[name] = standby_bench(random_words(ROBUST_SEEDS["standby_random"]), name,
+                                      f"SAWRAM robustness set: random data through standby and the slow ramps, {said}",
+                                      f"seeded random words through the standby windows, slow ramps and read-back, {said}", settings)
+    return benches
+
+
+def write_all(folder, benches=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    benches = sign_off_benches() if benches is None else benches
     for name, (program, text, expected) in benches.items():
         (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.json").write_text(json.dumps(expected, indent=1) + "\n")
@@ -526,9 +595,11 @@ def write_all(folder):
 def main():
     parser = argparse.ArgumentParser(description="write the whole-macro benches and their expected reads")
     parser.add_argument("--out", default=str(ROOT / "bench"))
+    parser.add_argument("--robust", default=str(ROOT / "bench" / "robust"), help="folder of the robustness set")
     args = parser.parse_args()
-    for name, (program, _, _) in write_all(args.out).items():
-        print(f"{name}: {program.cycles} cycles, {len(program.reads())} reads")
+    for folder, benches in ((args.out, sign_off_benches()), (args.robust, robust_benches())):
+        for name, (program, _, _) in write_all(folder, benches).items():
+            print(f"{name}: {program.cycles} cycles, {len(program.reads())} reads")
 
 
 if __name__ == "__main__":

@@ -105,3 +105,35 @@ def test_standby_follows_the_power_controller_order():
     wake_taken = patterns.ret_levels(program)[-1][0]
     assert wake_taken > times["ok_high_ns"]
     assert [word for _, _, word in program.reads()] == [patterns.checkerboard(word) for word in range(16)]
+
+
+def test_random_rw_is_seeded_and_reads_only_written_words():
+    first, again, other = (patterns.random_rw_program(seed) for seed in (1801, 1801, 1802))
+    assert first.operations == again.operations
+    assert first.operations != other.operations
+    operations = writes_and_reads(first)
+    assert [operation[1] for operation in operations[:16]] == list(range(16))
+    reads = first.reads()
+    assert 30 < len(reads) < 60
+    assert len({word for _, _, word in reads}) > 20
+
+
+def test_random_words_feed_retention_and_standby():
+    data = patterns.random_words(1802)
+    program, _ = patterns.retention_program(patterns.RetentionPlan(), data)
+    words = [data(word) for word in range(16)]
+    assert len(set(words)) > 8
+    assert program.reads()[-16:] == [(cycle, word, words[word]) for cycle, word, _ in program.reads()[-16:]]
+    program, _, _ = patterns.standby_program(patterns.StandbyPlan(), data)
+    assert [word for _, _, word in program.reads()] == words
+
+
+def test_robust_decks_differ_from_their_default_twins_in_the_option_line_alone():
+    benches = patterns.robust_benches()
+    for name in ("rw_random", "retention_random", "standby_random"):
+        # the title and the file line name the settings
+        settings, default = (benches[deck][1].split("\n")[3:] for deck in (name, name + "_default"))
+        changed = [line for line in settings if line not in default and not line.startswith("*")]
+        assert changed == [f".option {patterns.LONG_RUN['options']}"], changed
+        assert not [line for line in default if line not in settings and not line.startswith("*")]
+        assert benches[name][2] == benches[name + "_default"][2]
