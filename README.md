@@ -52,7 +52,7 @@ The table below gives each locked row with its limit and the worst value over it
 | patterns: the same at every corner | 0 | 0 at every corner | all five | extracted array, switches and CTRL driver |
 | access: clock edge to latched data | at most 5 ns | 2.718 ns | slow_cold | extracted tile loads |
 | retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
-| wake: wake request to first correct read | at most 100 ns | 52.72 ns | slow_cold | extracted array, switches and CTRL driver |
+| wake: rising edge of CLK that samples RET low to first correct read | at most 100 ns | 52.72 ns | slow_cold | extracted array, switches and CTRL driver |
 | power: alternating read and write at 100 MHz | at most 0.6 mW | 0.308 mW | tt | extracted array, switches and CTRL driver |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |

@@ -11,7 +11,7 @@ The main figures are listed below. Each comes from the sign-off run of commit ed
 | figure | value | condition |
 |--------|-------|-----------|
 | read access, clock edge to latched data | 2.718 ns | ss, 1.08 V, -20 C |
-| wake request to first correct read, VDD off in retention | 52.72 ns | ss, 1.08 V, -20 C |
+| wake, CLK edge that samples RET low to first correct read, VDD off in retention | 52.72 ns | ss, 1.08 V, -20 C |
 | average power, alternating read and write at 100 MHz | 0.308 mW | tt, 1.2 V, 27 C |
 | array leakage, idle / retention | 65.5 nW / 2.54 nW | tt, 1.2 V, 85 C |
 | hold margin in retention, mean - 4 sigma of 40 samples | 43.8 mV at the worst corner | sf, 1.08 V, 85 C |
@@ -57,7 +57,7 @@ The pins of the macro with its sequencer are listed below. Inputs are sampled on
 | D[15:0] | input | write data |
 | Q[15:0] | output | read data, latched until the next read |
 | RST_N | input | asynchronous reset of the sequencer, active low; the domain's reset, asserted at every power-up of VDD |
-| RET | input | retention request, synchronous to CLK |
+| RET | input | retention request, synchronous to CLK and sampled on its rising edge |
 | READY | output | high while the macro takes accesses |
 | VDD_OK | input, always on | high only while VDD is up and settled, from the power controller |
 | RET_ACK | output, always on | high while the array is retained; set once PS2 and PS4 conduct, cleared when wake opens them, held while VDD_OK is low |
@@ -117,7 +117,9 @@ WL_EN      ______________________________/--------------
 READY      ______________________________/--------------
 ```
 
-The access taken on the edge that samples RET high completes. The first read after wake is taken on the fifth rising edge after the one that sampled RET low. A request that arrives during entry or wake is served once the sequence in progress has finished. RST_N low opens all four switches and puts V_FB at VDDL at once. Leaving reset, the sequencer reads RET_ACK (through two flip-flops) and comes up in retention if the array is retained; otherwise it waits for VDD_OK and then runs the wake sequence, and the contents are not kept.
+The access taken on the edge that samples RET high completes. A request that arrives during entry or wake is served once the sequence in progress has finished. RST_N low opens all four switches and puts V_FB at VDDL at once. Leaving reset, the sequencer reads RET_ACK (through two flip-flops) and comes up in retention if the array is retained; otherwise it waits for VDD_OK and then runs the wake sequence, and the contents are not kept.
+
+Wake time is counted from the rising edge of CLK that samples RET low (R0 above) to the first correct read, which is taken on the fifth rising edge after it (R5). The wake row of section 6 is measured this way. RET, like every other input, must meet the setup time of the sequencer's flip-flop at that edge. No bench measures a minimum setup time for RET. The benches change RET 1 ns after the preceding rising edge, which at 100 MHz is 9 ns ahead of the edge that samples it, and the sequencer's flow closes timing with RET arriving up to 5 ns after the preceding rising edge (doc/notes-seq-flow.md). Counted from RET falling in the benches, wake is therefore 9 ns longer.
 
 VDD may fall in retention. The power controller keeps the order of events below.
 
@@ -149,10 +151,10 @@ RET_ACK    ---------------------------------------------------------------\___
 | e to f | 1115 to 1215 | VDD returns |
 | g | 1317 | the domain's reset is released; the sequencer reads RET_ACK and drives the retention pattern again three falling edges later |
 | h | 1417 | VDD_OK rises; no switch moves |
-| i | 1511 | RET falls, the wake request |
+| i | 1511 | RET falls, the wake request, and is sampled low by the rising edge of CLK at 1520 ns |
 | j | | wake opens PS2 and PS4 on the first falling edge, and RET_ACK falls |
 
-Wake is timed from RET falling, as the specification's row is. Counted from the start of VDD's return, it adds the controller's own times ahead of RET: VDD's ramp and settling, the release of the domain's reset, the sequencer's four clock cycles to come up in retention, and VDD_OK's rise. In the retention bench the controller's times add up to 396 ns (100 ns ramp, reset released 102 ns after VDD is up, VDD_OK 100 ns later and RET 94 ns after that), and the wake time follows.
+Counted from the start of VDD's return, wake also includes the controller's own times ahead of the edge that samples RET low: VDD's ramp and settling, the release of the domain's reset, the sequencer's four clock cycles to come up in retention, VDD_OK's rise, and RET's fall with its setup to the edge. In the retention bench RET falls 396 ns after VDD starts to return (100 ns ramp, reset released 102 ns after VDD is up, VDD_OK 100 ns later and RET 94 ns after that), the edge samples it 9 ns later, and the wake time follows.
 
 The figure below shows entry and wake at tt in the retention bench of the sign-off run, with the rails on transistors and the sequencer in Icarus through d_cosim.
 
@@ -298,7 +300,7 @@ Break-even time on the whole macro is the energy of one entry, one wake and VDD'
 | tt, 85 C | 38.07 | 5.693 |
 | fast_hot | 4.463 | 0.956 |
 
-The order of events of section 4 was run with VDD's ramps of 100 ns (retention bench, every corner, clock running) and 10 us (standby bench, tt, slow_cold and fast_hot at 85 C, clock stopped from one cycle after VDD_OK falls until 20 ns before the domain's reset is released, 200 ns after VDD is back). Every bit was kept and read back in both. Over the 10 us ramps VDDV moved by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV (slow_cold), and no wordline rose above 0.005 mV. Counted from the start of VDD's 10 us return, the first correct read came 10.54 us later at every corner: the ramp, 200 ns to the release of the domain's reset, 290 ns more to the clock edge that takes RET low, and the 52 ns of wake.
+The order of events of section 4 was run with VDD's ramps of 100 ns (retention bench, every corner, clock running) and 10 us (standby bench, tt, slow_cold and fast_hot at 85 C, clock stopped from one cycle after VDD_OK falls until 20 ns before the domain's reset is released, 200 ns after VDD is back). Every bit was kept and read back in both. Over the 10 us ramps VDDV moved by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV (slow_cold), and no wordline rose above 0.005 mV. Counted from the start of VDD's 10 us return, the first correct read came 10.54 us later at every corner: the ramp, 200 ns to the release of the domain's reset, 290 ns more to the rising edge of CLK that samples RET low, and the 52 ns of wake.
 
 ## 8. Waveforms
 
@@ -306,7 +308,7 @@ The timed read at slow_cold is shown below. The read toggles every output bit, a
 
 ![Read access at slow_cold](fig-access.png)
 
-The wake panel of the figure in section 4 shows the wake time at tt, from the clock edge that samples RET low to the first correct read. Wake takes five falling edges, one access cycle and the access time, so it varies little with the corner (51.5 to 52.7 ns).
+The wake panel of the figure in section 4 shows the wake time of section 4 at tt. Wake takes five falling edges, one access cycle and the access time, so it varies little with the corner (51.5 to 52.7 ns).
 
 ## 9. Layout
 

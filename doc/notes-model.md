@@ -91,7 +91,7 @@ Icarus then runs bench/model/figures_tb.sv, the sequencer with the model and the
 | array_idle_nw, array_retention_nw | the whole array's, from the leakage deck |
 | periphery_idle_nw, periphery_retention_nw | the model's periphery leakage |
 | entry_pj, wake_pj | energy of one entry and one wake |
-| wake_ns | wake request to first correct read, with the sequencer |
+| wake_ns | rising edge of clk that samples ret low to first correct read, with the sequencer |
 | window_pct | the larger change of the model's idle and retention leakage between the two windows |
 
 The bench fails when a deck reports an error or a failed measure, a figure is missing, a known answer is off by more than 3 %, the windows differ by more than 1 % (the array's leakage, and the whole macro's standby in each mode), the island does not hold retention while VDD returns or does not let go at wake, the recharge has not settled (the excess power at the end of its window, kept up for 500 ns, exceeds 2 % of it), standby retention is not below standby idle, a standby total differs from the sum of its pins' positive figures by more than 0.01 %, the sequencer's leakage exceeds VDD's idle figure, the sequencer's deck has no single clock-pulse count to cut, the model reads back a wrong word, or Icarus prints no figures.

@@ -45,7 +45,7 @@ The figures below come from `signoff sim signoff/sawram.toml standby --corner C 
 | ratio without the sequencer | | 1.19 % | 3.31 % | 0.77 % |
 | ratio of the whole macro | | 0.66 % | 1.74 % | 0.45 % |
 
-At slow_cold the ratio without the sequencer is above 3 %, because the domain's idle leakage falls at ss more than the array's retention leakage does (doc/leakage.rst). Every word read back with 0 errors at each corner, and the first read after wake settled 51.5 to 52.9 ns after RET fell. The slow ramps moved VDDV by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV, all at slow_cold, and no wordline rose above 0.005 mV.
+At slow_cold the ratio without the sequencer is above 3 %, because the domain's idle leakage falls at ss more than the array's retention leakage does (doc/leakage.rst). Every word read back with 0 errors at each corner, and the first read after wake settled 51.5 to 52.9 ns after the rising edge of CLK that sampled RET low. The slow ramps moved VDDV by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV, all at slow_cold, and no wordline rose above 0.005 mV.
 
 ## 3. Cost
 
