@@ -65,54 +65,17 @@ The table below gives each locked row with its limit and the worst value over it
 | sequencer_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.529 ns | slow | stock OpenROAD flow |
 | sequencer_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.148 ns | fast | stock OpenROAD flow |
 
-The hold margin per corner, with the three crossing rows of signoff/sawram.toml, is given below (mV, 40 samples each).
+A few figures beyond the locked rows are given below, each at its worst corner.
 
-| corner | mean | sigma | mean - 4 sigma |
-|--------|------|-------|----------------|
-| tt | 130.8 | 7.61 | 100.3 |
-| slow_cold | 112.7 | 8.26 | 79.7 |
-| fast_hot | 144.9 | 6.81 | 117.6 |
-| sf_hot | 78.8 | 8.75 | 43.8 |
-| fs_hot | 88.5 | 7.87 | 57.0 |
-| ss, -20 C, 1.32 V | 92.1 | 10.13 | 51.5 |
-| fs, -20 C, 1.32 V | 59.8 | 7.95 | 28.0 |
-| fs, 85 C, 1.32 V | 71.5 | 7.87 | 40.0 |
+| figure | bar | value | corner |
+|--------|-----|-------|--------|
+| hold margin in retention, mean - 4 sigma of 40 samples, over the corners and the three crossings | at least 20 mV | 28.0 mV | fs, -20 C, 1.32 V |
+| standby_ratio: whole macro, retention with VDD off over idle, 85 C | at most 3 % | 1.74 % | slow_cold |
+| island_share_tt: island over the array's retention power, 85 C | at most 0.5 | 0.31 | tt |
+| standby_vddv: VDDV - VDDL over VDD's 10 us ramps, the largest rail move with VDD off | at most 10 mV | 3.72 mV | slow_cold |
+| break_even_macro_fast: break-even time on the whole macro (model) | at most 20 us | 0.956 us | fast_hot |
 
-The rows of the project's own are listed below: the cell's margins, each at its worst corner with 40 samples, and the model's own ratio.
-
-| row | bar | mean | sigma | figure | corner |
-|-----|-----|------|-------|--------|--------|
-| read noise margin, mean - 4 sigma | at least 40 mV | 228.5 mV | 12.1 mV | 180.0 mV | fs_hot |
-| write-trip voltage, mean - 4 sigma | at least 110 mV | 325.3 mV | 22.1 mV | 236.7 mV | sf_hot |
-| bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | split 1050.4 mV | 9.14 mV | 1004.7 mV | slow_cold |
-| model_ratio_tt: the model's retention over idle | at most 10 % | | | 1.36 % | tt |
-
-The rows on retention with VDD off are listed below with their worst value over the five corners.
-
-| row | bar | value | corner |
-|-----|-----|-------|--------|
-| vdd_off_vddv: VDDV - VDDL, largest move while VDD falls, is off and returns | at most 10 mV | 3.12 mV | sf_hot |
-| vdd_off_vssv: VSSV - VSSH, the same | at most 10 mV | 2.07 mV | fs_hot |
-| vdd_off_vfb: V_FB - VDDL, the same | at most 10 mV | 2.60 mV | fs_hot |
-| vdd_off_wordline: highest wordline | at most 100 mV | 0.54 mV | sf_hot |
-| island_share_tt: island over the array's retention power, 85 C | at most 0.5 | 0.79 / 2.54 nW = 0.31 | tt |
-| island_share_fast_hot: the same | at most 0.5 | 3.36 / 16.82 nW = 0.20 | fast_hot |
-| deadrail_share: bitline current into the dead rail over the array's retention current, 85 C | at most 0.1 | at most 0.0024 (tt 0.0074 / 3.04 nA) | tt |
-| pswitch vdd_off_vddv and vdd_off_vssv (signoff/pswitch.toml), VDD off for 4.75 us | at most 10 mV | met at every corner | all five |
-
-The rows on the whole macro's standby are listed below. Standby power is what every supply delivers into the whole macro with CE low and the clock stopped, in idle with VDD on and in retention with VDD off, at 85 C. The standby bench ramps VDD down and back over 10 us each way. Its idle power is taken with the sequencer's own stopped-clock leakage added from the sequencer's kit-cell bench, since the whole-macro benches co-simulate it as RTL (doc/notes-standby.md). The standby bench simulates the array, switches and CTRL driver from their extracted netlists and the periphery and island from their schematics; the sequencer's bench simulates the flow's netlist in the kit's cells without wiring parasitics; break-even and the model's ratio come from the model.
-
-| row | bar | tt | slow_cold | fast_hot |
-|-----|-----|----|-----------|----------|
-| standby_ratio: retention over idle, whole macro | at most 3 % | 4.27 / 650.6 nW = 0.66 % | 1.08 / 62.2 nW = 1.74 % | 22.2 / 4966 nW = 0.45 % |
-| the same without the sequencer's leakage (printed) | | 1.19 % | 3.31 % | 0.77 % |
-| standby_readback: wrong bits after the slow ramps | 0 | 0 | 0 | 0 |
-| standby_vddv, standby_vssv, standby_vfb: largest move over the slow ramps | at most 10 mV each | 1.45, 0.57, 0.12 mV | 3.72, 1.83, 0.74 mV | 0.06, 0.04, 0.01 mV |
-| standby_wordline: highest wordline | at most 100 mV | 0.001 mV | 0.001 mV | 0.004 mV |
-| island's part of retention (printed) | | 0.98 nW | 0.31 nW | 4.78 nW |
-| sequencer, clock stopped / running at 100 MHz (printed) | | 291 nW / 106 uW | 29.5 nW / 82.3 uW | 2081 nW / 136 uW |
-| break_even_macro_fast: entry, wake and VDD's recharge over the standby saving (model) | at most 20 us | 40.5 us at 27 C (printed) | | 0.956 us |
-| model_standby_tt: the model's standby ratio over the bench's | 0.85 to 1.15 | 0.635 / 0.657 % = 0.97 | | |
+The datasheet holds the rest: the hold margin by corner, the cell's margins and the rows on retention with VDD off in section 6, and the whole macro's standby power by supply and corner, with break-even and the slow ramps, in section 7.
 
 The five planted faults were each caught: dminv_rail_swap, precharge_clamp_vss and seq_ps2_early in signoff/sawram.toml, layout_ps3_drain_track and ps1_driver_on_vdd (the PS1 gate driver's source left on VDD) in signoff/pswitch.toml.
 

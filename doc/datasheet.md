@@ -251,14 +251,27 @@ Array leakage is the power that VDDA, VDDL and VSSH deliver into the array, the 
 
 The project's own rows on the cell's margins, each at its worst corner with 40 mismatch samples, are listed below.
 
-| row | bar | value | corner |
-|-----|-----|-------|--------|
-| read noise margin, mean - 4 sigma | at least 40 mV | 180.0 mV | fs_hot |
-| bitline write-trip voltage, mean - 4 sigma | at least 110 mV | 236.7 mV | sf_hot |
-| bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | 1004.7 mV | slow_cold |
-| model ratio of retention over idle (model) | at most 10 % | 1.36 % | tt |
+| row | bar | mean | sigma | value | corner |
+|-----|-----|------|-------|-------|--------|
+| read noise margin, mean - 4 sigma | at least 40 mV | 228.5 mV | 12.1 mV | 180.0 mV | fs_hot |
+| bitline write-trip voltage, mean - 4 sigma | at least 110 mV | 325.3 mV | 22.1 mV | 236.7 mV | sf_hot |
+| bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | split 1050.4 mV | 9.14 mV | 1004.7 mV | slow_cold |
+| model ratio of retention over idle (model) | at most 10 % | | | 1.36 % | tt |
 
 The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings; sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 reads back with 0 errors under the CI settings (doc/ci-options.rst, section 9).
+
+The project's own rows on retention with VDD off are listed below. The rail and wordline rows come from the retention bench, whose VDD falls and returns in 100 ns ramps, and give the worst value over the five corners. The shares are taken at 85 C.
+
+| row | bar | value | corner |
+|-----|-----|-------|--------|
+| vdd_off_vddv: VDDV - VDDL, largest move while VDD falls, is off and returns | at most 10 mV | 3.12 mV | sf_hot |
+| vdd_off_vssv: VSSV - VSSH, the same | at most 10 mV | 2.07 mV | fs_hot |
+| vdd_off_vfb: V_FB - VDDL, the same | at most 10 mV | 2.60 mV | fs_hot |
+| vdd_off_wordline: highest wordline | at most 100 mV | 0.54 mV | sf_hot |
+| island_share_tt: island over the array's retention power | at most 0.5 | 0.79 / 2.54 nW = 0.31 | tt |
+| island_share_fast_hot: the same | at most 0.5 | 3.36 / 16.82 nW = 0.20 | fast_hot |
+| deadrail_share: bitline current into the dead rail over the array's retention current | at most 0.1 | at most 0.0024 (tt 0.0074 / 3.04 nA) | tt |
+| pswitch vdd_off_vddv and vdd_off_vssv (signoff/pswitch.toml), VDD off for 4.75 us | at most 10 mV | met at every corner | all five |
 
 ## 7. Standby power
 
@@ -280,7 +293,7 @@ Standby power is the power that every supply delivers into the whole macro, peri
 | | total | 4.273 | 1.085 | 22.18 |
 | retention over idle | | 0.66 % | 1.74 % | 0.45 % |
 
-The sequencer is co-simulated as RTL in the whole-macro benches, so its stopped-clock leakage is taken from its own bench of the flow's netlist in the kit's cells at the same corner and added to idle. Without it the ratio would be 1.19, 3.31 and 0.77 %. The island takes 23, 28 and 22 % of the retention power at the three corners.
+The ratio of retention over idle must be at most 3 % at each corner (standby_ratio). The sequencer is co-simulated as RTL in the whole-macro benches, so its stopped-clock leakage is taken from its own bench of the flow's netlist in the kit's cells at the same corner and added to idle. Without it the ratio would be 1.19, 3.31 and 0.77 %. The island takes 23, 28 and 22 % of the retention power at the three corners.
 
 With the clock running at 100 MHz and CE low, the macro's clock path (clock gate and control) and the sequencer draw the power listed below (uW, the same runs). In retention the clock runs with VDD on, so that figure applies while VDD stays up.
 
@@ -292,7 +305,7 @@ With the clock running at 100 MHz and CE low, the macro's clock path (clock gate
 
 The clock must therefore stop in retention for the standby figure to hold: with the clock running and VDD on, the sequencer alone draws 25,000 times the retention power at tt.
 
-Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (model bench on commit 859b303, doc/notes-model.md section 6, repeated with the same figures by the sign-off run of ede0cb4). The model's standby ratio at tt, 85 C is 0.635 %, against 0.657 % from the standby bench and the sequencer's bench.
+Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (model bench on commit 859b303, doc/notes-model.md section 6, repeated with the same figures by the sign-off run of ede0cb4). The model's standby ratio at tt, 85 C is 0.635 %, against 0.657 % from the standby bench and the sequencer's bench, which puts the model at 0.97 of the benches against a bar of 0.85 to 1.15 (model_standby_tt).
 
 | corner | array (us) | whole macro (us) |
 |--------|------------|------------------|
@@ -300,7 +313,17 @@ Break-even time on the whole macro is the energy of one entry, one wake and VDD'
 | tt, 85 C | 38.07 | 5.693 |
 | fast_hot | 4.463 | 0.956 |
 
-The order of events of section 4 was run with VDD's ramps of 100 ns (retention bench, every corner, clock running) and 10 us (standby bench, tt, slow_cold and fast_hot at 85 C, clock stopped from one cycle after VDD_OK falls until 20 ns before the domain's reset is released, 200 ns after VDD is back). Every bit was kept and read back in both. Over the 10 us ramps VDDV moved by at most 3.72 mV, VSSV by 1.83 mV and V_FB by 0.74 mV (slow_cold), and no wordline rose above 0.005 mV. Counted from the start of VDD's 10 us return, the first correct read came 10.54 us later at every corner: the ramp, 200 ns to the release of the domain's reset, 290 ns more to the rising edge of CLK that samples RET low, and the 52 ns of wake.
+The whole macro's break-even time must be at most 20 us at fast_hot (break_even_macro_fast). At tt the figure is printed, with no bar.
+
+The order of events of section 4 was run with VDD's ramps of 100 ns (retention bench, every corner, clock running) and 10 us (standby bench, tt, slow_cold and fast_hot at 85 C, clock stopped from one cycle after VDD_OK falls until 20 ns before the domain's reset is released, 200 ns after VDD is back). Every bit was kept and read back in both. Counted from the start of VDD's 10 us return, the first correct read came 10.54 us later at every corner: the ramp, 200 ns to the release of the domain's reset, 290 ns more to the rising edge of CLK that samples RET low, and the 52 ns of wake.
+
+The standby bench's rows on the 10 us ramps are listed below by corner. The rails' moves are taken from just before VDD falls until VDD_OK rises, and the wordlines while VDD falls, is off and returns.
+
+| row | bar | tt | slow_cold | fast_hot |
+|-----|-----|----|-----------|----------|
+| standby_readback: wrong bits after the slow ramps | 0 | 0 | 0 | 0 |
+| standby_vddv, standby_vssv, standby_vfb: largest move | at most 10 mV each | 1.45, 0.57, 0.12 mV | 3.72, 1.83, 0.74 mV | 0.06, 0.04, 0.01 mV |
+| standby_wordline: highest wordline | at most 100 mV | 0.001 mV | 0.001 mV | 0.004 mV |
 
 ## 8. Waveforms
 
