@@ -33,9 +33,14 @@ SUPPLIES = ("vdd", "vdda", "vddao", "vddl", "vssh")
 
 # The model takes the sequencer's stopped-clock figure alone, so its deck
 # runs with the clock cut short after ACTIVE is reached.
-CLOCK_PULSES = re.compile(r"(?m)^\.param clock_pulses = 80$")
+CLOCK_PULSES = re.compile(r"(?m)^\.param clock_pulses = 70$")
 STOPPED_CLOCK_PULSES = 24
 UPWARD = re.compile(r"(?im)^(\.include\s+)(\.\./\S+)")
+
+# The model takes the sense amplifier's two delays from the column run
+# alone. Its offset search and split timing belong to the blk_senseamp
+# bench, which runs them itself, so they are cut here.
+OFFSET_SEARCH = re.compile(r"(?ms)^\* offset search\b.*?(?=^\.endc$)")
 
 
 # ---------------------------------------------------------------------------
@@ -78,7 +83,15 @@ def stopped_clock_only(text):
     """The sequencer's power deck with its running window cut."""
     cut, count = CLOCK_PULSES.subn(f".param clock_pulses = {STOPPED_CLOCK_PULSES}", text)
     if count != 1:
-        raise SimulationError("the sequencer's power deck has no single '.param clock_pulses = 80' to cut")
+        raise SimulationError("the sequencer's power deck has no single '.param clock_pulses = 70' to cut")
+    return cut
+
+
+def column_run_only(text):
+    """The sense amplifier's deck without its offset search."""
+    cut, count = OFFSET_SEARCH.subn("", text)
+    if count != 1:
+        raise SimulationError("the sense amplifier's deck has no single '* offset search' to cut")
     return cut
 
 
@@ -308,6 +321,8 @@ def main(argv=None):
             text = prepare(deck, header, netlist, initial)
             if name == "sequencer":
                 text = stopped_clock_only(text)
+            if name == "senseamp":
+                text = column_run_only(text)
             text = ngspice.run(text, folder, name, minutes=20)
             results[name] = ngspice.figures(text)
         runs = [results[name] for name in ("blocks", "energy", "control", "senseamp")]

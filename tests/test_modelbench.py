@@ -306,10 +306,21 @@ def test_a_deck_below_the_root_finds_its_includes():
 
 def test_the_model_runs_the_sequencer_deck_with_its_clock_cut():
     deck = modelbench.prepare("bench/seq/seq_leak.sp", "/run/header.spice", "/run/cells.spice", "/run/array_ic.inc")
-    assert ".param clock_pulses = 80" in deck
+    assert ".param clock_pulses = 70" in deck
     cut = modelbench.stopped_clock_only(deck)
-    assert ".param clock_pulses = 24" in cut and ".param clock_pulses = 80" not in cut
+    assert ".param clock_pulses = 24" in cut and ".param clock_pulses = 70" not in cut
     with pytest.raises(SimulationError):
         modelbench.stopped_clock_only(cut)
     with pytest.raises(SimulationError):
-        modelbench.stopped_clock_only(deck + "\n.param clock_pulses = 80\n")
+        modelbench.stopped_clock_only(deck + "\n.param clock_pulses = 70\n")
+
+
+def test_the_model_runs_the_sense_amplifier_deck_without_its_offset_search():
+    deck = modelbench.prepare("bench/blocks/blk_senseamp.sp", "/run/header.spice", "/run/cells.spice",
+                              "/run/array_ic.inc")
+    cut = modelbench.column_run_only(deck)
+    assert "sae_q_rise_ns" in cut and "sae_q_fall_ns" in cut
+    assert "alterparam" not in cut and "offset_mv" not in cut
+    assert cut.count(".endc") == 1
+    with pytest.raises(SimulationError):
+        modelbench.column_run_only(cut)

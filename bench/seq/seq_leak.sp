@@ -20,11 +20,11 @@ VDRV   vdrv    0  {vdd}
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* 100 MHz, rising at 5 ns + k 10 ns, 80 pulses, then low from 800 ns on.
+* 100 MHz, rising at 5 ns + k 10 ns, 70 pulses, then low from 700 ns on.
 * The model bench needs the stopped window alone and sets 24 pulses, which
 * reach ACTIVE and stop the clock at 240 ns; the running figure is then
 * not printed, because its window sees no clock.
-.param clock_pulses = 80
+.param clock_pulses = 70
 .csparam clock_pulses = clock_pulses
 VCLK   clk_src  0  PULSE(0 {vdd} 5n 100p 100p 4.9n 10n {clock_pulses})
 XBCLK  clk      clk_src  vdrv  0  sg13g2_buf_4
@@ -58,20 +58,26 @@ XLST     st_l     st     vdrv  0  sg13g2_buf_1
 
 .control
 save vddseq i(vseq) clk rst_n ready wlon clamp s1 s2 s3 s4 st
-tran 100p 5000n 0 10n
+* The stopped window starts 2.2 us after the last falling edge, because
+* leakage settles slowly once the clock stops: at slow_cold, 85 C it still
+* fell 2 % between 0.2 us and 4 us after the stop. Steps of up to 100 ns
+* are taken there; the running stretch is held far shorter by its edges.
+let stop_at    = clock_pulses * 10n
+let stop_start = stop_at + 2200n
+let stop_half  = stop_start + 1000n
+let stop_end   = stop_start + 2000n
+tran 100p $&stop_end 0 100n
 
 * windows: 20 clock periods a half from 299 ns, 1 ns before a falling edge,
-* and 1 us a half from 3 us. The stopped window starts 2.2 us after the last
-* falling edge because leakage settles slowly once the clock stops: at
-* slow_cold, 85 C it still fell 2 % between 0.2 us and 4 us after the stop.
+* and 1 us a half once stopped
 let q_run1  = 0
 let q_run2  = 0
 let q_stop1 = 0
 let q_stop2 = 0
 meas tran q_run1  integ i(vseq) from=299n  to=499n
 meas tran q_run2  integ i(vseq) from=499n  to=699n
-meas tran q_stop1 integ i(vseq) from=3000n to=4000n
-meas tran q_stop2 integ i(vseq) from=4000n to=5000n
+meas tran q_stop1 integ i(vseq) from=$&stop_start to=$&stop_half
+meas tran q_stop2 integ i(vseq) from=$&stop_half  to=$&stop_end
 
 let supply     = mean(v(vddseq))
 let run_first  = -1e6 * supply * q_run1 / 200n
@@ -86,7 +92,7 @@ echo "seq_leak: stopped halves $&stop_first and $&stop_second nW"
 let high = 0.9 * supply
 let low  = 0.1 * supply
 let active = 1
-foreach at 499n 699n 4000n 5000n
+foreach at 499n 699n $&stop_half $&stop_end
   meas tran ready_v find v(ready) at=$at
   meas tran wlon_v  find v(wlon)  at=$at
   meas tran clamp_v find v(clamp) at=$at
@@ -99,14 +105,14 @@ foreach at 499n 699n 4000n 5000n
   let state_ok = state_ok & (clamp_v lt low) & (s2_v lt low) & (s4_v lt low) & (st_v lt low)
   let active = active & state_ok
 end
-meas tran clk_end find v(clk) at=5000n
+meas tran clk_end find v(clk) at=$&stop_end
 let stopped = clk_end lt low
 
 * both halves of a window must agree within 1 %
 let run_spread  = abs(run_first - run_second) / abs(run_first + run_second) * 2
 let stop_spread = abs(stop_first - stop_second) / abs(stop_first + stop_second) * 2
 
-if clock_pulses lt 80
+if clock_pulses lt 70
   echo seq_leak: running window not simulated with $&clock_pulses clock pulses
 else
   if active & stopped & (run_first gt 0) & (run_spread lt 0.01)
