@@ -62,11 +62,14 @@ save vddseq i(vseq) clk rst_n ready wlon clamp s1 s2 s3 s4 st
 * leakage settles slowly once the clock stops: at slow_cold, 85 C it still
 * fell 2 % between 0.2 us and 4 us after the stop. Steps of up to 100 ns
 * are taken there; the running stretch is held far shorter by its edges.
+* The run goes 1 ns past the window, because a measure at a computed end
+* time can land a rounding error beyond the last time point and fail.
 let stop_at    = clock_pulses * 10n
 let stop_start = stop_at + 2200n
 let stop_half  = stop_start + 1000n
 let stop_end   = stop_start + 2000n
-tran 100p $&stop_end 0 100n
+let run_end    = stop_end + 1n
+tran 100p $&run_end 0 100n
 
 * windows: 20 clock periods a half from 299 ns, 1 ns before a falling edge,
 * and 1 us a half once stopped
