@@ -32,9 +32,10 @@ INCLUDE = re.compile(r"(?im)^(\.include\s+)(bench|design)/(\S+)")
 SUPPLIES = ("vdd", "vdda", "vddao", "vddl", "vssh")
 
 # The model takes the sequencer's stopped-clock figure alone, so its deck
-# runs with the clock cut short after ACTIVE is reached.
+# runs with the clock cut short, seven periods after ACTIVE is reached at
+# 90 ns. The stopped windows follow the stop.
 CLOCK_PULSES = re.compile(r"(?m)^\.param clock_pulses = 70$")
-STOPPED_CLOCK_PULSES = 24
+STOPPED_CLOCK_PULSES = 16
 UPWARD = re.compile(r"(?im)^(\.include\s+)(\.\./\S+)")
 
 # The model takes the sense amplifier's two delays from the column run

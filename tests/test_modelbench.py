@@ -308,7 +308,7 @@ def test_the_model_runs_the_sequencer_deck_with_its_clock_cut():
     deck = modelbench.prepare("bench/seq/seq_leak.sp", "/run/header.spice", "/run/cells.spice", "/run/array_ic.inc")
     assert ".param clock_pulses = 70" in deck
     cut = modelbench.stopped_clock_only(deck)
-    assert ".param clock_pulses = 24" in cut and ".param clock_pulses = 70" not in cut
+    assert ".param clock_pulses = 16" in cut and ".param clock_pulses = 70" not in cut
     with pytest.raises(SimulationError):
         modelbench.stopped_clock_only(cut)
     with pytest.raises(SimulationError):

@@ -21,8 +21,8 @@ VDRV   vdrv    0  {vdd}
 * ----------------------------------------------------------------------------
 
 * 100 MHz, rising at 5 ns + k 10 ns, 70 pulses, then low from 700 ns on.
-* The model bench needs the stopped window alone and sets 24 pulses, which
-* reach ACTIVE and stop the clock at 240 ns; the running figure is then
+* The model bench needs the stopped window alone and sets 16 pulses, which
+* reach ACTIVE and stop the clock at 160 ns; the running figure is then
 * not printed, because its window sees no clock.
 .param clock_pulses = 70
 .csparam clock_pulses = clock_pulses
