@@ -560,3 +560,304 @@ section 3.5). The sign-off runs of commits 690036c and ede0cb4 (README,
 section 2) read back rw, retention and power with 0 errors at every corner and
 the standby bench at its three corners. None of their runs stopped on a time
 step.
+
+10. Cost of the model bench and the sequencer's bench
+=====================================================
+
+The model bench (``python3 -m sawram.modelbench``) runs eight decks one after
+the other in each of its runs, and the sequencer's bench (seq_leak) runs one.
+Both are short beside rw and retention, but the model bench runs three times
+in the sign-off run and once more for the planted fault precharge_clamp_vss,
+so its cost counts four times. Every bench run below used ``signoff sim``
+with one ngspice thread, under ``nice -n 5`` and ``/usr/bin/time``, on
+2026-12-25, and the single decks were run by hand with ngspice on copies of a
+run folder. The old commit 6a44fdd was run from a copy of its tree, and each
+new commit from a copy of its own. The machine was shared with other simulations at a load of
+20 to 25 on 8 cores, and the CPU time of one iteration varied by about 15 %
+between runs, so the iteration counts are the firmer measure of a trim.
+
+10.1 Where the time goes
+------------------------
+
+The CPU time of each deck of the model bench is listed below. Each deck was
+rerun by hand from the run folder of build/cm_model_tt85_old (tt, 85 C,
+commit 6a44fdd), one at a time with ``rusage all`` added, in
+build/cm_decks_tt85_old. The eight decks take 378 s of the whole run's
+469 s. The rest is signoff's own work and was not broken down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU time (s)
+     - Cause
+   * - bench/seq/seq_leak.sp, clock cut to 24 pulses
+     - 96.8
+     - 24 clock periods of the kit-cell sequencer at about 230 Newton
+       iterations a period, then 4.8 us at a 10 ns step limit, for the
+       stopped figure alone
+   * - bench/model/energy.sp
+     - 91.6
+     - the whole array at a 1 ns step limit for 1400 ns (1534 time points),
+       and 20 s in a first operating point reached by gmin stepping
+   * - bench/blocks/blk_control.sp
+     - 60.6
+     - no step limit is given, so ngspice holds every step to the 10 ps
+       print step (5298 time points over 52 ns)
+   * - bench/leakage.sp
+     - 42.3
+     - first operating point by gmin stepping (section 7)
+   * - bench/blocks/blk_senseamp.sp
+     - 40.6
+     - the column run at the 10 ps print step, then 13 reruns of the offset
+       search and split timing, which the model does not read
+   * - bench/model/periphery.sp
+     - 34.2
+     - 12 us at a 20 ns step limit
+   * - bench/power/island_leak.sp
+     - 6.0
+     - operating points only
+   * - bench/model/blocks.sp
+     - 5.9
+     -
+
+The sequencer's own bench took 5402 time points and 20877 iterations at tt.
+Its 80 clock periods run to 800 ns, although the running window ends at
+699 ns, and its 10 ns step limit holds about 420 points through the 4.2 us of
+stopped clock, where the circuit only leaks.
+
+10.2 Trims taken
+----------------
+
+The following changes were made.
+
+* The sequencer's deck stops its clock after 70 pulses, at 700 ns. The
+  running window (299 to 699 ns, 40 periods) sees the same stimulus as
+  before. The stopped windows are now placed from the stop, 2.2 us after the
+  last falling edge as before, so they run from 2.9 to 4.9 us, and the run
+  ends 1 ns later. A measure at a computed end time fell a rounding error
+  beyond the last time point and failed. The step limit is 100 ns, which
+  only matters once the clock has stopped (commits a086880 and 6b1f6c3).
+* The model bench runs that deck with 16 pulses in place of 24. The RTL
+  reaches ACTIVE at 90 ns, so the clock stops seven periods later, at
+  160 ns, and the deck's own check of ACTIVE after the stop still applies.
+  Its stopped windows follow the stop, at 2.36 to 4.36 us (commit e391f87).
+* The model bench cuts the sense amplifier's deck after the column run, so
+  the offset search and the split timing are left to the blk_senseamp
+  bench, which runs them itself. The two delays that the model reads come
+  from the column run, which is unchanged (commit a086880).
+
+10.3 Trims not taken
+--------------------
+
+The control deck's step limit was raised by hand from 10 ps on the deck of
+build/cm_model_tt85_old (in build/cm_exp_control_STEP), and every setting
+moved the access timing beyond 0.5 %, so the deck keeps its 10 ps. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - CPU time (s)
+     - clk_to_wlen_ps
+     - sae_after_wlen_ps
+   * - 10 ps (the deck's own)
+     - 53.3
+     - 453.63
+     - 1032.63
+   * - 20 ps
+     - 36.4
+     - 460.21 (+1.45 %)
+     - 1036.85 (+0.41 %)
+   * - 50 ps
+     - 19.4
+     - 469.99 (+3.61 %)
+     - 1050.65 (+1.74 %)
+   * - 100 ps
+     - 15.8
+     - 474.66 (+4.64 %)
+     - 1051.64 (+1.84 %)
+
+A 100 ns step limit in the periphery deck (in place of 20 ns) cut that deck
+from 34.3 to 25.3 s at tt, 85 C (build/cm_exp_periphery_20n and
+build/cm_exp_periphery_100n). It moved recharge_pj by +0.44 % and the first
+retention window of VDDAO by -1.1 %, where the island's current is still
+settling (its two windows differ by 5.6 %), so the deck keeps 20 ns. A cut
+of the control deck to the three cycles that the model reads was not tried,
+because the deck prints every rule figure and a figure that is missing fails
+the bench. The energy and leakage decks were left as they are: the trials of
+section 7 (a 5 ns step, and source stepping to the first operating point)
+moved their figures, and no other setting was tried on them.
+
+10.4 Runs
+---------
+
+The sequencer's bench was run at its three corners, all at 85 C, on the old
+commit and on 6b1f6c3 (the deck of e391f87 differs only in a comment).
+Both figures are listed as printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - Commit
+     - Corner
+     - CPU time (s)
+     - Iterations
+     - running_uw
+     - stopped_nw
+   * - build/cm_seq_tt_old
+     - 6a44fdd
+     - tt
+     - 223.8
+     - 20877
+     - 105.75501
+     - 291.46314
+   * - build/cm_seq_tt_new
+     - 6b1f6c3
+     - tt
+     - 190.1
+     - 17829
+     - 105.75501
+     - 291.46758 (+0.002 %)
+   * - build/cm_seq_slow_cold_old
+     - 6a44fdd
+     - slow_cold
+     - 212.5
+     - 20053
+     - 82.268082
+     - 29.462443
+   * - build/cm_seq_slow_cold_new
+     - 6b1f6c3
+     - slow_cold
+     - 180.1
+     - 17115
+     - 82.268082
+     - 29.465278 (+0.010 %)
+   * - build/cm_seq_fast_hot_old
+     - 6a44fdd
+     - fast_hot
+     - 214.2
+     - 21886
+     - 136.47143
+     - 2080.5041
+   * - build/cm_seq_fast_hot_new
+     - 6b1f6c3
+     - fast_hot
+     - 209.8
+     - 18726
+     - 136.47143
+     - 2080.5055 (+0.0001 %)
+
+The model bench was run at its three conditions on the old commit, on
+6b1f6c3 (sequencer at 24 pulses and the cut sense amplifier deck) and on
+e391f87 (16 pulses). Each ``signoff sim`` command held exactly one run
+(``--corner tt --at temp=27``, ``--corner fast_hot --at temp=85`` and
+``--corner tt --at temp=85``). The bench prints 33 figures, and every one
+was compared with the old run. The largest change of each run is listed
+below with three of the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - Commit
+     - Condition
+     - CPU time (s)
+     - Sequencer deck iterations
+     - bet_macro_us
+     - standby_idle_nw
+     - Largest change
+   * - build/cm_model_tt_old
+     - 6a44fdd
+     - tt, 27 C
+     - 464.2
+     - 8172
+     - 40.5257
+     - 89.6332
+     -
+   * - build/cm_model_tt_new
+     - 6b1f6c3
+     - tt, 27 C
+     - 412.2
+     - 7317
+     - 40.5147
+     - 89.6575
+     - domain_idle_nw, +0.030 %
+   * - build/cm_model_tt_new2
+     - e391f87
+     - tt, 27 C
+     - 319.9
+     - 5497
+     - 40.5136
+     - 89.6599
+     - domain_idle_nw, +0.033 %
+   * - build/cm_model_fast_hot_old
+     - 6a44fdd
+     - fast_hot
+     - 466.8
+     - 8392
+     - 0.956105
+     - 4907.76
+     -
+   * - build/cm_model_fast_hot_new
+     - 6b1f6c3
+     - fast_hot
+     - 402.0
+     - 7547
+     - 0.956105
+     - 4907.76
+     - standby_idle_no_sequencer_nw, +0.0004 %
+   * - build/cm_model_fast_hot_new2
+     - e391f87
+     - fast_hot
+     - 308.5
+     - 5622
+     - 0.956105
+     - 4907.76
+     - standby_idle_no_sequencer_nw, +0.0004 %
+   * - build/cm_model_tt85_old
+     - 6a44fdd
+     - tt, 85 C
+     - 468.7
+     - 8071
+     - 5.69265
+     - 643.491
+     -
+   * - build/cm_model_tt85_new
+     - 6b1f6c3
+     - tt, 85 C
+     - 386.3
+     - 7217
+     - 5.69613
+     - 643.101
+     - domain_idle_nw, -0.068 %
+   * - build/cm_model_tt85_new2
+     - e391f87
+     - tt, 85 C
+     - 309.4
+     - 5395
+     - 5.69604
+     - 643.111
+     - domain_idle_nw, -0.067 %
+
+Only the model parameter SEQUENCER_VDD differs between the old and new
+parameter files (window1.svh and window2.svh), and the sense amplifier's
+delays read the same to the last digit. The figures that moved are those
+that hold the sequencer's stopped leakage: standby_idle_nw, standby_ratio_pct,
+standby_idle_vdd_nw, domain_idle_nw and bet_macro_us. At tt, 85 C the model's
+stopped figure went from 291.84 to 291.46 nW. It now sits 2.2 us after the
+stop as in the sequencer's own bench, which reads 291.47 nW, where the old
+model deck sat 2.76 us after it.
+
+With these CPU times the three model runs take 938 s in place of 1400 s, and
+the sequencer's bench 580 s in place of 651 s. With the planted fault's
+model run at tt, the sign-off run should be about 11 core-minutes shorter.
+That estimate has not been checked in a whole sign-off run. A repeat of the
+old and new model runs at tt, 85 C, side by side under the same load, is in
+build/cm_model_tt85_old_pair and build/cm_model_tt85_new2_pair.
+
+Not run: the whole sign-off run, the planted fault precharge_clamp_vss, the
+model bench at slow_cold, sf_hot and fs_hot (which it does not run in
+sign-off), and blk_senseamp, whose deck is unchanged.

@@ -20,14 +20,14 @@ The netlist contains the 166 cells listed in the following table.
 
 The testbench is bench/seq/seq_leak.sp. The sequencer is fed from its own source VSEQ at the corner's VDD, and every input is driven by a kit buffer on a separate supply VDRV. Each output is loaded with an sg13g2_buf_1 on VDRV, as in the co-simulated wrapper design/seqio.sp. VSEQ therefore carries the sequencer's own power alone, while the charge of its clk input pin comes from VDRV.
 
-The reset is released at 22 ns with ret low, vdd_ok high and ret_ack low, so the sequencer runs through the wake steps and stays in ACTIVE (ready, wl_en, s1 and s3 high, clamp, s2, s4 and st low). The clock runs at 100 MHz with 100 ps edges for 80 periods and is then held low. The two measurement windows are given in the following table.
+The reset is released at 22 ns with ret low, vdd_ok high and ret_ack low, so the sequencer runs through the wake steps and stays in ACTIVE (ready, wl_en, s1 and s3 high, clamp, s2, s4 and st low). The clock runs at 100 MHz with 100 ps edges for 70 periods and is then held low. The two measurement windows are given in the following table.
 
 | window  | clock             | time           | figure       |
 |---------|-------------------|----------------|--------------|
 | running | 100 MHz           | 299 to 699 ns  | `running_uw` |
-| stopped | low from 800 ns   | 3 to 5 us      | `stopped_nw` |
+| stopped | low from 700 ns   | 2.9 to 4.9 us  | `stopped_nw` |
 
-Each figure is the average power from VSEQ over its window. The running window holds exactly 40 clock periods. The testbench prints a figure only if both halves of its window agree within 1 %, every output has its ACTIVE value at the end of each half, and the clock is low at the end. Otherwise it prints the figure as `failed`.
+Each figure is the average power from VSEQ over its window. The running window holds exactly 40 clock periods, and the stopped window starts 2.2 us after the last falling edge. The testbench prints a figure only if both halves of its window agree within 1 %, every output has its ACTIVE value at the end of each half, and the clock is low at the end. Otherwise it prints the figure as `failed`.
 
 ## 3. Results
 
@@ -47,7 +47,7 @@ At tt and 85 C the sequencer with its clock stopped draws about 115 times the ar
 
 ### 4.1 Slow settling of the stopped leakage
 
-The first stopped window ran from 1.0 to 1.7 us, 200 ns after the last falling clock edge. At slow_cold its halves read 30.08 and 29.82 nW, 0.84 % apart, which passed the 1 % check while the power was still falling. A 5 us run at slow_cold read 30.15 nW over the first 200 ns after the stop and 29.43 nW 4 us later. The stopped window was moved to 3 to 5 us, where its halves at slow_cold agree within 0.13 %.
+The first stopped window ran from 1.0 to 1.7 us, 200 ns after the last falling clock edge. At slow_cold its halves read 30.08 and 29.82 nW, 0.84 % apart, which passed the 1 % check while the power was still falling. A 5 us run at slow_cold read 30.15 nW over the first 200 ns after the stop and 29.43 nW 4 us later. The stopped window was moved to 3 to 5 us, where its halves at slow_cold agree within 0.13 %. It was later moved with the clock's stop to 2.9 to 4.9 us, the same 2.2 us after the last edge (doc/ci-options.rst, section 10).
 
 ### 4.2 Comparison read as a redirect
 
