@@ -572,9 +572,10 @@ so its cost counts four times. Every bench run below used ``signoff sim``
 with one ngspice thread, under ``nice -n 5`` and ``/usr/bin/time``, on
 2026-12-25, and the single decks were run by hand with ngspice on copies of a
 run folder. The old commit 6a44fdd was run from a copy of its tree, and each
-new commit from a copy of its own. The machine was shared with other simulations at a load of
-20 to 25 on 8 cores, and the CPU time of one iteration varied by about 15 %
-between runs, so the iteration counts are the firmer measure of a trim.
+new commit from a copy of its own. The machine was shared with other
+simulations at a load of 20 to 25 on 8 cores, and the CPU time of one
+iteration varied by up to a quarter between runs, so the iteration counts and
+the runs made side by side are the firmer measure of a trim.
 
 10.1 Where the time goes
 ------------------------
@@ -582,8 +583,9 @@ between runs, so the iteration counts are the firmer measure of a trim.
 The CPU time of each deck of the model bench is listed below. Each deck was
 rerun by hand from the run folder of build/cm_model_tt85_old (tt, 85 C,
 commit 6a44fdd), one at a time with ``rusage all`` added, in
-build/cm_decks_tt85_old. The eight decks take 378 s of the whole run's
-469 s. The rest is signoff's own work and was not broken down.
+build/cm_decks_tt85_old. Their sum of 378 s shows each deck's share rather
+than an exact cost, because a whole run of the old commit at this condition
+took 469 s once and 319 s another time (section 10.4).
 
 .. list-table::
    :header-rows: 1
@@ -694,8 +696,9 @@ moved their figures, and no other setting was tried on them.
 ---------
 
 The sequencer's bench was run at its three corners, all at 85 C, on the old
-commit and on 6b1f6c3 (the deck of e391f87 differs only in a comment).
-Both figures are listed as printed.
+commit and on 6b1f6c3 (the deck of e391f87 differs only in a comment), and
+once more at fast_hot with the old and new runs side by side. Both figures
+are listed as printed.
 
 .. list-table::
    :header-rows: 1
@@ -749,14 +752,30 @@ Both figures are listed as printed.
      - 18726
      - 136.47143
      - 2080.5055 (+0.0001 %)
+   * - build/cm_seq_fast_hot_old_pair
+     - 6a44fdd
+     - fast_hot
+     - 191.9
+     - 21886
+     - 136.47143
+     - 2080.5041
+   * - build/cm_seq_fast_hot_new_pair
+     - e391f87
+     - fast_hot
+     - 168.6
+     - 18726
+     - 136.47143
+     - 2080.5055 (+0.0001 %)
 
 The model bench was run at its three conditions on the old commit, on
 6b1f6c3 (sequencer at 24 pulses and the cut sense amplifier deck) and on
 e391f87 (16 pulses). Each ``signoff sim`` command held exactly one run
 (``--corner tt --at temp=27``, ``--corner fast_hot --at temp=85`` and
-``--corner tt --at temp=85``). The bench prints 33 figures, and every one
-was compared with the old run. The largest change of each run is listed
-below with three of the figures.
+``--corner tt --at temp=85``). The runs named _pair were made last, the old
+and new commits side by side at each condition. The bench prints 33
+figures, and every one was compared with the old run. The largest change of
+each run is listed below with two of the figures. The figures and iteration
+counts of a commit were the same in every repeat.
 
 .. list-table::
    :header-rows: 1
@@ -841,6 +860,54 @@ below with three of the figures.
      - 5.69604
      - 643.111
      - domain_idle_nw, -0.067 %
+   * - build/cm_model_tt_old_pair
+     - 6a44fdd
+     - tt, 27 C
+     - 335.9
+     - 8172
+     - 40.5257
+     - 89.6332
+     -
+   * - build/cm_model_tt_new2_pair
+     - e391f87
+     - tt, 27 C
+     - 284.8
+     - 5497
+     - 40.5136
+     - 89.6599
+     - domain_idle_nw, +0.033 %
+   * - build/cm_model_fast_hot_old_pair
+     - 6a44fdd
+     - fast_hot
+     - 356.1
+     - 8392
+     - 0.956105
+     - 4907.76
+     -
+   * - build/cm_model_fast_hot_new2_pair
+     - e391f87
+     - fast_hot
+     - 309.6
+     - 5622
+     - 0.956105
+     - 4907.76
+     - standby_idle_no_sequencer_nw, +0.0004 %
+   * - build/cm_model_tt85_old_pair
+     - 6a44fdd
+     - tt, 85 C
+     - 318.9
+     - 8071
+     - 5.69265
+     - 643.491
+     -
+   * - build/cm_model_tt85_new2_pair
+     - e391f87
+     - tt, 85 C
+     - 277.9
+     - 5395
+     - 5.69604
+     - 643.111
+     - domain_idle_nw, -0.067 %
 
 Only the model parameter SEQUENCER_VDD differs between the old and new
 parameter files (window1.svh and window2.svh), and the sense amplifier's
@@ -851,12 +918,21 @@ stopped figure went from 291.84 to 291.46 nW. It now sits 2.2 us after the
 stop as in the sequencer's own bench, which reads 291.47 nW, where the old
 model deck sat 2.76 us after it.
 
-With these CPU times the three model runs take 938 s in place of 1400 s, and
-the sequencer's bench 580 s in place of 651 s. With the planted fault's
-model run at tt, the sign-off run should be about 11 core-minutes shorter.
-That estimate has not been checked in a whole sign-off run. A repeat of the
-old and new model runs at tt, 85 C, side by side under the same load, is in
-build/cm_model_tt85_old_pair and build/cm_model_tt85_new2_pair.
+The first runs of the two commits did not meet the same load, so their CPU
+times (464 to 469 s against 308 to 320 s) overstate the gain. Side by side, a model run took 13 to 15 % less CPU time
+(table above). This agrees with the deck times of section 10.1, where the cut
+sense amplifier deck saves 16.5 s (24.1 s in place of 40.6 s, by hand in
+build/cm_exp_senseamp_cut) and the sequencer's deck needs a third fewer
+iterations. By hand at tt, 85 C that deck took 85.9 s at 24 pulses and
+63.4 s at 14 (build/cm_exp_sequencer_24 and build/cm_exp_sequencer_14). The
+sequencer's bench took 12 % less side by side at fast_hot, with 14 % fewer
+iterations. Its first new run at fast_hot (209.8 s) and the repeat (168.6 s)
+took the same iterations, which shows the spread of a single CPU time here.
+
+From the side-by-side runs, a model run saves about 45 s and a run of the
+sequencer's bench about 25 s, so the sign-off run, with its four model runs
+and three sequencer runs, should be about 4 core-minutes shorter. That
+estimate has not been checked in a whole sign-off run.
 
 Not run: the whole sign-off run, the planted fault precharge_clamp_vss, the
 model bench at slow_cold, sf_hot and fs_hot (which it does not run in
