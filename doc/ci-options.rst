@@ -561,7 +561,7 @@ section 2) read back rw, retention and power with 0 errors at every corner and
 the standby bench at its three corners. None of their runs stopped on a time
 step.
 
-10. Cost of the model bench and the sequencer's bench
+11. Cost of the model bench and the sequencer's bench
 =====================================================
 
 The model bench (``python3 -m sawram.modelbench``) runs eight decks one after
@@ -577,7 +577,7 @@ simulations at a load of 20 to 25 on 8 cores, and the CPU time of one
 iteration varied by up to a quarter between runs, so the iteration counts and
 the runs made side by side are the firmer measure of a trim.
 
-10.1 Where the time goes
+11.1 Where the time goes
 ------------------------
 
 The CPU time of each deck of the model bench is listed below. Each deck was
@@ -585,7 +585,7 @@ rerun by hand from the run folder of build/cm_model_tt85_old (tt, 85 C,
 commit 6a44fdd), one at a time with ``rusage all`` added, in
 build/cm_decks_tt85_old. Their sum of 378 s shows each deck's share rather
 than an exact cost, because a whole run of the old commit at this condition
-took 469 s once and 319 s another time (section 10.4).
+took 469 s once and 319 s another time (section 11.4).
 
 .. list-table::
    :header-rows: 1
@@ -628,7 +628,7 @@ Its 80 clock periods run to 800 ns, although the running window ends at
 699 ns, and its 10 ns step limit holds about 420 points through the 4.2 us of
 stopped clock, where the circuit only leaks.
 
-10.2 Trims taken
+11.2 Trims taken
 ----------------
 
 The following changes were made.
@@ -649,7 +649,7 @@ The following changes were made.
   bench, which runs them itself. The two delays that the model reads come
   from the column run, which is unchanged (commit a086880).
 
-10.3 Trims not taken
+11.3 Trims not taken
 --------------------
 
 The control deck's step limit was raised by hand from 10 ps on the deck of
@@ -692,7 +692,7 @@ the bench. The energy and leakage decks were left as they are: the trials of
 section 7 (a 5 ns step, and source stepping to the first operating point)
 moved their figures, and no other setting was tried on them.
 
-10.4 Runs
+11.4 Runs
 ---------
 
 The sequencer's bench was run at its three corners, all at 85 C, on the old
@@ -920,7 +920,7 @@ model deck sat 2.76 us after it.
 
 The first runs of the two commits did not meet the same load, so their CPU
 times (464 to 469 s against 308 to 320 s) overstate the gain. Side by side, a model run took 13 to 15 % less CPU time
-(table above). This agrees with the deck times of section 10.1, where the cut
+(table above). This agrees with the deck times of section 11.1, where the cut
 sense amplifier deck saves 16.5 s (24.1 s in place of 40.6 s, by hand in
 build/cm_exp_senseamp_cut) and the sequencer's deck needs a third fewer
 iterations. By hand at tt, 85 C that deck took 85.9 s at 24 pulses and

@@ -149,4 +149,4 @@ The cost of the sign-off run named in section 2 is listed by bench below, from t
 | planted faults | 57 | 19.5 | 6.8 |
 | by the run folders above | | 408.5 | 32.9 |
 
-The whole run took 399.7 core-minutes of CPU time (398.5 user and 1.3 system, printed by `times` at the end of `make signoff`), and .ci/run took 64.4 minutes of wall time on 8 cores. The run folders add up to a little more than the CPU time, because a folder's file times also hold the time its runs waited. This misses the budget of 300 core-minutes by 99.7 and stands in signoff/pending as ci-budget. The run of 690036c, before the standby bench, the sequencer's kit-cell bench and the model's standby block runs, took 339.1 core-minutes (its last part shared the machine with other simulations). The rise comes from the standby bench (52.1), the sequencer's kit-cell bench (11.3) and the model bench's new block runs, which the planted fault precharge_clamp_vss runs again. Core-minutes over cores plus the longest run gives 133 minutes on 4 cores (399.7 / 4 + 32.9) and 113 minutes on 5, so the run fits CI's 120 minutes on 5 cores and not on 4. The trims of the model bench and the sequencer's bench recorded in doc/ci-options.rst (section 10) should take about 4 core-minutes off the run, an estimate from single runs of those benches that no whole sign-off run has checked yet.
+The whole run took 399.7 core-minutes of CPU time (398.5 user and 1.3 system, printed by `times` at the end of `make signoff`), and .ci/run took 64.4 minutes of wall time on 8 cores. The run folders add up to a little more than the CPU time, because a folder's file times also hold the time its runs waited. This misses the budget of 300 core-minutes by 99.7 and stands in signoff/pending as ci-budget. The run of 690036c, before the standby bench, the sequencer's kit-cell bench and the model's standby block runs, took 339.1 core-minutes (its last part shared the machine with other simulations). The rise comes from the standby bench (52.1), the sequencer's kit-cell bench (11.3) and the model bench's new block runs, which the planted fault precharge_clamp_vss runs again. Core-minutes over cores plus the longest run gives 133 minutes on 4 cores (399.7 / 4 + 32.9) and 113 minutes on 5, so the run fits CI's 120 minutes on 5 cores and not on 4. The trims of the model bench and the sequencer's bench recorded in doc/ci-options.rst (section 11) should take about 4 core-minutes off the run, an estimate from single runs of those benches that no whole sign-off run has checked yet.

@@ -194,7 +194,7 @@ The CPU times of the bench are listed below, from `/usr/bin/time` around the sig
 | `--corner tt` | 859b303 | 2 | 908 s | 97 s and 108 s |
 | `--corner fast_hot` | 859b303 | 2 | 860 s | 120 s and 107 s |
 
-The sequencer's deck now places its stopped windows 2.2 us after the clock's stop, so the model runs it with 16 pulses and reads the same settled leakage as the standalone bench (291.46 against 291.47 nW at tt, 85 C). The model also leaves the sense amplifier's offset search to blk_senseamp. Together these take 13 to 15 % off the CPU time of a model run (319 s against 278 s at tt, 85 C, old and new side by side), with no printed figure moving by more than 0.07 % (doc/ci-options.rst, section 10).
+The sequencer's deck now places its stopped windows 2.2 us after the clock's stop, so the model runs it with 16 pulses and reads the same settled leakage as the standalone bench (291.46 against 291.47 nW at tt, 85 C). The model also leaves the sense amplifier's offset search to blk_senseamp. Together these take 13 to 15 % off the CPU time of a model run (319 s against 278 s at tt, 85 C, old and new side by side), with no printed figure moving by more than 0.07 % (doc/ci-options.rst, section 11).
 
 One run now takes about 440 CPU seconds (7.3 minutes), against about 590 s before, and the three model runs in CI take about 22 CPU minutes, against about 30 before. The periphery deck took 39 s in a run of its own at fast_hot, and the island bench 8 s. Scaled from the 56 pulses that were cut (about 3 s each), the 24 that are left take about 70 s of the sequencer deck. Fewer pulses were not tried.
 

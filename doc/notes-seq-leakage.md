@@ -47,7 +47,7 @@ At tt and 85 C the sequencer with its clock stopped draws about 115 times the ar
 
 ### 4.1 Slow settling of the stopped leakage
 
-The first stopped window ran from 1.0 to 1.7 us, 200 ns after the last falling clock edge. At slow_cold its halves read 30.08 and 29.82 nW, 0.84 % apart, which passed the 1 % check while the power was still falling. A 5 us run at slow_cold read 30.15 nW over the first 200 ns after the stop and 29.43 nW 4 us later. The stopped window was moved to 3 to 5 us, where its halves at slow_cold agree within 0.13 %. It was later moved with the clock's stop to 2.9 to 4.9 us, the same 2.2 us after the last edge (doc/ci-options.rst, section 10).
+The first stopped window ran from 1.0 to 1.7 us, 200 ns after the last falling clock edge. At slow_cold its halves read 30.08 and 29.82 nW, 0.84 % apart, which passed the 1 % check while the power was still falling. A 5 us run at slow_cold read 30.15 nW over the first 200 ns after the stop and 29.43 nW 4 us later. The stopped window was moved to 3 to 5 us, where its halves at slow_cold agree within 0.13 %. It was later moved with the clock's stop to 2.9 to 4.9 us, the same 2.2 us after the last edge (doc/ci-options.rst, section 11).
 
 ### 4.2 Comparison read as a redirect
 
