@@ -21,9 +21,22 @@ WIDTH, HEIGHT, DPI = 7.0, 4.0, 100
 FOOTNOTE = dict(fontsize=6, color="0.35")
 TITLE = re.compile(r"(?im)^Circuit:\s*\*\s*run at (\w+),\s*([-+\d.]+)\s*v,\s*([-+\d.]+)\s*c\b")
 
-LOGIC = [("v(clk)", "CLK"), ("v(ret)", "RET"), ("v(ready)", "READY"), ("v(s1)", "S1 (PS1)"), ("v(s2)", "S2 (PS2)"),
-         ("v(qo0)", "Q0")]
+# S1 and S2 twice, as the sequencer drives them and as the island holds them
+LOGIC = [("v(clk)",      "CLK"),
+         ("v(ret)",      "RET"),
+         ("v(vdd_ok)",   "VDD_OK"),
+         ("v(rst_n)",    "RST_N"),
+         ("v(vdd)",      "VDD"),
+         ("v(ready)",    "READY"),
+         ("v(ret_ack)",  "RET_ACK"),
+         ("v(s1)",       "S1 (seq)"),
+         ("v(xdut.s1i)", "S1 (isl.)"),
+         ("v(s2)",       "S2 (seq)"),
+         ("v(xdut.s2i)", "S2 (isl.)"),
+         ("v(qo0)",      "Q0")]
+ISLAND = ("v(xdut.s1i)", "v(xdut.s2i)")
 PITCH = 1.4
+SEQUENCE_HEIGHT = 5.6
 RAILS = [("v(vddl)",      "VDDL", "tab:orange", ":"),
          ("v(vssh)",      "VSSH", "tab:purple", ":"),
          ("v(xdut.vfb)",  "V_FB", "tab:green",  "-"),
@@ -137,29 +150,40 @@ def sequence_data(root):
     expected = bench(root, "retention.json")
     (wake_ns,) = printed(run_folder / "post.log", "t_wake_ns")
     found = waves(run_folder, [name for name, _ in LOGIC] + [name for name, *_ in RAILS])
-    period = expected["period_ns"] * 1e-9
+    period = expected["period_ns"]
 
-    # entry from the edge that takes ret until a few cycles after PS2 closes
+    # entry from the edge that takes ret until a few cycles after PS2 closes and RET_ACK rises
     entry = expected["entry_edge_ns"] * 1e-9
     closed = found.crossing("v(s2)", vdd / 2, entry, rising=True)
     if closed is None:
         raise PlotError("S2 never rises after the entry edge")
-    entry_window = (entry - 1.5 * period, closed + 4 * period)
+    acknowledged = found.crossing("v(ret_ack)", vdd / 2, entry, rising=True)
+    if acknowledged is None:
+        raise PlotError("RET_ACK never rises after the entry edge")
+    entry_window = (expected["entry_edge_ns"] - 1.5 * period, max(closed, acknowledged) * 1e9 + 4 * period)
+
+    # hold from VDD_OK's fall to its return, the domain reset and VDD off inside it
+    off_window = (expected["ok_low_ns"] - 2 * period, expected["ok_high_ns"] + 2 * period)
+    off = (expected["vdd_fall_ns"], expected["vdd_up_ns"])
+    if not off_window[0] < off[0] < off[1] < off_window[1]:
+        raise PlotError(f"VDD's fall and return ({off[0]:g} to {off[1]:g} ns) lie outside VDD_OK's low time")
 
     # wake from the edge that takes ret low until just after the first read
-    request = rising_edge(found, vdd, expected["first_edge_ns"] + expected["wake_cycle"] * expected["period_ns"])
+    request = rising_edge(found, vdd, expected["first_edge_ns"] + expected["wake_cycle"] * period) * 1e9
     first_read = read_at(expected, expected["first_read_cycle"])
-    wake_window = (request - 1.5 * period, first_read["edge_ns"] * 1e-9 + 1.5 * period)
+    wake_window = (request - 1.5 * period, first_read["edge_ns"] + 1.5 * period)
 
     panels = []
-    for start, end in (entry_window, wake_window):
-        panels.append({"logic": [window(found, name, start, end) for name, _ in LOGIC],
-                       "rails": [window(found, name, start, end) for name, *_ in RAILS]})
+    for start, end in (entry_window, off_window, wake_window):
+        panels.append({"start": start, "end": end,
+                       "logic": [window(found, name, start * 1e-9, end * 1e-9) for name, _ in LOGIC],
+                       "rails": [window(found, name, start * 1e-9, end * 1e-9) for name, *_ in RAILS]})
     return {
         "vdd": vdd,
         "corner": described("tt", process, vdd, temp),
         "panels": panels,
-        "request_ns": request * 1e9,
+        "vdd_off_ns": off,
+        "request_ns": request,
         "wake_ns": wake_ns,
     }
 
@@ -234,19 +258,23 @@ def draw_access(plt, data, label):
 
 
 def draw_sequence(plt, data, label):
-    vdd = data["vdd"]
-    figure, axes = plt.subplots(2, 2, figsize=(WIDTH, HEIGHT), sharey="row",
-                                gridspec_kw=dict(height_ratios=(3, 2), hspace=0.08, wspace=0.06))
-    for column, (panel, title) in enumerate(zip(data["panels"], ("Entry", "Wake"))):
+    vdd, rows = data["vdd"], len(LOGIC)
+    figure, axes = plt.subplots(2, 3, figsize=(WIDTH, SEQUENCE_HEIGHT), sharey="row",
+                                gridspec_kw=dict(height_ratios=(3, 1), width_ratios=(4, 5, 3), hspace=0.06,
+                                                 wspace=0.06))
+    titles = ("Entry", "VDD off, sequencer reset", "Wake")
+    for column, (panel, title) in enumerate(zip(data["panels"], titles)):
         logic, rails = axes[0][column], axes[1][column]
 
-        # one trace a signal, each scaled from 0 to VDD
-        for row, ((times, values), (_, name)) in enumerate(zip(panel["logic"], LOGIC)):
-            base = (len(LOGIC) - 1 - row) * PITCH
-            logic.plot(times, [base + value / vdd for value in values], color="black", linewidth=0.8)
-        logic.set_yticks([(len(LOGIC) - 1 - row) * PITCH + 0.5 for row in range(len(LOGIC))])
-        logic.set_yticklabels([name for _, name in LOGIC], fontsize=7)
-        logic.set_ylim(-0.3, len(LOGIC) * PITCH + 0.6)
+        # one trace a signal, each scaled from 0 to VDD, on a shaded band every other row
+        for row, ((times, values), (name, _)) in enumerate(zip(panel["logic"], LOGIC)):
+            base = (rows - 1 - row) * PITCH
+            if row % 2:
+                logic.axhspan(base - 0.2, base + PITCH - 0.2, color="0.95", linewidth=0, zorder=0)
+            color = "tab:blue" if name in ISLAND else "black"
+            logic.plot(times, [base + value / vdd for value in values], color=color,
+                       linewidth=0.5 if name == "v(clk)" else 0.8)
+        logic.set_ylim(-0.3, rows * PITCH + 1.0)
         logic.set_title(title, fontsize=9)
         logic.tick_params(labelbottom=False, labelsize=7)
 
@@ -256,24 +284,34 @@ def draw_sequence(plt, data, label):
         rails.set_xlabel("time (ns)", fontsize=8)
         rails.tick_params(labelsize=7)
         for axis in (logic, rails):
-            axis.set_xlim(times[0], times[-1])
+            axis.set_xlim(panel["start"], panel["end"])
             axis.grid(axis="x", color="0.9", linewidth=0.5)
 
+    logic = axes[0][0]
+    logic.set_yticks([(rows - 1 - row) * PITCH + 0.5 for row in range(rows)])
+    logic.set_yticklabels([name for _, name in LOGIC], fontsize=7)
+    for tick, (name, _) in zip(logic.get_yticklabels(), LOGIC):
+        tick.set_color("tab:blue" if name in ISLAND else "black")
+
+    # VDD from the start of its fall to the end of its return
+    for axis in (axes[0][1], axes[1][1]):
+        axis.axvspan(*data["vdd_off_ns"], color="0.92", linewidth=0, zorder=0)
+
     # wake time from the edge that takes ret low
-    logic = axes[0][1]
+    logic = axes[0][2]
     request, wake = data["request_ns"], data["wake_ns"]
-    top = len(LOGIC) * PITCH - 0.1
+    top = rows * PITCH - 0.1
     logic.annotate("", xy=(request + wake, top), xytext=(request, top),
                    arrowprops=dict(arrowstyle="<->", color="tab:red", linewidth=0.8))
-    logic.text(request + wake / 2, top + 0.05, f"t_wake = {wake:.4g} ns", ha="center", va="bottom", fontsize=7,
+    logic.text(request + wake / 2, top + 0.15, f"t_wake = {wake:.4g} ns", ha="center", va="bottom", fontsize=7,
                color="tab:red")
     for time in (request, request + wake):
         logic.axvline(time, color="tab:red", linestyle="--", linewidth=0.6)
 
     axes[0][0].set_ylabel("logic (0 to VDD)", fontsize=8)
     axes[1][0].set_ylabel("voltage (V)", fontsize=8)
-    axes[1][1].legend(loc="center right", fontsize=6, frameon=True, framealpha=0.9, ncol=1)
-    figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.15)
+    axes[1][1].legend(loc="upper center", fontsize=6, frameon=False, ncol=5, handlelength=1.6, columnspacing=1.0)
+    figure.subplots_adjust(left=0.11, right=0.985, top=0.95, bottom=0.1)
     footnote(figure, label, data["corner"])
     return figure
 

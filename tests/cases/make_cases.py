@@ -5,6 +5,7 @@
 # Every case has one rising clock edge crossing half supply at 10.05 ns and a
 # falling one at 15.05 ns. Outputs ramp over 0.2 ns, so each crosses half
 # supply at the middle of its ramp.
+import json
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -66,6 +67,63 @@ def retention_case():
     for time in times:
         lines.append(f"{time * 1e-9:.9e} " + " ".join(f"{level(points, time):.6f}" for points in waves.values()))
     (HERE / "readback_retention.txt").write_text("\n".join(lines) + "\n")
+
+
+def step(points, time, value, ramp=0.4):
+    """points with a ramp from its last value to value starting at time; a logic step crosses half supply at its
+    middle."""
+    points += [(time, points[-1][1]), (time + ramp, value)]
+    return points
+
+
+def plots_retention_case():
+    """The retention bench of the plot tests, with VDD off in the hold, in time order (ns, half supply):
+    RET 21.2 up, READY 35.2 down, S1 145.2 and its island copy 145.7 down, S2 155.2 and 155.7 up, RET_ACK 160.2
+    up; VDD_OK 240.2 down, RST_N 250.2 down and the sequencer's S2 250.7 down, VDD 270 down and 350 up, RST_N
+    380.2 up, S2 405.2 up three falling edges later, VDD_OK 420.2 up; RET 491.2 down, wake edge 500.05, S2 505.2
+    and 505.7 down, RET_ACK 506.2 down, S1 515.2 and 515.7 up, READY 545.2 up, Q0 550.5 down and Q15 last at
+    552.0, so t_wake is 51.95 ns. In the hold VDDL is 0.65 V, VSSH 0.35, V_FB 0.63, VDDV 0.655 and VSSV 0.345."""
+    clock = [(0, 0)]
+    for cycle in range(58):
+        rise = 10.0 + 10.0 * cycle
+        clock += [(rise, 0), (rise + 0.1, VDD), (rise + 5.0, VDD), (rise + 5.1, 0)]
+    waves = {"v(clk)": clock + [(590, 0)]}
+    for bit in range(16):
+        before, after = (0x5555 >> bit & 1) * VDD, (0xAAAA >> bit & 1) * VDD
+        waves[f"v(qo{bit})"] = step([(0, before)], 550.4 + 0.1 * bit, after, ramp=0.2)
+    waves |= {
+        "v(ret)":       step(step([(0, 0)], 21.0, VDD), 491.0, 0),
+        "v(s1)":        step(step([(0, VDD)], 145.0, 0), 515.0, VDD),
+        "v(s2)":        step(step(step(step([(0, 0)], 155.0, VDD), 250.5, 0), 405.0, VDD), 505.0, 0),
+        "v(xdut.s1i)":  step(step([(0, VDD)], 145.5, 0), 515.5, VDD),
+        "v(xdut.s2i)":  step(step([(0, 0)], 155.5, VDD), 505.5, 0),
+        "v(ready)":     step(step([(0, VDD)], 35.0, 0), 545.0, VDD),
+        "v(vddl)":      [(0, 0.65)],
+        "v(vssh)":      [(0, 0.35)],
+        "v(xdut.vfb)":  step(step([(0, 0)], 45.0, 0.63, ramp=10), 525.0, 0, ramp=10),
+        "v(xdut.vddv)": step(step([(0, VDD)], 145.0, 0.655, ramp=20), 515.0, VDD, ramp=5),
+        "v(xdut.vssv)": step(step([(0, 0)], 155.0, 0.345, ramp=15), 505.0, 0, ramp=5),
+        "v(vdd)":       step(step([(0, VDD)], 260.0, 0, ramp=20), 340.0, VDD, ramp=20),
+        "v(vdd_ok)":    step(step([(0, VDD)], 240.0, 0), 420.0, VDD),
+        "v(ret_ack)":   step(step([(0, 0)], 160.0, VDD), 506.0, 0),
+        "v(rst_n)":     step(step(step([(0, 0)], 5.0, VDD), 250.0, 0), 380.0, VDD),
+    }
+    times = sorted({0.0, 590.0} | {time for points in waves.values() for time, _ in points})
+    lines = ["time " + " ".join(waves)]
+    for time in times:
+        lines.append(f"{time * 1e-9:.9e} " + " ".join(f"{level(points, time):.6f}" for points in waves.values()))
+    (HERE / "plots_retention_waves.txt").write_text("\n".join(lines) + "\n")
+
+    expected = {"period_ns": 10.0, "first_edge_ns": 10.0, "strobe_ns": 9.0,
+                "reads": [{"cycle": 1, "edge_ns": 20.0, "address": 14, "word": 0x5555},
+                          {"cycle": 54, "edge_ns": 550.0, "address": 15, "word": 0xAAAA}],
+                "entry_edge_ns": 30.0, "bounce_from_ns": 195.0, "bounce_to_ns": 495.0, "wake_cycle": 49,
+                "first_read_cycle": 54, "hold_ns": 300.0, "settle_ns": 40.0, "ok_low_ns": 240.0, "reset_ns": 250.0,
+                "vdd_fall_ns": 260.0, "vdd_off_ns": 280.0, "vdd_rise_ns": 340.0, "vdd_up_ns": 360.0,
+                "release_ns": 380.0, "ok_high_ns": 420.0, "bounce_period_ns": 20.0}
+    (HERE / "plots_retention.json").write_text(json.dumps(expected, indent=1) + "\n")
+    (HERE / "plots_retention_post.log").write_text("errors = 0\nhold_ns = 300\nfirst_read_untoggled = 0\n"
+                                                   "t_wake_ns = 51.95\n")
 
 
 # block currents of the model bench (A), idle and retention of each probe;
@@ -145,6 +203,7 @@ def standby_case(name, step):
 
 if __name__ == "__main__":
     retention_case()
+    plots_retention_case()
     domain_off_case()
     model_blocks_case()
     standby_case("standby_windows", step=False)
