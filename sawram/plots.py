@@ -163,7 +163,7 @@ def sequence_data(root):
     entry_window = (expected["entry_edge_ns"] - 1.5 * period, max(closed, acknowledged) * 1e9 + 4 * period)
 
     # hold from VDD_OK's fall to its return, the domain reset and VDD off inside it
-    off_window = (expected["ok_low_ns"] - 2 * period, expected["ok_high_ns"] + 2 * period)
+    off_window = (expected["ok_low_ns"] - 3 * period, expected["ok_high_ns"] + 3 * period)
     off = (expected["vdd_fall_ns"], expected["vdd_up_ns"])
     if not off_window[0] < off[0] < off[1] < off_window[1]:
         raise PlotError(f"VDD's fall and return ({off[0]:g} to {off[1]:g} ns) lie outside VDD_OK's low time")
@@ -260,7 +260,7 @@ def draw_access(plt, data, label):
 def draw_sequence(plt, data, label):
     vdd, rows = data["vdd"], len(LOGIC)
     figure, axes = plt.subplots(2, 3, figsize=(WIDTH, SEQUENCE_HEIGHT), sharey="row",
-                                gridspec_kw=dict(height_ratios=(3, 1), width_ratios=(4, 5, 3), hspace=0.06,
+                                gridspec_kw=dict(height_ratios=(3, 1), width_ratios=(4, 6, 3), hspace=0.06,
                                                  wspace=0.06))
     titles = ("Entry", "VDD off, sequencer reset", "Wake")
     for column, (panel, title) in enumerate(zip(data["panels"], titles)):

@@ -108,7 +108,7 @@ def test_the_mode_sequence_has_its_known_answers(tmp_path):
     assert data["vdd_off_ns"] == (260.0, 360.0)
 
     windows = [time for panel in data["panels"] for time in (panel["start"], panel["end"])]
-    assert windows == pytest.approx([15.0, 200.2, 220.0, 440.0, 485.05, 565.0], abs=1e-6)
+    assert windows == pytest.approx([15.0, 200.2, 210.0, 450.0, 485.05, 565.0], abs=1e-6)
 
     names = [name for _, name in plots.LOGIC]
     for column, panel in enumerate(data["panels"]):
@@ -118,7 +118,7 @@ def test_the_mode_sequence_has_its_known_answers(tmp_path):
             assert times[0] >= panel["start"] and times[-1] <= panel["end"]
             assert crossings(times, values, vdd / 2) == pytest.approx(expected[column], abs=1e-3), (name, column)
             assert values[0] / vdd == pytest.approx(STARTS[name][column], abs=1e-3), (name, column)
-        assert len(crossings(*traces["CLK"], vdd / 2, rising=True)) == (19, 22, 8)[column]
+        assert len(crossings(*traces["CLK"], vdd / 2, rising=True)) == (19, 24, 8)[column]
 
     held = data["panels"][1]
     for (times, values), (_, name, *_) in zip(held["rails"], plots.RAILS):
