@@ -183,17 +183,20 @@ def test_a_short_row_in_the_retention_waves_fails(tmp_path, capsys):
     assert pictures(out) == []
 
 
-@pytest.mark.parametrize("garble", ["truncated", "no ok_high_ns"])
-def test_a_broken_retention_json_fails(tmp_path, capsys, garble):
+@pytest.mark.parametrize("old, new, message", [
+    (None,               None,               "retention.json"),
+    ('"ok_high_ns"',     '"ok_high"',        "ok_high_ns"),
+    ('"vdd_up_ns": 360', '"vdd_up_ns": 470', "outside VDD_OK's low time"),
+])
+def test_a_broken_retention_json_fails(tmp_path, capsys, old, new, message):
     root = fake_run(tmp_path / "run")
     path = root / "bench" / "retention.json"
-    if garble == "truncated":
-        path.write_text(path.read_text()[:200])
-    else:
-        path.write_text(path.read_text().replace('"ok_high_ns"', '"ok_high"'))
+    text = path.read_text()
+    assert old is None or old in text
+    path.write_text(text[:200] if old is None else text.replace(old, new))
     out = tmp_path / "doc"
     assert draw(root, out) == 2
-    assert ("retention.json" if garble == "truncated" else "ok_high_ns") in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert pictures(out) == []
 
 
