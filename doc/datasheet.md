@@ -6,7 +6,7 @@
 
 SAWRAM is a 256-bit synchronous SRAM macro for power-gated scratchpads. It reads and writes at 1.2 V with a 100 MHz clock. When its domain gates off, the array is moved from the full supply to a lowered supply VDDL (0.65 V) and a raised ground VSSH (0.35 V), and every cell is switched into a Schmitt trigger, so that all 256 bits are kept at a cell voltage of 0.30 V. The cell is the dual-mode 10T Schmitt-trigger cell of "Ultralow-Voltage Retention SRAM With a Power Gating Cell Architecture Using Header and Footer Power-Switches" (Section III). Four power switches PS1 to PS4 move the array's virtual rails VDDV and VSSV, and a CTRL driver moves the feedback bias V_FB. A mode sequencer (rtl/sawram_seq.sv) orders entry and wake.
 
-The main figures are listed below. Each comes from the sign-off run of commit ede0cb4 (README, section 2).
+The main figures are listed below. Each comes from the sign-off run of commit 2081615 on 2026-12-25 (README, section 2).
 
 | figure | value | condition |
 |--------|-------|-----------|
@@ -187,7 +187,7 @@ No feedback amplifier and no self-biased block exists in SAWRAM, so no stability
 
 ## 6. Characteristics
 
-Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value in the table below comes from the sign-off run of commit ede0cb4 on 2026-12-24 (`make check`, run by .ci/run on a clean clone with an empty HOME).
+Every locked row of the specification is listed below with its limit, its worst value, the corner of that value and its source. The source is "extracted" where the drawn tile, switches and CTRL driver are simulated from their extracted netlists (capacitance only) with the periphery as schematic, "schematic" where one schematic cell is used, and "model" for the real-number model. Every value in the table below comes from the sign-off run of commit 2081615 on 2026-12-25 (`make check`, run by .ci/run on a clean clone with an empty HOME).
 
 | row | figure | limit | value | corner | source |
 |-----|--------|-------|-------|--------|--------|
@@ -214,7 +214,7 @@ Every locked row of the specification is listed below with its limit, its worst 
 | goal hold_m4s_fs_hot | mean - 4 sigma | at least 20 mV | 57.0 mV | fs_hot | schematic cell, extracted switches |
 | leakage_ratio | leakage.ratio_pct at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted |
 | leakage_ratio_fast (stretch) | leakage.ratio_pct at 85 C | at most 3 % | 2.21 % | fast_hot | extracted |
-| model_leakage | model.leak_err_pct | at most 15 % | 0.0003 % | tt | model |
+| model_leakage | model.leak_err_pct | at most 15 % | 0.0004 % | tt | model |
 | break_even_fast (stretch) | model.bet_us | at most 20 us | 4.46 us | fast_hot | model |
 | sequencer_bench | seq_tb.failures | at most 0 | 0 | no corner | logic |
 | sequencer_reset | seq_tb.unknown_outputs | at most 0 | 0 | no corner | logic |
@@ -264,10 +264,10 @@ The project's own rows on retention with VDD off are listed below. The rail and 
 
 | row | bar | value | corner |
 |-----|-----|-------|--------|
-| vdd_off_vddv: VDDV - VDDL, largest move while VDD falls, is off and returns | at most 10 mV | 3.12 mV | sf_hot |
-| vdd_off_vssv: VSSV - VSSH, the same | at most 10 mV | 2.07 mV | fs_hot |
-| vdd_off_vfb: V_FB - VDDL, the same | at most 10 mV | 2.60 mV | fs_hot |
-| vdd_off_wordline: highest wordline | at most 100 mV | 0.54 mV | sf_hot |
+| vdd_off_vddv: VDDV - VDDL, largest move while VDD falls, is off and returns | at most 10 mV | 3.23 mV | sf_hot |
+| vdd_off_vssv: VSSV - VSSH, the same | at most 10 mV | 2.22 mV | sf_hot |
+| vdd_off_vfb: V_FB - VDDL, the same | at most 10 mV | 2.73 mV | fs_hot |
+| vdd_off_wordline: highest wordline | at most 100 mV | 0.53 mV | sf_hot |
 | island_share_tt: island over the array's retention power | at most 0.5 | 0.79 / 2.54 nW = 0.31 | tt |
 | island_share_fast_hot: the same | at most 0.5 | 3.36 / 16.82 nW = 0.20 | fast_hot |
 | deadrail_share: bitline current into the dead rail over the array's retention current | at most 0.1 | at most 0.0024 (tt 0.0074 / 3.04 nA) | tt |
@@ -275,42 +275,42 @@ The project's own rows on retention with VDD off are listed below. The rail and 
 
 ## 7. Standby power
 
-Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The standby bench simulates the array, switches and CTRL driver from their extracted netlists and the periphery and island from their schematics. The sequencer's bench simulates the flow's netlist in the kit's cells without wiring parasitics. The table below gives it by supply, from the sign-off run of commit ede0cb4, which repeated the standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba with the same figures. A negative figure is a supply that sinks, and it is not counted in the total.
+Standby power is the power that every supply delivers into the whole macro, periphery, sequencer and island included, with CE low and the clock stopped: in idle with VDD on, and in retention with VDD off. It was measured by the standby bench on the whole macro at 85 C, with VDD ramped down and back over 10 us each way, and the sequencer's own power by its kit-cell bench (doc/notes-standby.md, doc/notes-seq-leakage.md). The standby bench simulates the array, switches and CTRL driver from their extracted netlists and the periphery and island from their schematics. The sequencer's bench simulates the flow's netlist in the kit's cells without wiring parasitics. The table below gives it by supply, from the sign-off run of commit 2081615 on 2026-12-25. The standby runs of commit bc18b65 (doc/notes-standby.md) and the sequencer's runs of commit c25d4ba gave the same table but for the last digit of a few figures. A negative figure is a supply that sinks, and it is not counted in the total.
 
 | mode | supply | tt (nW) | slow_cold (nW) | fast_hot (nW) |
 |------|--------|---------|----------------|---------------|
 | idle, clock stopped | VDD, periphery | 322.6 | 28.97 | 2466.9 |
-| | VDD, sequencer | 291.5 | 29.46 | 2080.5 |
-| | VDDA | 28.63 | 3.101 | 355.5 |
-| | VDDAO | 7.703 | 0.678 | 62.72 |
+| | VDD, sequencer | 291.5 | 29.47 | 2080.5 |
+| | VDDA | 28.63 | 3.103 | 355.5 |
+| | VDDAO | 7.702 | 0.678 | 62.72 |
 | | VDDL | -0.458 | -0.050 | -4.158 |
 | | VSSH | 0.133 | 0.013 | 0.603 |
-| | total | 650.6 | 62.22 | 4966.2 |
+| | total | 650.6 | 62.23 | 4966.2 |
 | retention, VDD off | VDDA | 1.233 | 0.780 | 2.155 |
 | | VDDAO, island | 0.979 | 0.305 | 4.785 |
 | | VDDL | 1.305 | -0.189 | 14.66 |
-| | VSSH | 0.757 | -0.048 | 0.579 |
+| | VSSH | 0.757 | -0.047 | 0.579 |
 | | total | 4.273 | 1.085 | 22.18 |
 | retention over idle | | 0.66 % | 1.74 % | 0.45 % |
 
 The ratio of retention over idle must be at most 3 % at each corner (standby_ratio). The sequencer is co-simulated as RTL in the whole-macro benches, so its stopped-clock leakage is taken from its own bench of the flow's netlist in the kit's cells at the same corner and added to idle. Without it the ratio would be 1.19, 3.31 and 0.77 %. The island takes 23, 28 and 22 % of the retention power at the three corners.
 
-With the clock running at 100 MHz and CE low, the macro's clock path (clock gate and control) and the sequencer draw the power listed below (uW, the same runs). In retention the clock runs with VDD on, so that figure applies while VDD stays up.
+With the clock running at 100 MHz and CE low, the macro's clock path (clock gate and control) and the sequencer draw the power listed below (uW, the same runs). In retention the clock runs with VDD on, so that figure applies while VDD stays up. The macro's clocked figures differ by up to 3.4 % from those of the sign-off run of commit ede0cb4, whose standby deck ran at a relative tolerance of 2e-3, while the stopped figures above moved at most in their last digit.
 
 | mode | part | tt | slow_cold | fast_hot |
 |------|------|----|-----------|----------|
-| idle, clock running | macro without the sequencer | 1.787 | 1.151 | 4.785 |
-| retention with VDD on, clock running | macro without the sequencer | 1.710 | 1.152 | 3.954 |
+| idle, clock running | macro without the sequencer | 1.845 | 1.182 | 4.760 |
+| retention with VDD on, clock running | macro without the sequencer | 1.769 | 1.182 | 3.928 |
 | either, clock running | sequencer | 105.8 | 82.3 | 136.5 |
 
 The clock must therefore stop in retention for the standby figure to hold: with the clock running and VDD on, the sequencer alone draws 25,000 times the retention power at tt.
 
-Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (model bench on commit 859b303, doc/notes-model.md section 6, repeated with the same figures by the sign-off run of ede0cb4). The model's standby ratio at tt, 85 C is 0.635 %, against 0.657 % from the standby bench and the sequencer's bench, which puts the model at 0.97 of the benches against a bar of 0.85 to 1.15 (model_standby_tt).
+Break-even time on the whole macro is the energy of one entry, one wake and VDD's recharge of the domain's part of the macro at its return, over the whole macro's standby saving, idle less retention. VDD's recharge is 1.24 to 1.35 pJ, against 2.34 to 3.32 pJ of entry and wake, from a 100 ns ramp in the periphery's own deck. The model composes both from block runs, and gives the times below beside the array's own break-even (the model bench of doc/notes-model.md, section 6, in the sign-off run of commit 2081615 on 2026-12-25). The model's standby ratio at tt, 85 C is 0.636 %, against 0.657 % from the standby bench and the sequencer's bench, which puts the model at 0.97 of the benches against a bar of 0.85 to 1.15 (model_standby_tt).
 
 | corner | array (us) | whole macro (us) |
 |--------|------------|------------------|
-| tt, 27 C | 284.8 | 40.53 |
-| tt, 85 C | 38.07 | 5.693 |
+| tt, 27 C | 284.8 | 40.51 |
+| tt, 85 C | 38.07 | 5.696 |
 | fast_hot | 4.463 | 0.956 |
 
 The whole macro's break-even time must be at most 20 us at fast_hot (break_even_macro_fast). At tt the figure is printed, with no bar.
@@ -322,7 +322,7 @@ The standby bench's rows on the 10 us ramps are listed below by corner. The rail
 | row | bar | tt | slow_cold | fast_hot |
 |-----|-----|----|-----------|----------|
 | standby_readback: wrong bits after the slow ramps | 0 | 0 | 0 | 0 |
-| standby_vddv, standby_vssv, standby_vfb: largest move | at most 10 mV each | 1.45, 0.57, 0.12 mV | 3.72, 1.83, 0.74 mV | 0.06, 0.04, 0.01 mV |
+| standby_vddv, standby_vssv, standby_vfb: largest move | at most 10 mV each | 1.45, 0.57, 0.12 mV | 3.71, 1.82, 0.74 mV | 0.06, 0.04, 0.01 mV |
 | standby_wordline: highest wordline | at most 100 mV | 0.001 mV | 0.001 mV | 0.004 mV |
 
 ## 8. Waveforms

@@ -52,4 +52,4 @@ The island bench also prints the current that the write drivers' pull-downs take
 
 ### 3.5 The first read after VDD was off did not toggle every bit
 
-The sign-off run of commit e34ae9e failed retention and wake at fast_hot with 8 errors. Every bit was right at its strobe, but the read-back times the first read after wake only when every output toggles, so that a read that never fired cannot pass. Q's latches sit on VDD and came back from 0 V holding no known word, and 8 of them held the new word already. For that one read after VDD was off, the read-back now leaves the held bits out of the time and needs at least one bit to toggle, while each read's value is still judged at its strobe. Read again, the run's waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns. The sign-off runs of commits 690036c and ede0cb4 gave the same, 0 errors and 51.53 to 52.72 ns at every corner.
+The sign-off run of commit e34ae9e failed retention and wake at fast_hot with 8 errors. Every bit was right at its strobe, but the read-back times the first read after wake only when every output toggles, so that a read that never fired cannot pass. Q's latches sit on VDD and came back from 0 V holding no known word, and 8 of them held the new word already. For that one read after VDD was off, the read-back now leaves the held bits out of the time and needs at least one bit to toggle, while each read's value is still judged at its strobe. Read again, the run's waveforms give 0 errors at every corner and wake times of 51.53 to 52.72 ns. The sign-off runs of commits 690036c and ede0cb4 gave the same, 0 errors and 51.53 to 52.72 ns at every corner. The sign-off run of commit 2081615 on 2026-12-25, with the long decks at a relative tolerance of 1e-3, gave 0 errors and 51.51 to 52.72 ns.
