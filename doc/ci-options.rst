@@ -17,15 +17,21 @@ time is won from the simulator's options, which are set as follows.
    * - ``klu``
      - [spice] of signoff/sawram.toml, so every bench
      - KLU in place of Sparse 1.3 as the linear solver
-   * - ``xtrtol=7 reltol=2e-3``, maximum step 2 ns
-     - rw and retention decks, written by sawram/patterns.py
+   * - ``xtrtol=7``, maximum step 2 ns, time points through every sense
+       window
+     - rw, retention and power decks, written by sawram/patterns.py
      - ngspice's usual truncation-error tolerance of 7 in place of the 1 that
        it forces when XSPICE devices (the sequencer's bridges and d_cosim)
-       are present, a relative tolerance of 2e-3 in place of 1e-3, and a
-       2 ns step limit in place of 0.5 ns (section 4)
-   * - ``xtrtol=7``
-     - power deck
-     - as above, with the default relative tolerance and a 0.5 ns step limit
+       are present, with the default relative tolerance of 1e-3, and a 2 ns
+       step limit in place of 0.5 ns (sections 4, 9 and 10)
+   * - the same, maximum step 50 ns, a breakpoint every 2 ns while the clock
+       runs
+     - standby deck
+     - as above; the quiet spans take long steps (doc/notes-standby.md)
+
+These settings were chosen on the robustness set of section 10, on which
+every stimulus ran through at every corner. The relative tolerance of 2e-3
+used before stopped on one of them.
 
 The access deck keeps trtol 1, the default relative tolerance and a 0.5 ns step
 limit, because xtrtol=7 moved the access time by 2.1 to 2.6 % (sections 2
@@ -560,6 +566,216 @@ section 3.5). The sign-off runs of commits 690036c and ede0cb4 (README,
 section 2) read back rw, retention and power with 0 errors at every corner and
 the standby bench at its three corners. None of their runs stopped on a time
 step.
+
+10. Robustness set of the long decks
+====================================
+
+Whether a whole-macro run stops on a time step depends on its whole step
+sequence (section 9.1), so settings proven on the sign-off stimuli alone say
+little about the next stimulus. The long decks' settings are therefore chosen
+on a set of the project's own stimuli that the sign-off run never simulates.
+``make robust`` writes and runs them; it takes about 1,000 core-minutes and is
+not part of CI. Each stimulus below is written by sawram/patterns.py from a
+fixed seed, with the same writer, read-back and timing rules as the sign-off
+decks, into bench/robust/, and each has a twin that differs only in its
+option line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - Seed
+     - Kind
+     - Corners
+   * - rw_random
+     - 1801
+     - every word written with random data, then 72 random operations
+       (reads, writes and idle cycles at random addresses, 44 reads in all),
+       101 cycles
+     - all five
+   * - retention_random
+     - 1802
+     - the retention deck's sequence (1 us of bounce with VDD off for
+       460 ns, wake, 17 reads) on random words
+     - all five
+   * - standby_random
+     - 1803
+     - the standby deck's sequence (stopped and clocked windows, 10 us ramps
+       of VDD, wake, 16 reads) on random words
+     - tt, slow_cold and fast_hot, 85 C
+
+Three settings were run. "Sign-off" is the setting of section 1
+(``xtrtol=7``, relative tolerance 1e-3). "Before" is the setting that the
+sign-off runs of e34ae9e to ede0cb4 used (``xtrtol=7 reltol=2e-3``).
+"Default" has no option line, so ngspice cuts trtol to 1 for the XSPICE
+devices and keeps reltol 1e-3. All three keep the decks' step limits and
+time points through the sense windows.
+
+10.1 Runs
+---------
+
+The runs below were made on 2026-12-25 on commit 6a44fdd, the sign-off and
+default ones with ``signoff sim signoff/robust.toml`` (run folders under
+build/robust/), the "before" one by hand with ngspice on a copy of the
+retention_random deck with only its option line changed (/tmp/runs/c0_ret_sf),
+one thread a run. Between 13 and 26 simulations shared the 8 cores, so the
+elapsed times show the size of a run rather than its cost; the Newton
+iterations and time points (accepted, with rejected ones in parentheses) do
+not depend on the load. A run passes when it reaches its end and its
+read-back finds 0 wrong bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus, corner
+     - Setting
+     - Result
+     - Iterations
+     - Time points
+     - Elapsed (s)
+   * - rw_random, tt
+     - sign-off
+     - 0 errors
+     - 64378
+     - 13423 (2327)
+     - 2721
+   * - rw_random, slow_cold
+     - sign-off
+     - 0 errors
+     - 66787
+     - 13168 (2232)
+     - 2800
+   * - rw_random, fast_hot
+     - sign-off
+     - 0 errors
+     - 61672
+     - 13383 (2322)
+     - 2649
+   * - rw_random, sf_hot
+     - sign-off
+     - 0 errors
+     - 63205
+     - 12675 (2336)
+     - 2685
+   * - rw_random, fs_hot
+     - sign-off
+     - 0 errors
+     - 62091
+     - 12635 (2200)
+     - 2661
+   * - retention_random, tt
+     - sign-off
+     - 0 errors, t_wake_ns 51.901
+     - 51344
+     - 11422 (1718)
+     - 1381
+   * - retention_random, slow_cold
+     - sign-off
+     - 0 errors, t_wake_ns 52.723
+     - 50582
+     - 11090 (1263)
+     - 1349
+   * - retention_random, fast_hot
+     - sign-off
+     - 0 errors, t_wake_ns 51.507
+     - 50670
+     - 11586 (1718)
+     - 1344
+   * - retention_random, sf_hot
+     - sign-off
+     - 0 errors, t_wake_ns 52.461
+     - 49675
+     - 10971 (1604)
+     - 1319
+   * - retention_random, fs_hot
+     - sign-off
+     - 0 errors, t_wake_ns 52.464
+     - 48586
+     - 11002 (1262)
+     - 1281
+   * - standby_random, tt, 85 C
+     - sign-off
+     - 0 errors, ratio_pct 1.190
+     - 42452
+     - 10118 (1430)
+     - 2025
+   * - standby_random, slow_cold, 85 C
+     - sign-off
+     - 0 errors, ratio_pct 3.318
+     - 40628
+     - 9771 (975)
+     - 1952
+   * - standby_random, fast_hot, 85 C
+     - sign-off
+     - 0 errors, ratio_pct 0.769
+     - 40902
+     - 10165 (1329)
+     - 1960
+   * - retention_random, sf_hot
+     - before
+     - stopped at 1537.09 ns, time step too small at node vddl
+     - 31340
+     - 6752 (747)
+     - 1417
+
+The thirteen runs of the default twins were started with the others, at a
+lower priority, and had not finished when this table was written.
+
+The standby ratios are those of the bench's own windows, without the
+sequencer's leakage that the sign-off goals add. The wake times and the VDD-off
+excursions of retention_random (at most 3.22 mV on VDDV, 2.20 mV on VSSV,
+2.73 mV on V_FB and 0.53 mV on a wordline) lie within the spread of the
+sign-off rows.
+
+10.2 The stop at wake under reltol 2e-3
+---------------------------------------
+
+The "before" run stopped at 1537.09 ns, 2.1 ns after the falling edge on
+which the sequencer turns PS1 and PS3 on at wake, at the instant where the
+review's own random-data retention run at sf_hot had stopped under the same
+setting. Its waveforms, written up to the stop, show where the steps grew.
+The gate drive of PS1 after the island (S1 as the switch sees it) rose over
+1535.9 to 1536.6 ns, and ngspice took it in steps of 245, 418 and 332 ps.
+The next step, of 465 ps, took VDDV from 0.637 to 0.749 V and VSSV from
+0.366 to 0.186 V, the start of the array's rails opening from the retention
+levels to the full supply, and the step after it, across the rest of that
+move, never converged. The run of the sign-off setting crossed the same
+event in steps of 130 to 215 ps, and its waveforms show what those steps
+resolve: VSSV first kicked up to 0.39 V and then fell to 0.06 V within
+0.45 ns, VDDV rose to 0.82 V and dipped back to 0.78 V before it settled,
+and V_FB was pulled from 0.65 to 0.57 V. While the rails open, every cell's
+pair of inverters and the CTRL driver's output follow their rails at once, so
+the whole array moves within half a nanosecond. The stop has the signature of
+section 9.1: a step of about half a nanosecond taken across a fast event from
+the state before it, and ngspice naming VDDL, its first free node. A 0.5 ns
+step limit cannot help, since the failing steps were already shorter than
+that, which agrees with the review's stop at the same instant under it. Which
+device's iteration diverged first was not found, because the instrumented
+model of section 9.1 was not run on this case.
+
+The sense-window time points of section 9.2 mend the one event they bound.
+The tighter relative tolerance shortens the steps across every fast event of
+the circuit at once, at wake, at entry and at VDD's return as well as in the
+reads, which is why it is the setting chosen.
+
+10.3 Cost of the choice
+-----------------------
+
+Under the sign-off setting the retention_random run at sf_hot took 49,675
+Newton iterations, against 31,340 for the "before" run up to its stop at
+1537 ns of 1750 ns. The review found 49,699 for its own random-data case
+under the sign-off setting against 42,656 for the sign-off run's checkerboard
+retention at sf_hot under the old one, about 16 % more. In the sign-off run
+of commit 2081615 (README, CI time), on the new setting, rw at sf_hot took
+69,706 iterations and 13,921 accepted time points (2,626 rejected), against
+11,345 (1,379) for the rw deck of commit 592a5af, before the island, under
+the old setting in section 9.3, whose table gives accepted and rejected
+points together. Retention at slow_cold
+took 50,530 iterations and 11,069 (1,304) time points, standby at tt 42,437
+and 10,131 (1,410), and power at tt, now with the 2 ns step limit, 11,239 and
+2,376 (392), against 2,556 (404) for the deck of 592a5af with the 0.5 ns
+limit. The whole run took 383.3 core-minutes, 152.1 of them in rw, 107.2 in
+retention and 52.7 in standby.
 
 11. Cost of the model bench and the sequencer's bench
 =====================================================

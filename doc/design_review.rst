@@ -419,3 +419,81 @@ are listed below with the test or run that covers each.
        back with 0 errors with the time points (doc/ci-options.rst,
        section 9); rw, retention and power at every corner in the sign-off
        run.
+
+6. Findings of the fourth review
+================================
+
+The fourth review re-ran CI on a clean clone, ran whole-macro cases of its
+own under the long decks' settings, and read the records against the
+waveforms. Its findings, with the findings of the plan review that belong to
+this work, are listed below with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Random-data retention at sf_hot under the long decks' settings of
+       the time (``xtrtol=7 reltol=2e-3``, 2 ns step limit, sense-window time
+       points) stopped at 1537.09 ns on a time step at node VDDL, 2.1 ns
+       after the edge that turns PS1 and PS3 on at wake. The settings had
+       been proven on the sign-off stimuli alone.
+     - Breaks CI
+     - A robustness set of seeded random stimuli (random reads and writes,
+       random data through retention and through standby) kept in
+       bench/robust/ and run by ``make robust`` outside CI. The long decks
+       (rw, retention, power, standby) now run ``xtrtol=7`` with the default
+       relative tolerance of 1e-3, chosen on that set.
+     - Every stimulus of the set ran through with 0 wrong bits at every
+       corner under the new setting, and the old setting stopped on
+       retention_random at sf_hot at the same instant as the review's case
+       (doc/ci-options.rst, section 10, with the stop's mechanism in 10.2).
+   * - V2
+     - The sign-off run takes 399.7 to 410.6 core-minutes against a budget
+       of 300, and fits CI's 120 minutes on five cores and not on four.
+     - Breaks CI
+     - The model bench and the sequencer's bench trimmed
+       (doc/ci-options.rst, section 11), and power on the long decks' 2 ns
+       step limit. The sign-off run of 2081615, on the robust setting of
+       V1, took 383.3 core-minutes and fits 120 minutes on five cores.
+     - README, CI time, by bench, with the smallest core count and the
+       critical path; ``ci-budget`` stays in ``signoff/pending`` with its
+       best figure.
+   * - U1
+     - The datasheet's mode-sequence figure predates the island and shows
+       neither VDD, VDD_OK, RET_ACK nor the domain's reset.
+     - A record that misleads
+     - sawram/plots.py draws entry, the hold with VDD off and the domain
+       reset, and wake, with VDD, VDD_OK, RST_N, RET_ACK, and S1 and S2 as
+       the sequencer drives them and after the island.
+     - tests/test_plots.py (known answers of every trace on a generated
+       retention run, and missing vectors that must fail); the figure is
+       drawn from the retention bench at tt of the run that the datasheet
+       names.
+   * - U3
+     - The README repeats four results tables of the datasheet.
+     - A record that misleads
+     - The README keeps the locked rows and a few headline figures and
+       points to the datasheet's sections, which hold every figure that it
+       dropped.
+     - README, section 2; datasheet, sections 6 and 7.
+   * - W5
+     - Wake is timed from the clock edge that samples RET low in the
+       read-back, while the datasheet said from RET falling, 9 ns earlier in
+       the benches.
+     - A row can pass on the wrong quantity
+     - Wake is defined once, in the datasheet's section 4, from the rising
+       edge of CLK that samples RET low to the first correct read, with
+       RET's setup to that edge; the README and the notes use that
+       definition.
+     - sawram/readback.py (wake_time) and its tests, which time wake from
+       that edge; rows wake and the standby bench's t_wake_ns.
+
+W1 to W4 of the plan review and U2 and U4 of the fourth review belong to the
+drawn column slice and to the read and wake timing. They are not built yet
+and stand in ``signoff/pending`` as ``column-slice`` and ``read-timing``.

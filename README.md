@@ -57,7 +57,7 @@ The table below gives each locked row with its limit and the worst value over it
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
 | leakage_ratio_fast (stretch) | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
-| model_leakage: model against the transistors | at most 15 % | 0.0003 % | tt | model, block runs |
+| model_leakage: model against the transistors | at most 15 % | 0.0004 % | tt | model, block runs |
 | break_even_fast (stretch): break-even time on the model | at most 20 us | 4.46 us | fast_hot | model, block runs |
 | sequencer_bench: failed checks of the sequencer's testbench | 0 | 0 | no corner | logic (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | no corner | logic (Icarus) |
@@ -72,14 +72,14 @@ A few figures beyond the locked rows are given below, each at its worst corner.
 | hold margin in retention, mean - 4 sigma of 40 samples, over the corners and the three crossings | at least 20 mV | 28.0 mV | fs, -20 C, 1.32 V |
 | standby_ratio: whole macro, retention with VDD off over idle, 85 C | at most 3 % | 1.74 % | slow_cold |
 | island_share_tt: island over the array's retention power, 85 C | at most 0.5 | 0.31 | tt |
-| standby_vddv: VDDV - VDDL over VDD's 10 us ramps, the largest rail move with VDD off | at most 10 mV | 3.72 mV | slow_cold |
+| standby_vddv: VDDV - VDDL over VDD's 10 us ramps, the largest rail move with VDD off | at most 10 mV | 3.71 mV | slow_cold |
 | break_even_macro_fast: break-even time on the whole macro (model) | at most 20 us | 0.956 us | fast_hot |
 
 The datasheet holds the rest: the hold margin by corner, the cell's margins and the rows on retention with VDD off in section 6, and the whole macro's standby power by supply and corner, with break-even and the slow ramps, in section 7.
 
 The five planted faults were each caught: dminv_rail_swap, precharge_clamp_vss and seq_ps2_early in signoff/sawram.toml, layout_ps3_drain_track and ps1_driver_on_vdd (the PS1 gate driver's source left on VDD) in signoff/pswitch.toml.
 
-All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-24, of commit ede0cb4. It exited 0 after 64.4 minutes: tile2x4, pswitch and ctrldrv ended SIGNOFF PASS, and sawram ended SIGNOFF OPEN with leakage_ratio its only open item (34 of 35 spec items and all 23 goals passed). The commit before the standby work, 690036c, was run the same way and exited 0 with the same figures for every row that both runs hold. rw with 40 mismatch samples at tt ran once outside CI, before the island (doc/rw-mismatch.rst).
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-25, of commit 2081615. It ended after 68.8 minutes on 8 cores with no make error: tile2x4, pswitch and ctrldrv ended SIGNOFF PASS, and sawram ended SIGNOFF OPEN with leakage_ratio its only open item (34 of 35 spec items, 23 of 23 goals and 3 of 3 planted faults passed). Its rw, retention, power and standby runs used the long decks' settings chosen on the robustness set (doc/ci-options.rst, section 10), and the model and sequencer benches their trimmed decks (section 11); every other bench repeated the figures of the run of ede0cb4. rw with 40 mismatch samples at tt ran once outside CI, before the island and under the earlier settings (doc/rw-mismatch.rst).
 
 ## 3. Use
 
@@ -101,7 +101,7 @@ The two commands below set up and run everything on a fresh machine.
 | signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, VDDV and VSSV while VDD falls and stays off, and the two planted layout faults |
 | signoff/ctrldrv.toml | analog | the drawn CTRL driver: DRC, LVS and V_FB settling at slow_cold into the whole array's load |
 
-Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
+Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). `make robust` runs the robustness set of the long decks' simulator settings (bench/robust/, about 1,000 core-minutes, outside CI), on which those settings were chosen (doc/ci-options.rst, section 10). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
 
 ## 4. Contents
 
@@ -115,6 +115,7 @@ The repository is laid out as follows.
 | model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints and the script that runs and reads it |
 | bench/ | the whole-macro benches (rw, access, power, retention, standby), written by sawram/patterns.py, and the hold, leakage and margin benches |
+| bench/robust/ | the robustness set: seeded random stimuli of the long decks' kinds, each under the sign-off settings and under ngspice's default tolerances, written by sawram/patterns.py and run through signoff/robust.toml |
 | bench/blocks/, bench/power/, bench/tile/ | one short bench a block, used while designing, for the crossing runs and for the rows of the drawn blocks |
 | bench/model/ | the block runs that give the model's parameters and the model's figures testbench |
 | bench/seq/ | the sequencer's self-checking testbench, its reset test, the script that runs them, and the bench of its own power in the kit's cells |
@@ -125,28 +126,38 @@ The repository is laid out as follows.
 
 ## 5. Open items
 
-signoff/pending holds leakage_ratio, missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst) and met at the other four corners, and ci-budget, the sign-off run's cost against a budget of 300 core-minutes (section 6). No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
+signoff/pending holds the rows below.
+
+| key | what is open |
+|-----|--------------|
+| sawram:spec:leakage_ratio | missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst), met at the other four corners; signoff prints the row as an error because the locked row's out_of_reach lists its attempts as text where signoff reads the paths of their records |
+| ci-budget | the sign-off run's cost, 383.3 core-minutes against a budget of 300 (section 6) |
+| column-slice, core-assembly, read-timing | the drawn column slice, the row slice and core with its LEF abstract, and the read and wake timing of the plan, not built yet |
+
+No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
 
 ## 6. CI time
 
-The cost of the sign-off run named in section 2 is listed by bench below, from the rusage record of each whole-macro and sequencer run and the file times of every other run folder, the model bench's included (the sequencer's testbench leaves only its log and is counted from that). signoff ran with one slot a core, eight here. The standby bench's cost, 58.8 core-minutes for its three runs, was measured before it went into CI (doc/notes-standby.md).
+The cost of the sign-off run named in section 2 is listed by bench below. The CPU time of every process of the run was sampled every 5 s from /proc, which gives each whole-macro, model, sequencer, hold and margin run its own CPU time; the runs that ended before the sampling began, 11 minutes into the run, are counted from their folders' file times, which also hold the time they waited. For the first 11 minutes the run shared the 8 cores with 13 simulations of the robustness set, which the kernel's session groups gave an equal share despite their nice value, so those file times and the wall time are longer than on an idle machine. The CPU time is not.
 
-| bench | runs | core-minutes | longest run, minutes |
-|-------|------|--------------|----------------------|
-| rw | 5 | 149.0 | 32.9 |
-| retention | 5 | 108.9 | 23.6 |
-| standby | 3 | 52.1 | 18.1 |
-| model | 3 | 19.6 | 6.7 |
-| hold | 320 | 15.9 | 0.1 |
-| seq_leak | 3 | 11.3 | 4.2 |
-| power | 1 | 6.2 | 6.2 |
-| access | 1 | 5.4 | 5.4 |
-| read_margin, write_margin, sa_offset | 120 | 8.6 | 0.1 |
-| leakage | 5 | 4.1 | 1.3 |
-| island | 5 | 0.5 | 0.1 |
-| seq_flow, seq_tb, blk_senseamp | 4 | 3.4 | 2.0 |
-| tile2x4, pswitch and ctrldrv rows | 16 | 4.0 | 0.5 |
-| planted faults | 57 | 19.5 | 6.8 |
-| by the run folders above | | 408.5 | 32.9 |
+| bench | runs | core-minutes | longest run, minutes | counted from |
+|-------|------|--------------|----------------------|--------------|
+| rw | 5 | 152.1 | 31.8 | CPU time |
+| retention | 5 | 107.2 | 22.1 | CPU time |
+| standby | 3 | 52.7 | 18.2 | CPU time |
+| model | 3 | 13.0 | 4.4 | CPU time |
+| access | 1 | 10.0 | 10.0 | file times, in the shared part |
+| hold | 320 | 9.7 | 0.1 | CPU time, the first runs by file times |
+| seq_leak | 3 | 8.1 | 2.7 | CPU time |
+| power | 1 | 4.6 | 4.6 | CPU time |
+| read_margin, write_margin, sa_offset | 120 | 4.6 | 0.1 | CPU time, the first runs by file times |
+| leakage | 5 | 3.1 | 1.0 | CPU time |
+| island | 5 | 0.3 | 0.1 | CPU time |
+| seq_flow, seq_tb, blk_senseamp | 3 | 2.9 | 2.2 | file times and CPU time |
+| tile2x4, pswitch and ctrldrv rows | 16 | 4.9 | 0.5 | file times, in the shared part |
+| planted faults | 5 | 10.3 | 5.2 | each fault's whole rerun |
+| by the benches above | | 383.5 | 31.8 | |
 
-The whole run took 399.7 core-minutes of CPU time (398.5 user and 1.3 system, printed by `times` at the end of `make signoff`), and .ci/run took 64.4 minutes of wall time on 8 cores. The run folders add up to a little more than the CPU time, because a folder's file times also hold the time its runs waited. This misses the budget of 300 core-minutes by 99.7 and stands in signoff/pending as ci-budget. The run of 690036c, before the standby bench, the sequencer's kit-cell bench and the model's standby block runs, took 339.1 core-minutes (its last part shared the machine with other simulations). The rise comes from the standby bench (52.1), the sequencer's kit-cell bench (11.3) and the model bench's new block runs, which the planted fault precharge_clamp_vss runs again. Core-minutes over cores plus the longest run gives 133 minutes on 4 cores (399.7 / 4 + 32.9) and 113 minutes on 5, so the run fits CI's 120 minutes on 5 cores and not on 4. The trims of the model bench and the sequencer's bench recorded in doc/ci-options.rst (section 11) should take about 4 core-minutes off the run, an estimate from single runs of those benches that no whole sign-off run has checked yet.
+The whole run took 383.3 core-minutes of CPU time (382.4 user and 1.0 system, printed by `times` at the end of `make signoff`), against 399.7 for the run of ede0cb4, and .ci/run took 68.8 minutes of wall time on 8 cores. That run's table counted each run's rusage or file times under an 8-way load, so its figures by bench are not comparable one by one with these. The trims of the model bench and the sequencer's bench took 13 to 15 % off a model run and 12 % off a seq_leak run in runs side by side (doc/ci-options.rst, section 11). rw at sf_hot took 13,921 accepted and 2,626 rejected time points under the robust setting, against 11,345 and 1,379 for the deck before the island under the old one (doc/ci-options.rst, section 9.3), and power at tt 2,376 and 392 with its 2 ns step limit, against 2,556 and 404 there. This misses the budget of 300 core-minutes by 83.3 and stands in signoff/pending as ci-budget.
+
+The critical path is the longest run, rw at slow_cold (31.8 minutes), with the set-up and the three drawn configurations before it (2.2 minutes here) and the planted faults after the sawram rows, whose longest rerun, the model bench at tt, takes 5.2 minutes: 39 minutes in all however many cores there are. Core-minutes over cores plus that path bound the run at 116 minutes on 5 cores (383.3 / 5 + 39.2) and 135 on 4, so the run fits CI's 120 minutes on 5 cores and is not assured on 4. On 2 cores it needs at least 192 minutes.

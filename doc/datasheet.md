@@ -156,7 +156,7 @@ RET_ACK    ---------------------------------------------------------------\___
 
 Counted from the start of VDD's return, wake also includes the controller's own times ahead of the edge that samples RET low: VDD's ramp and settling, the release of the domain's reset, the sequencer's four clock cycles to come up in retention, VDD_OK's rise, and RET's fall with its setup to the edge. In the retention bench RET falls 396 ns after VDD starts to return (100 ns ramp, reset released 102 ns after VDD is up, VDD_OK 100 ns later and RET 94 ns after that), the edge samples it 9 ns later, and the wake time follows.
 
-The figure below shows entry and wake at tt in the retention bench of the sign-off run, with the rails on transistors and the sequencer in Icarus through d_cosim.
+The figure below shows entry, the hold with VDD off and the domain reset, and wake at tt in the retention bench of the sign-off run of commit 2081615, with the rails on transistors and the sequencer in Icarus through d_cosim. S1 and S2 are drawn as the sequencer drives them (seq.) and as the island passes them to the switch drivers (isl.): while the sequencer is reset with VDD off, the island holds PS1 and PS3 off and PS2 and PS4 on, and RET_ACK stays high. The grey span runs from the start of VDD's fall to the end of its return.
 
 ![Entry and wake](fig-mode-sequence.png)
 
@@ -233,7 +233,7 @@ The hold margin in retention at each corner and at the three crossings of the sp
 | fast_hot | 144.9 | 6.81 | 117.6 |
 | sf_hot | 78.8 | 8.75 | 43.8 |
 | fs_hot | 88.5 | 7.87 | 57.0 |
-| ss, -20 C, 1.32 V | 92.1 | 10.13 | 51.5 |
+| ss, -20 C, 1.32 V | 92.1 | 10.17 | 51.4 |
 | fs, -20 C, 1.32 V | 59.8 | 7.95 | 28.0 |
 | fs, 85 C, 1.32 V | 71.5 | 7.87 | 40.0 |
 
@@ -258,7 +258,7 @@ The project's own rows on the cell's margins, each at its worst corner with 40 m
 | bitline split at SAE - 5 sigma of the SA offset | at least 25 mV | split 1050.4 mV | 9.14 mV | 1004.7 mV | slow_cold |
 | model ratio of retention over idle (model) | at most 10 % | | | 1.36 % | tt |
 
-The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings; sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 reads back with 0 errors under the CI settings (doc/ci-options.rst, section 9).
+The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings of the time (reltol 2e-3); sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 read back with 0 errors under those settings (doc/ci-options.rst, section 9). The long decks now keep the default relative tolerance, chosen on the robustness set (doc/ci-options.rst, section 10); the mismatch run was not repeated under it.
 
 The project's own rows on retention with VDD off are listed below. The rail and wordline rows come from the retention bench, whose VDD falls and returns in 100 ns ramps, and give the worst value over the five corners. The shares are taken at 85 C.
 
@@ -335,7 +335,7 @@ The wake panel of the figure in section 4 shows the wake time of section 4 at tt
 
 ## 9. Layout
 
-The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1151.5 um2 and the CTRL driver 187.3 um2. The periphery is not drawn. The pictures below are drawn from the layouts by layout/pictures.py (`make pictures`), and the areas are those of doc/notes-power-layout.md.
+The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1541.2 um2 and the CTRL driver 207.3 um2, the areas that signoff's LVS check reports in the sign-off run of commit 2081615; doc/notes-power-layout.md gives 1151.5 and 187.3 um2 for the layouts drawn before the always-on island. The periphery is not drawn. The pictures below are drawn from the layouts by layout/pictures.py (`make pictures`).
 
 ![Tile of 2 by 4 cells](layout-tile2x4.png)
 
@@ -356,4 +356,5 @@ The items below stand in signoff/pending.
 | item | state |
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
-| ci-budget | the sign-off run of ede0cb4 took 399.7 core-minutes of CPU time against a budget of 300, 52.1 of them in the standby bench; it fits CI's 120 minutes on 5 cores and not on 4 (README, CI time). |
+| ci-budget | the sign-off run of 2081615 took 383.3 core-minutes of CPU time against a budget of 300, 152.1 of them in rw, 107.2 in retention and 52.7 in the standby bench; it fits CI's 120 minutes on 5 cores and is not assured on 4 (README, CI time). |
+| column-slice, core-assembly, read-timing | the column slice, the row slice and the assembled core with its LEF abstract are not drawn, and the read wordline cut, the retuned sense enable, the energy by block and the three-edge wake are not built. |

@@ -56,4 +56,4 @@ The leakage bench counted the clamps' current into the bitlines in retention, bu
 
 ## 14. rw stopped on a time step too small at sf_hot
 
-With the tile, switches and CTRL driver extracted and xtrtol=7 in the rw deck, rw at sf_hot stopped at 971.6 ns with 'Timestep too small' at node vddl, where the schematic had passed with the same options. A 1 pF capacitor on each retention rail and Sparse 1.3 in place of KLU stopped at the same instant, so the step sequence and not the rail or the solver was at fault. The rw deck then used xtrtol=3, which passed with 0 errors in 2139 s against 3058 s for the tight default (doc/ci-options.rst, section 3). A later rerun with xtrtol=7 stopped at 971.614 ns again, on a step of 6.25e-22 s after 1,313 iterations at the last time point, while V_FB rang by about 8 mV around 0 V at each read; the Newton iteration stopped converging, not the truncation error. rw and retention now run with xtrtol=7, reltol=2e-3 and a 2 ns step limit, which passed rw at sf_hot with 0 errors in 1421 s of CPU time (section 4 of doc/ci-options.rst). The cause was found later in a sense-amplifier latch, not in VDDL, and time points through every read's sense window now mend it (doc/ci-options.rst, section 9).
+With the tile, switches and CTRL driver extracted and xtrtol=7 in the rw deck, rw at sf_hot stopped at 971.6 ns with 'Timestep too small' at node vddl, where the schematic had passed with the same options. A 1 pF capacitor on each retention rail and Sparse 1.3 in place of KLU stopped at the same instant, so the step sequence and not the rail or the solver was at fault. The rw deck then used xtrtol=3, which passed with 0 errors in 2139 s against 3058 s for the tight default (doc/ci-options.rst, section 3). A later rerun with xtrtol=7 stopped at 971.614 ns again, on a step of 6.25e-22 s after 1,313 iterations at the last time point, while V_FB rang by about 8 mV around 0 V at each read; the Newton iteration stopped converging, not the truncation error. rw and retention then ran with xtrtol=7, reltol=2e-3 and a 2 ns step limit, which passed rw at sf_hot with 0 errors in 1421 s of CPU time (section 4 of doc/ci-options.rst). The cause was found later in a sense-amplifier latch, not in VDDL, and time points through every read's sense window mend it (doc/ci-options.rst, section 9). A random-data retention run at sf_hot still stopped under reltol 2e-3 at wake, so the long decks now keep the default relative tolerance, chosen on the robustness set (doc/ci-options.rst, section 10).
