@@ -80,20 +80,23 @@ def prepare(deck, header, netlist, initial):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
 
 
+def cut_once(pattern, replacement, text, what):
+    """text with the single match of pattern replaced; no match or several raise."""
+    cut, count = pattern.subn(replacement, text)
+    if count != 1:
+        raise SimulationError(f"{what} to cut")
+    return cut
+
+
 def stopped_clock_only(text):
     """The sequencer's power deck with its running window cut."""
-    cut, count = CLOCK_PULSES.subn(f".param clock_pulses = {STOPPED_CLOCK_PULSES}", text)
-    if count != 1:
-        raise SimulationError("the sequencer's power deck has no single '.param clock_pulses = 70' to cut")
-    return cut
+    return cut_once(CLOCK_PULSES, f".param clock_pulses = {STOPPED_CLOCK_PULSES}", text,
+                    "the sequencer's power deck has no single '.param clock_pulses = 70'")
 
 
 def column_run_only(text):
     """The sense amplifier's deck without its offset search."""
-    cut, count = OFFSET_SEARCH.subn("", text)
-    if count != 1:
-        raise SimulationError("the sense amplifier's deck has no single '* offset search' to cut")
-    return cut
+    return cut_once(OFFSET_SEARCH, "", text, "the sense amplifier's deck has no single '* offset search'")
 
 
 # ---------------------------------------------------------------------------
