@@ -80,7 +80,7 @@ rw-mismatch: all
 
 # the robustness set of the long decks' settings: seeded random stimuli at
 # every corner of their kind, under those settings and under ngspice's default
-# tolerances (doc/ci-options.rst, section 10); about 1,000 core-minutes
+# tolerances (doc/ci-options.rst, section 10); about 900 core-minutes
 ROBUST_CORNERS := tt,slow_cold,fast_hot,sf_hot,fs_hot
 STANDBY_CORNERS := tt,slow_cold,fast_hot
 robust: all

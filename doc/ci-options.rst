@@ -574,7 +574,7 @@ Whether a whole-macro run stops on a time step depends on its whole step
 sequence (section 9.1), so settings proven on the sign-off stimuli alone say
 little about the next stimulus. The long decks' settings are therefore chosen
 on a set of the project's own stimuli that the sign-off run never simulates.
-``make robust`` writes and runs them; it takes about 1,000 core-minutes and is
+``make robust`` writes and runs them; it takes about 900 core-minutes and is
 not part of CI. Each stimulus below is written by sawram/patterns.py from a
 fixed seed, with the same writer, read-back and timing rules as the sign-off
 decks, into bench/robust/, and each has a twin that differs only in its
@@ -717,9 +717,94 @@ read-back finds 0 wrong bits.
      - 31340
      - 6752 (747)
      - 1417
+   * - rw_random, tt
+     - default
+     - 0 errors
+     - 118334
+     - 24759 (7960)
+     - 10876
+   * - rw_random, slow_cold
+     - default
+     - 0 errors
+     - 125515
+     - 25290 (8178)
+     - 11074
+   * - rw_random, fast_hot
+     - default
+     - 0 errors
+     - 108485
+     - 24127 (6670)
+     - 10697
+   * - rw_random, sf_hot
+     - default
+     - 0 errors
+     - 114865
+     - 23731 (7673)
+     - 10819
+   * - rw_random, fs_hot
+     - default
+     - 0 errors
+     - 112100
+     - 23566 (7303)
+     - 10721
+   * - retention_random, tt
+     - default
+     - 0 errors, t_wake_ns 51.885
+     - 89422
+     - 19358 (5773)
+     - 10227
+   * - retention_random, slow_cold
+     - default
+     - 0 errors, t_wake_ns 52.693
+     - 92787
+     - 19490 (5695)
+     - 10197
+   * - retention_random, fast_hot
+     - default
+     - 0 errors, t_wake_ns 51.480
+     - 81501
+     - 18788 (4644)
+     - 9927
+   * - retention_random, sf_hot
+     - default
+     - 0 errors, t_wake_ns 52.438
+     - 86685
+     - 18630 (5513)
+     - 10089
+   * - retention_random, fs_hot
+     - default
+     - 0 errors, t_wake_ns 52.420
+     - 84584
+     - 18604 (5159)
+     - 10054
+   * - standby_random, tt, 85 C
+     - default
+     - 0 errors, ratio_pct 1.190
+     - 70047
+     - 16156 (4221)
+     - 9853
+   * - standby_random, slow_cold, 85 C
+     - default
+     - 0 errors, ratio_pct 3.318
+     - 71813
+     - 15969 (4524)
+     - 9853
+   * - standby_random, fast_hot, 85 C
+     - default
+     - 0 errors, ratio_pct 0.769
+     - 66025
+     - 15878 (3755)
+     - 9703
 
-The thirteen runs of the default twins were started with the others, at a
-lower priority, and had not finished when this table was written.
+The default twins ran at the lowest priority beside the others and beside a
+sign-off run, so their elapsed times are about five times their CPU time.
+Every stimulus read back with 0 wrong bits under both the sign-off setting
+and the default tolerances, at every corner, with no stop. The wake times of
+the two settings differ by at most 0.05 ns and the standby ratios by at most
+0.0002 points. The sign-off setting took 57 % of the default's Newton
+iterations over the thirteen stimuli (692,972 against 1,222,163), about 316
+and 558 core-minutes at the 27 ms an iteration of the sign-off run's rw at
+slow_cold.
 
 The standby ratios are those of the bench's own windows, without the
 sequencer's leakage that the sign-off goals add. The wake times and the VDD-off
@@ -749,9 +834,22 @@ the whole array moves within half a nanosecond. The stop has the signature of
 section 9.1: a step of about half a nanosecond taken across a fast event from
 the state before it, and ngspice naming VDDL, its first free node. A 0.5 ns
 step limit cannot help, since the failing steps were already shorter than
-that, which agrees with the review's stop at the same instant under it. Which
-device's iteration diverged first was not found, because the instrumented
-model of section 9.1 was not run on this case.
+that, which agrees with the review's stop at the same instant under it.
+
+The deck was run once more with the kit's PSP 103 Verilog-A compiled by
+OpenVAF with one added strobe, which printed an instance and its biases
+whenever a terminal voltage left ±20 V (/tmp/runs/c0_va, 781 s of CPU time).
+It stopped at the same instant. Every excursion came in the trial step from
+1537.09 to 1537.56 ns, and already in its first iteration outside ±20 V the
+printed devices were spread over the whole array (1,263 device evaluations in
+tiles of every row pair) and the switches (42), with a few in the precharge,
+write driver and sense amplifier of some columns. So the iteration did not
+run away in one latch, as in section 9.1, but in all cells at once, through
+the rails VDDV and VSSV that they share. The build prints no iteration marker,
+so the iterations before that one, within ±20 V, were not seen. The same run
+also printed ten device evaluations at 22 to 23 V at 1164.9 ns, in the output
+latches of the sense amplifiers of columns 5 and 9 during a read, from which
+the iteration recovered, like the case at 611.7 ns of section 9.1.
 
 The sense-window time points of section 9.2 mend the one event they bound.
 The tighter relative tolerance shortens the steps across every fast event of

@@ -450,7 +450,8 @@ this work, are listed below with the test or run that covers each.
        (rw, retention, power, standby) now run ``xtrtol=7`` with the default
        relative tolerance of 1e-3, chosen on that set.
      - Every stimulus of the set ran through with 0 wrong bits at every
-       corner under the new setting, and the old setting stopped on
+       corner under the new setting and under ngspice's default
+       tolerances, and the old setting stopped on
        retention_random at sf_hot at the same instant as the review's case
        (doc/ci-options.rst, section 10, with the stop's mechanism in 10.2).
    * - V2

@@ -101,7 +101,7 @@ The two commands below set up and run everything on a fresh machine.
 | signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, VDDV and VSSV while VDD falls and stays off, and the two planted layout faults |
 | signoff/ctrldrv.toml | analog | the drawn CTRL driver: DRC, LVS and V_FB settling at slow_cold into the whole array's load |
 
-Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). `make robust` runs the robustness set of the long decks' simulator settings (bench/robust/, about 1,000 core-minutes, outside CI), on which those settings were chosen (doc/ci-options.rst, section 10). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
+Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). `make robust` runs the robustness set of the long decks' simulator settings (bench/robust/, about 900 core-minutes, outside CI), on which those settings were chosen (doc/ci-options.rst, section 10). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
 
 ## 4. Contents
 
