@@ -522,9 +522,7 @@ def standby_bench(data, name, title, description, settings):
     grid = " ".join(f"{edge(cycle) + step:.6g}n 0" for cycle in gridded for step in range(0, round(PERIOD), 2))
     extra = f"\n* a breakpoint every 2 ns while the clock runs\nVGRID  GRID   0      PWL(0 0 {grid} {end:.6g}n 0)\n"
     text = deck(name, title, description, program, end,
-                saved=("v(ret)", "v(xdut.s1i)", "v(xdut.s2i)", "v(ready)", "v(vddl)", "v(vssh)", "v(xdut.vfb)",
-                       "v(xdut.vddv)", "v(xdut.vssv)", "v(vdd)", "v(vdd_ok)", "v(ret_ack)", "v(rst_n)",
-                       *(f"v(xdut.wl{row})" for row in range(WORDS)),
+                saved=(*(vector for vector in RETENTION_SAVED if vector not in ("v(s1)", "v(s2)")),
                        "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
                 **domain_sources(times, end), clock=clock_pwl(running, end), park=True, extra=extra,
                 **settings | {"max_step": STANDBY_STEP})
@@ -582,10 +580,9 @@ def robust_benches():
     return benches
 
 
-def write_all(folder, benches=None):
+def write_all(folder, benches):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    benches = sign_off_benches() if benches is None else benches
     for name, (program, text, expected) in benches.items():
         (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.json").write_text(json.dumps(expected, indent=1) + "\n")
