@@ -495,8 +495,13 @@ RETENTION_SAVED = ("v(ret)", "v(s1)", "v(s2)", "v(xdut.s1i)", "v(xdut.s2i)", "v(
                    *(f"v(xdut.wl{row})" for row in range(WORDS)))
 
 
+# the macro's own sense enable and every bitline, for the split when SAE rises
+SPLIT_SAVED = ("v(xdut.sae)", *(f"v(xdut.bl{bit})" for bit in range(BITS)), *(f"v(xdut.blb{bit})" for bit in range(BITS)))
+
+
 def rw_bench(program, name, title, description, settings):
-    return program, deck(name, title, description, program, edge(program.cycles), **settings), expectation(program)
+    text = deck(name, title, description, program, edge(program.cycles), saved=SPLIT_SAVED, **settings)
+    return program, text, expectation(program, split_columns=BITS)
 
 
 def retention_bench(data, name, title, description, settings):

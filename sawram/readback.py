@@ -181,6 +181,9 @@ def wake_time(waves, expected, vdd):
     return request, wake, untoggled
 
 
+SENSE = "v(xdut.sae)"
+
+
 def difference(waves, node, rail, time):
     return waves.at(node, time) - waves.at(rail, time)
 
@@ -221,8 +224,25 @@ def domain_off_figures(waves, expected):
             "wl_max_mv": highest(waves, [f"v(xdut.wl{row})" for row in range(16)], fall, up)}
 
 
+def split_at_sense(waves, expected, vdd):
+    """Smallest bitline split over every read and column when the macro's own SAE rises through half supply, in
+    mV, signed so that a split toward the word being read is positive. None where a read has no SAE pulse."""
+    worst = math.inf
+    for read in expected["reads"]:
+        edge = read["edge_ns"] * 1e-9
+        sense = waves.crossing(SENSE, vdd / 2, edge, rising=True, before=edge + expected["period_ns"] * 1e-9)
+        if sense is None:
+            return None
+        for bit in range(expected["split_columns"]):
+            split = difference(waves, f"v(xdut.bl{bit})", f"v(xdut.blb{bit})", sense)
+            worst = min(worst, split if read["word"] >> bit & 1 else -split)
+    return 1000 * worst
+
+
 def figures(waves, expected, vdd):
     found = {"errors": bit_errors(waves, expected, vdd)}
+    if "split_columns" in expected:
+        found["split_mv"] = split_at_sense(waves, expected, vdd)
     if "timed_cycle" in expected:
         access, untoggled = settle_time(waves, expected, expected["timed_cycle"], None, vdd)
         found["errors"] += untoggled

@@ -149,3 +149,36 @@ def test_held_bits_are_left_out_only_when_allowed():
 def test_a_read_that_holds_every_bit_cannot_be_timed():
     waves = readback.Waves(CASES / "readback_ascending.txt")
     assert readback.settle_time(waves, held_expectation(0xFF00), 0, None, VDD, held_ok=True) == (None, 1)
+
+
+# ---------------------------------------------------------------------------
+# bitline split at the macro's own SAE
+# ---------------------------------------------------------------------------
+
+def split_mv(name):
+    expect = expected() | {"split_columns": 16}
+    del expect["timed_cycle"]
+    return readback.figures(readback.Waves(CASES / f"{name}.txt"), expect, VDD)["split_mv"]
+
+
+def test_split_is_taken_when_sae_rises():
+    # the smallest falling slope, 0.2 V/ns for 0.5 ns; at SAE's falling edge it would be 800 mV
+    assert split_mv("readback_split_ascending") == pytest.approx(100.0, abs=0.5)
+
+
+def test_split_picks_the_smallest_column_in_either_order():
+    assert split_mv("readback_split_descending") == pytest.approx(100.0, abs=0.5)
+
+
+def test_split_toward_the_wrong_data_is_negative():
+    assert split_mv("readback_split_wrong_side") == pytest.approx(-190.0, abs=0.5)
+
+
+def test_a_read_without_sae_has_no_split():
+    assert split_mv("readback_split_no_sae") is None
+
+
+def test_split_needs_every_bitline():
+    waves = readback.Waves(CASES / "readback_ascending.txt")
+    with pytest.raises(readback.ReadbackError):
+        readback.split_at_sense(waves, expected() | {"split_columns": 16}, VDD)

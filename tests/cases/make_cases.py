@@ -164,6 +164,28 @@ def domain_off_case():
     (HERE / "readback_domain_off.txt").write_text("\n".join(lines) + "\n")
 
 
+def split_case(name, slopes, wrong=None, sae=True):
+    """One read of 0x00FF at the edge of 10.05 ns, with SAE crossing half supply rising at 11.55 ns and falling at
+    15.05 ns. From 11.05 ns the bitline that must fall for each column's bit (BLB for a 1, BL for a 0) falls at
+    slopes[bit] V/ns, so its split at SAE is 500 * slopes[bit] mV, and eight times that when SAE falls. In column
+    wrong the other bitline falls instead."""
+    clock = [(0, 0), (10.0, 0), (10.1, VDD), (15.0, VDD), (15.1, 0), (30, 0)]
+    enable = [(0, 0), (11.5, 0), (11.6, VDD), (15.0, VDD), (15.1, 0), (30, 0)] if sae else [(0, 0), (30, 0)]
+    waves = {"v(clk)": clock, "v(xdut.sae)": enable}
+    for bit in range(16):
+        falling = [(0, VDD), (11.05, VDD), (15.05, VDD - 4.0 * slopes[bit]), (30, VDD - 4.0 * slopes[bit])]
+        low_side = "blb" if (0x00FF >> bit & 1) != (bit == wrong) else "bl"
+        waves[f"v(xdut.{low_side}{bit})"] = falling
+        waves[f"v(xdut.{'bl' if low_side == 'blb' else 'blb'}{bit})"] = [(0, VDD), (30, VDD)]
+    for bit in range(16):
+        waves[f"v(qo{bit})"] = [(0, (0x00FF >> bit & 1) * VDD), (30, (0x00FF >> bit & 1) * VDD)]
+    times = sorted({time for points in waves.values() for time, _ in points} | {k * 0.05 for k in range(601)})
+    lines = ["time " + " ".join(waves)]
+    for time in times:
+        lines.append(f"{time * 1e-9:.9e} " + " ".join(f"{level(points, time):.6f}" for points in waves.values()))
+    (HERE / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
 def model_blocks_case():
     """The block runs' printed windows, with one of ngspice's meas lines."""
     lines = ["known_v = 3.500000e-01", "vddl_v = 6.500000e-01", "vssh_v = 3.500000e-01"]
@@ -206,6 +228,11 @@ if __name__ == "__main__":
     plots_retention_case()
     domain_off_case()
     model_blocks_case()
+    ascending = [0.2 + 0.02 * bit for bit in range(16)]
+    split_case("readback_split_ascending", ascending)
+    split_case("readback_split_descending", ascending[::-1])
+    split_case("readback_split_wrong_side", ascending, wrong=9)
+    split_case("readback_split_no_sae", ascending, sae=False)
     standby_case("standby_windows", step=False)
     standby_case("standby_unsettled", step=True)
     rising = [12.0 + 0.1 * bit for bit in range(16)]
