@@ -4,7 +4,10 @@ blk_precharge  bitline restore and retention clamp of one column
 * ============================================================================
 
 .include bench/rails.inc
+.include design/dminv.sp
 .include design/cell10t.sp
+.include design/wdriver.sp
+.include design/senseamp.sp
 
 * ----------------------------------------------------------------------------
 * Supplies
