@@ -8,34 +8,38 @@ from common import LAYERS, rect, via, label
 SLICE_W = 2.80
 MID_X = SLICE_W / 2
 BL_X = 0.40                    # bitline tracks on Metal2, BLB at SLICE_W - BL_X
-
-# rows, bottom of each active area
-Y_EQ = 1.21
-Y_PRE = Y_EQ + 0.86
-Y_CLAMP = Y_PRE + 1.12
-Y_PTAP = Y_CLAMP + 0.74
-HEIGHT = round(Y_PTAP + 0.73, 2)
-
-# supply rails on Metal1 (bottom, top)
-RAIL_VNW = (0.83, 1.03)
-RAIL_VDD = (Y_EQ + 0.48, Y_EQ + 0.68)
-RAIL_VSS = (Y_PTAP + 0.07, Y_PTAP + 0.27)
-
-# signal and supply tracks on Metal3 (centre)
-TRACK_PREB = Y_PRE + 0.72
-TRACK_VSSH = Y_CLAMP + 0.15
-TRACK_CLAMP = Y_CLAMP + 0.56
-
-WELL = (0.90, Y_PRE + 0.81)
 DEVICE_X = 0.31                # left edge of the outer devices' active area
 NTAP_X = (0.24, 0.78)          # left well tap, mirrored on the right
 
+# rows, bottom of each active area
+Y_EQ     = 1.21
+Y_PRE    = Y_EQ + 0.78
+Y_CLAMP  = Y_PRE + 1.12
+Y_PTAP   = Y_CLAMP + 0.63
+HEIGHT   = round(Y_PTAP + 0.73, 2)
 
-def _device(cell, kind, w, ng, x, y, mirror=False):
+# poly bars, bottom edge
+BAR_PREB  = Y_EQ + 0.41
+BAR_CLAMP = Y_PRE + 0.86
+
+# Metal1 rails (bottom, top)
+RAIL_VNW = (0.83, 1.03)
+RAIL_VSS = (Y_PTAP + 0.07, Y_PTAP + 0.27)
+
+# Metal3 tracks (centre)
+TRACK_PREB  = Y_PRE - 0.10
+TRACK_VDD   = Y_PRE + 0.31
+TRACK_CLAMP = Y_PRE + 0.80
+TRACK_VSSH  = Y_CLAMP + 0.15
+
+WELL = (0.90, Y_PRE + 0.81)
+
+
+def _device(cell, kind, w, x, y, mirror=False):
     """A kit transistor with its active area's lower-left corner at (x, y), or
     mirrored about its own centre line; returns the placed Metal1 stripes."""
     layout = cell.layout()
-    pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": "0.13u", "ng": str(ng)})
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": "0.13u", "ng": "1"})
     active = db.Region(pcell.shapes(layout.layer(*LAYERS["Activ"]))).merged().bbox().to_dtype(layout.dbu)
     if mirror:
         place = db.DTrans(db.DTrans.M90, db.DVector(x + active.right, y))
@@ -48,7 +52,6 @@ def _device(cell, kind, w, ng, x, y, mirror=False):
 
 
 def _substrate_tap(cell, y):
-    """A p+ tap row across the slice with a contact every 0.45 um."""
     rect(cell, "Activ", 0.30, y, SLICE_W - 0.30, y + 0.30)
     rect(cell, "pSD", 0.27, y - 0.03, SLICE_W - 0.27, y + 0.33)
     rect(cell, "Substrate", 0.30, y, SLICE_W - 0.30, y + 0.30)
@@ -56,12 +59,12 @@ def _substrate_tap(cell, y):
         rect(cell, "Cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
 
 
-def _gate_bar(cell, gates, y):
-    """Poly bar joining the gate fingers at y, with one contact at the centre
-    line and a Via1 above it."""
-    rect(cell, "GatPoly", gates[0], y, gates[1], y + 0.13)
-    rect(cell, "GatPoly", MID_X - 0.15, y, MID_X + 0.15, y + 0.30)
-    rect(cell, "Cont", MID_X - 0.08, y + 0.07, MID_X + 0.08, y + 0.23)
+def _gate_bar(cell, gates, y, height, pad_y):
+    """Poly bar across the gate fingers, with its contact pad at the centre
+    line from pad_y to pad_y + 0.30."""
+    rect(cell, "GatPoly", gates[0], y, gates[1], y + height)
+    rect(cell, "GatPoly", MID_X - 0.15, pad_y, MID_X + 0.15, pad_y + 0.30)
+    rect(cell, "Cont", MID_X - 0.08, pad_y + 0.07, MID_X + 0.08, pad_y + 0.23)
 
 
 def _stack(cell, x, y1, y2, pad):
@@ -74,16 +77,17 @@ def _stack(cell, x, y1, y2, pad):
 def draw_precharge(layout):
     cell = layout.create_cell("precharge")
     blb_x = SLICE_W - BL_X
+    right_x = SLICE_W - DEVICE_X - 0.81
+    gates = (DEVICE_X + 0.34, SLICE_W - DEVICE_X - 0.34)
 
     # ------------------------------------------------------------------------
     # devices
     # ------------------------------------------------------------------------
-    right_x = SLICE_W - DEVICE_X - 0.81
-    pre_bl = _device(cell, "pmos", "0.5u", 1, DEVICE_X, Y_PRE)
-    pre_blb = _device(cell, "pmos", "0.5u", 1, right_x, Y_PRE, mirror=True)
-    equaliser = _device(cell, "pmos", "0.3u", 1, MID_X - 0.405, Y_EQ)
-    clamp_bl = _device(cell, "nmos", "0.3u", 1, DEVICE_X, Y_CLAMP)
-    clamp_blb = _device(cell, "nmos", "0.3u", 1, right_x, Y_CLAMP, mirror=True)
+    equaliser = _device(cell, "pmos", "0.3u", MID_X - 0.405, Y_EQ)
+    pre_bl = _device(cell, "pmos", "0.5u", DEVICE_X, Y_PRE)
+    pre_blb = _device(cell, "pmos", "0.5u", right_x, Y_PRE, mirror=True)
+    clamp_bl = _device(cell, "nmos", "0.3u", DEVICE_X, Y_CLAMP)
+    clamp_blb = _device(cell, "nmos", "0.3u", right_x, Y_CLAMP, mirror=True)
 
     # ------------------------------------------------------------------------
     # wells and implant
@@ -103,12 +107,8 @@ def draw_precharge(layout):
         rect(cell, "Cont", x - 0.08, Y_EQ + 0.07, x + 0.08, Y_EQ + 0.23)
         rect(cell, "Metal1", x - 0.08, RAIL_VNW[0], x + 0.08, Y_EQ + 0.28)
     _substrate_tap(cell, Y_PTAP)
-    for low, high in (RAIL_VNW, RAIL_VDD, RAIL_VSS):
+    for low, high in (RAIL_VNW, RAIL_VSS):
         rect(cell, "Metal1", 0, low, SLICE_W, high)
-
-    # precharge sources down to VDD
-    for stripe in (pre_bl[1], pre_blb[0]):
-        rect(cell, "Metal1", stripe.left, RAIL_VDD[1] - 0.05, stripe.right, stripe.bottom + 0.05)
 
     # ------------------------------------------------------------------------
     # bitlines
@@ -135,22 +135,26 @@ def draw_precharge(layout):
         rect(cell, "Metal2", x - 0.10, 0, x + 0.10, HEIGHT)
 
     # ------------------------------------------------------------------------
-    # PREB: precharge gates on a bar, equaliser gate up between them
+    # PREB: one bar under the precharge row, shared with the equaliser
     # ------------------------------------------------------------------------
-    pre_gates = (DEVICE_X + 0.34, SLICE_W - DEVICE_X - 0.34)
-    bar_preb = Y_PRE + 0.57
-    _gate_bar(cell, pre_gates, bar_preb)
-    rect(cell, "GatPoly", MID_X - 0.065, Y_EQ + 0.30, MID_X + 0.065, bar_preb + 0.13)
-    rect(cell, "Metal1", MID_X - 0.145, bar_preb, MID_X + 0.145, bar_preb + 0.32)
-    _stack(cell, MID_X, TRACK_PREB, TRACK_PREB, (Y_PRE + 0.17, Y_PRE + 0.89))
+    _gate_bar(cell, gates, BAR_PREB, 0.22, Y_EQ + 0.41)
+    rect(cell, "Metal1", MID_X - 0.145, Y_EQ + 0.48, MID_X + 0.145, Y_PRE + 0.10)
+    _stack(cell, MID_X, TRACK_PREB, TRACK_PREB, (Y_PRE - 0.32, Y_PRE + 0.40))
 
     # ------------------------------------------------------------------------
-    # CLAMP: clamp gates on a bar above the nMOS row
+    # VDD: precharge sources up to Metal3
     # ------------------------------------------------------------------------
-    bar_clamp = Y_CLAMP + 0.37
-    _gate_bar(cell, pre_gates, bar_clamp)
-    rect(cell, "Metal1", MID_X - 0.145, Y_CLAMP + 0.31, MID_X + 0.145, bar_clamp + 0.255)
-    _stack(cell, MID_X, bar_clamp + 0.15, TRACK_CLAMP, (Y_CLAMP + 0.05, Y_CLAMP + 0.77))
+    for stripe in (pre_bl[1], pre_blb[0]):
+        x = stripe.center().x
+        rect(cell, "Metal1", x - 0.105, stripe.bottom, x + 0.105, stripe.top)
+        _stack(cell, x, Y_PRE + 0.25, TRACK_VDD, (Y_PRE - 0.05, Y_PRE + 0.67))
+
+    # ------------------------------------------------------------------------
+    # CLAMP: one bar in the well gap
+    # ------------------------------------------------------------------------
+    _gate_bar(cell, gates, BAR_CLAMP, 0.13, Y_PRE + 0.75)
+    rect(cell, "Metal1", MID_X - 0.145, Y_PRE + 0.77, MID_X + 0.145, Y_CLAMP)
+    _stack(cell, MID_X, Y_PRE + 0.90, TRACK_CLAMP, (Y_PRE + 0.61, Y_PRE + 1.33))
 
     # ------------------------------------------------------------------------
     # VSSH: clamp sources up to Metal3
@@ -163,7 +167,7 @@ def draw_precharge(layout):
     # ------------------------------------------------------------------------
     # Metal3 tracks
     # ------------------------------------------------------------------------
-    for y in (TRACK_PREB, TRACK_VSSH, TRACK_CLAMP):
+    for y in (TRACK_PREB, TRACK_VDD, TRACK_CLAMP, TRACK_VSSH):
         rect(cell, "Metal3", 0, y - 0.10, SLICE_W, y + 0.10)
 
     # ------------------------------------------------------------------------
@@ -172,9 +176,9 @@ def draw_precharge(layout):
     label(cell, "Metal2", "BL", BL_X, HEIGHT / 2)
     label(cell, "Metal2", "BLB", blb_x, HEIGHT / 2)
     label(cell, "Metal3", "PREB", 0.20, TRACK_PREB)
+    label(cell, "Metal3", "VDD", 0.20, TRACK_VDD)
     label(cell, "Metal3", "CLAMP", 0.20, TRACK_CLAMP)
     label(cell, "Metal3", "VSSH", 0.20, TRACK_VSSH)
-    label(cell, "Metal1", "VDD", 0.20, sum(RAIL_VDD) / 2)
     label(cell, "Metal1", "VNW", 0.20, sum(RAIL_VNW) / 2)
     label(cell, "Metal1", "VSS", 0.20, sum(RAIL_VSS) / 2)
     return cell
