@@ -5,26 +5,29 @@ import klayout.db as db
 
 from common import LAYERS, rect, via, label
 
-SLICE_W = 2.80
-MID_X = SLICE_W / 2
-BL_X = 0.40                    # bitline tracks on Metal2, BLB at SLICE_W - BL_X
-DEVICE_X = 0.31                # left edge of the outer devices' active area
-NTAP_X = (0.24, 0.78)          # left well tap, mirrored on the right
+# ----------------------------------------------------------------------------
+# geometry (um)
+# ----------------------------------------------------------------------------
+SLICE_W     = 2.80
+MID_X       = SLICE_W / 2
+BL_X        = 0.40             # bitline tracks on Metal2, BLB at SLICE_W - BL_X
+DEVICE_X    = 0.31             # left edge of the outer devices' active area
+NTAP_X      = (0.24, 0.78)     # left well tap, mirrored on the right
 
 # rows, bottom of each active area
-Y_EQ     = 1.21
-Y_PRE    = Y_EQ + 0.78
-Y_CLAMP  = Y_PRE + 1.12
-Y_PTAP   = Y_CLAMP + 0.63
-HEIGHT   = round(Y_PTAP + 0.73, 2)
+Y_EQ        = 1.21
+Y_PRE       = Y_EQ + 0.78
+Y_CLAMP     = Y_PRE + 1.12
+Y_PTAP      = Y_CLAMP + 0.63
+HEIGHT      = round(Y_PTAP + 0.73, 2)
 
 # poly bars, bottom edge
-BAR_PREB  = Y_EQ + 0.41
-BAR_CLAMP = Y_PRE + 0.86
+BAR_PREB    = Y_EQ + 0.41
+BAR_CLAMP   = Y_PRE + 0.86
 
 # Metal1 rails (bottom, top)
-RAIL_VNW = (0.83, 1.03)
-RAIL_VSS = (Y_PTAP + 0.07, Y_PTAP + 0.27)
+RAIL_VNW    = (0.83, 1.03)
+RAIL_VSS    = (Y_PTAP + 0.07, Y_PTAP + 0.27)
 
 # Metal3 tracks (centre)
 TRACK_PREB  = Y_PRE - 0.10
@@ -32,9 +35,12 @@ TRACK_VDD   = Y_PRE + 0.31
 TRACK_CLAMP = Y_PRE + 0.80
 TRACK_VSSH  = Y_CLAMP + 0.15
 
-WELL = (0.90, Y_PRE + 0.81)
+WELL        = (0.90, Y_PRE + 0.81)
 
 
+# ----------------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------------
 def _device(cell, kind, w, x, y, mirror=False):
     """A kit transistor with its active area's lower-left corner at (x, y), or
     mirrored about its own centre line; returns the placed Metal1 stripes."""
@@ -74,32 +80,29 @@ def _stack(cell, x, y1, y2, pad):
     rect(cell, "Metal2", x - 0.10, pad[0], x + 0.10, pad[1])
 
 
+# ----------------------------------------------------------------------------
+# precharge leaf
+# ----------------------------------------------------------------------------
 def draw_precharge(layout):
     cell = layout.create_cell("precharge")
     blb_x = SLICE_W - BL_X
     right_x = SLICE_W - DEVICE_X - 0.81
     gates = (DEVICE_X + 0.34, SLICE_W - DEVICE_X - 0.34)
 
-    # ------------------------------------------------------------------------
     # devices
-    # ------------------------------------------------------------------------
     equaliser = _device(cell, "pmos", "0.3u", MID_X - 0.405, Y_EQ)
     pre_bl = _device(cell, "pmos", "0.5u", DEVICE_X, Y_PRE)
     pre_blb = _device(cell, "pmos", "0.5u", right_x, Y_PRE, mirror=True)
     clamp_bl = _device(cell, "nmos", "0.3u", DEVICE_X, Y_CLAMP)
     clamp_blb = _device(cell, "nmos", "0.3u", right_x, Y_CLAMP, mirror=True)
 
-    # ------------------------------------------------------------------------
     # wells and implant
-    # ------------------------------------------------------------------------
     # One pSD over the precharge row, because the gaps between the devices'
     # own pSD are narrower than pSD.b allows. It stops short of the well taps.
     rect(cell, "NWell", 0, WELL[0], SLICE_W, WELL[1])
     rect(cell, "pSD", DEVICE_X - 0.18, Y_PRE - 0.30, SLICE_W - DEVICE_X + 0.18, Y_PRE + 0.80)
 
-    # ------------------------------------------------------------------------
     # taps and Metal1 rails
-    # ------------------------------------------------------------------------
     # The well taps sit beside the equaliser, so the well needs no tap row.
     for x1, x2 in (NTAP_X, (SLICE_W - NTAP_X[1], SLICE_W - NTAP_X[0])):
         x = (x1 + x2) / 2
@@ -110,9 +113,7 @@ def draw_precharge(layout):
     for low, high in (RAIL_VNW, RAIL_VSS):
         rect(cell, "Metal1", 0, low, SLICE_W, high)
 
-    # ------------------------------------------------------------------------
     # bitlines
-    # ------------------------------------------------------------------------
     # The clamp drains reach down into the well gap to meet the Metal1 area rule.
     for stripes, x, outer, reach in ((pre_bl, BL_X, 0, 0), (pre_blb, blb_x, -1, 0),
                                      (clamp_bl, BL_X, 0, 0.12), (clamp_blb, blb_x, -1, 0.12)):
@@ -134,45 +135,33 @@ def draw_precharge(layout):
     for x in (BL_X, blb_x):
         rect(cell, "Metal2", x - 0.10, 0, x + 0.10, HEIGHT)
 
-    # ------------------------------------------------------------------------
     # PREB: one bar under the precharge row, shared with the equaliser
-    # ------------------------------------------------------------------------
-    _gate_bar(cell, gates, BAR_PREB, 0.22, Y_EQ + 0.41)
+    _gate_bar(cell, gates, BAR_PREB, 0.22, BAR_PREB)
     rect(cell, "Metal1", MID_X - 0.145, Y_EQ + 0.48, MID_X + 0.145, Y_PRE + 0.10)
     _stack(cell, MID_X, TRACK_PREB, TRACK_PREB, (Y_PRE - 0.32, Y_PRE + 0.40))
 
-    # ------------------------------------------------------------------------
     # VDD: precharge sources up to Metal3
-    # ------------------------------------------------------------------------
     for stripe in (pre_bl[1], pre_blb[0]):
         x = stripe.center().x
         rect(cell, "Metal1", x - 0.105, stripe.bottom, x + 0.105, stripe.top)
         _stack(cell, x, Y_PRE + 0.25, TRACK_VDD, (Y_PRE - 0.05, Y_PRE + 0.67))
 
-    # ------------------------------------------------------------------------
     # CLAMP: one bar in the well gap
-    # ------------------------------------------------------------------------
     _gate_bar(cell, gates, BAR_CLAMP, 0.13, Y_PRE + 0.75)
     rect(cell, "Metal1", MID_X - 0.145, Y_PRE + 0.77, MID_X + 0.145, Y_CLAMP)
     _stack(cell, MID_X, Y_PRE + 0.90, TRACK_CLAMP, (Y_PRE + 0.61, Y_PRE + 1.33))
 
-    # ------------------------------------------------------------------------
     # VSSH: clamp sources up to Metal3
-    # ------------------------------------------------------------------------
     for stripe in (clamp_bl[1], clamp_blb[0]):
         x = stripe.center().x
         rect(cell, "Metal1", x - 0.105, stripe.bottom - 0.13, x + 0.105, stripe.top)
         _stack(cell, x, TRACK_VSSH, TRACK_VSSH, (Y_CLAMP - 0.21, Y_CLAMP + 0.51))
 
-    # ------------------------------------------------------------------------
     # Metal3 tracks
-    # ------------------------------------------------------------------------
     for y in (TRACK_PREB, TRACK_VDD, TRACK_CLAMP, TRACK_VSSH):
         rect(cell, "Metal3", 0, y - 0.10, SLICE_W, y + 0.10)
 
-    # ------------------------------------------------------------------------
     # ports
-    # ------------------------------------------------------------------------
     label(cell, "Metal2", "BL", BL_X, HEIGHT / 2)
     label(cell, "Metal2", "BLB", blb_x, HEIGHT / 2)
     label(cell, "Metal3", "PREB", 0.20, TRACK_PREB)
