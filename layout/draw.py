@@ -11,6 +11,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import (LAYERS, new_layout, draw, rect, via, label, grid, track_label, via_stack,  # noqa: E402
                     Channel, shapes_of, row_transistor, tap)
+from wdriver import draw_wdriver  # noqa: E402
 
 OUT = "build/layout"
 DEV_LIB = "SG13_dev"
@@ -283,7 +284,7 @@ os.makedirs(OUT, exist_ok=True)
 tile = tile2x4()
 tile.write(f"{OUT}/tile2x4.gds")
 
-for draw_block in (draw_pswitch, draw_ctrldrv):
+for draw_block in (draw_pswitch, draw_ctrldrv, draw_wdriver):
     block_layout = new_layout()
     block = draw_block(block_layout)
     block.write(os.path.join(OUT, block.name + ".gds"))
