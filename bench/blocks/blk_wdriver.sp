@@ -4,7 +4,10 @@ blk_wdriver  write of both data values into one cell of a loaded column
 * ============================================================================
 
 .include bench/rails.inc
+.include design/dminv.sp
 .include design/cell10t.sp
+.include design/precharge.sp
+.include design/senseamp.sp
 
 * ----------------------------------------------------------------------------
 * Supplies
