@@ -26,7 +26,10 @@ XTAIL    TAIL   SAE    VSS    VSS  sg13_lv_nmos w=0.50u l=0.26u
 * ----------------------------------------------------------------------------
 * Latch stage
 * ----------------------------------------------------------------------------
-XSAEB    SAEB   SAE           VDD  VSS  sg13g2_inv_2
+* two inverters in parallel, drawn as mirror images about the amplifier's
+* centre line so that SAE and SAEB load BL and BLB alike
+XSAEBL   SAEB   SAE           VDD  VSS  sg13g2_inv_1
+XSAEBR   SAEB   SAE           VDD  VSS  sg13g2_inv_1
 
 * supply switch
 XTOP     TOP    SAEB   VDD    VDD  sg13_lv_pmos w=2.00u l=0.13u

@@ -11,6 +11,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import (LAYERS, new_layout, draw, rect, via, label, grid, track_label, via_stack,  # noqa: E402
                     Channel, shapes_of, row_transistor, tap)
+from senseamp import draw_senseamp  # noqa: E402
 
 OUT = "build/layout"
 DEV_LIB = "SG13_dev"
@@ -287,3 +288,6 @@ for draw_block in (draw_pswitch, draw_ctrldrv):
     block_layout = new_layout()
     block = draw_block(block_layout)
     block.write(os.path.join(OUT, block.name + ".gds"))
+
+senseamp_layout = new_layout()
+draw_senseamp(senseamp_layout).write(os.path.join(OUT, "senseamp.gds"))
