@@ -110,9 +110,9 @@ def stripe_to(cell, stripe, y):
     rect(cell, "Metal1", stripe.left, min(y, stripe.bottom), stripe.right, max(y, stripe.top))
 
 
-def track_via(cell, x, y):
+def track_via(cell, x, y, below=(0.05, 0.01)):
     """Via1 from a Metal1 landing onto a Metal2 track."""
-    via(cell, "Via1", x, y, below=(0.05, 0.01), above=(0.005, 0.05))
+    via(cell, "Via1", x, y, below=below, above=(0.005, 0.05))
 
 
 def stack(cell, x, y, leave="v"):
@@ -331,47 +331,46 @@ def draw_senseamp(layout):
         track_via(cell, x, pin.y)
 
     nandq_pin, _ = place_kit(cell, "sg13g2_nand2_1", KIT_X, Y_NANDQ)
-    nandqb_pin, _ = place_kit(cell, "sg13g2_nand2_1", KIT_X, Y_NANDQB, flip=True)
+    nandqb_pin, _ = place_kit(cell, "sg13g2_nand2_1", KIT_X, Y_NANDQB, flip=True, mirror=True)
 
-    # SETB to NANDQ's A on Metal3
+    # SETB and RESETB on mirrored Metal3 tracks of equal length, which the
+    # stubs above RESETB and below SETB make up; both load OUTL and OUTR alike
     setb = invl_pin(0.97, 1.0)
-    setb_end = nandq_pin(1.46, 1.685)
-    stack(cell, setb.x, setb.y, leave="h")
-    htrack(cell, "Metal3", setb.y, setb.x, setb_end.x)
-    vtrack(cell, "Metal3", setb_end.x, setb.y, setb_end.y)
-    stack(cell, setb_end.x, setb_end.y)
-
-    # RESETB to NANDQB's A on Metal3
+    setb_end = nandq_pin(1.435, 1.685)
     resetb = invr_pin(0.97, 1.0)
     resetb_end = nandqb_pin(1.435, 1.685)
-    stack(cell, resetb.x, resetb.y)
-    vtrack(cell, "Metal3", resetb.x, resetb.y, resetb_end.y)
-    htrack(cell, "Metal3", resetb_end.y, resetb.x, resetb_end.x)
-    stack(cell, resetb_end.x, resetb_end.y, leave="h")
+    for start, end in ((setb, setb_end), (resetb, resetb_end)):
+        stack(cell, start.x, start.y, leave="h")
+        htrack(cell, "Metal3", start.y, start.x, end.x)
+        vtrack(cell, "Metal3", end.x, setb.y, resetb_end.y)
+        stack(cell, end.x, end.y)
 
-    # Q from NANDQ's Y to NANDQB's B and down to the edge
-    q_out = nandq_pin(0.96, 2.90)
+    # Q and QB between the NAND rows, each the mirror image of the other
+    q_out = nandq_pin(0.96, 1.52)
     q_in = nandqb_pin(0.475, 1.685)
-    y_q_jog = Y_NANDQ - 0.15
-    track_via(cell, q_out.x, q_out.y)
-    vtrack(cell, "Metal2", q_out.x, q_out.y, y_q_jog)
-    htrack(cell, "Metal2", y_q_jog, q_out.x, q_in.x)
-    track_via(cell, q_in.x, q_in.y)
-    rect(cell, "Metal2", q_in.x - 0.1, 0, q_in.x + 0.1, y_q_jog + 0.1)
-
-    # QB from NANDQB's Y up to NANDQ's B on Metal3
-    qb_out = nandqb_pin(0.96, 3.00)
+    qb_out = nandqb_pin(0.96, 1.52)
     qb_in = nandq_pin(0.475, 1.685)
-    stack(cell, qb_out.x, qb_out.y, leave="h")
-    htrack(cell, "Metal3", qb_out.y, qb_out.x, qb_in.x)
-    vtrack(cell, "Metal3", qb_in.x, qb_out.y, qb_in.y)
-    stack(cell, qb_in.x, qb_in.y)
+    y_q_jog = Y_NANDQ + 0.32
+    y_qb_jog = Y_NANDQ - 0.32
+    for out, jog, end in ((q_out, y_q_jog, q_in), (qb_out, y_qb_jog, qb_in)):
+        track_via(cell, out.x, out.y, below=(0.01, 0.05))
+        vtrack(cell, "Metal2", out.x, out.y, jog)
+        htrack(cell, "Metal2", jog, out.x, end.x)
+        vtrack(cell, "Metal2", end.x, jog, end.y)
+        track_via(cell, end.x, end.y)
+
+    # Q down the centre line to the edge, on Metal3 past QB
+    y_q_pin = Y_NANDQB - 0.40
+    via(cell, "Via2", MID_X, y_q_jog, below=(None, None), above=(0.005, 0.05))
+    vtrack(cell, "Metal3", MID_X, y_q_jog, y_q_pin)
+    via(cell, "Via2", MID_X, y_q_pin, below=(0.005, 0.05), above=(None, None))
+    rect(cell, "Metal2", MID_X - 0.1, 0, MID_X + 0.1, y_q_pin + 0.145)
 
     # ports
     label(cell, "Metal2", "BL", BL_X, HEIGHT / 2)
     label(cell, "Metal2", "BLB", mirror_x(BL_X), HEIGHT / 2)
     label(cell, "Metal3", "SAE", 0.30, y_sae_track)
-    label(cell, "Metal2", "Q", q_in.x, 0.10)
+    label(cell, "Metal2", "Q", MID_X, 0.10)
     for y in (Y_NANDQB, Y_INVR, Y_RAIL_LOW, Y_RAIL_HIGH, Y_RAIL_TOP):
         label(cell, "Metal1", "VDD", 0.30, y)
     for y in (Y_NANDQ, Y_INVL, Y_RAIL_VSS, Y_RAIL_HIGH + KIT_ROW):
