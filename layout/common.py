@@ -245,21 +245,23 @@ def tap(channel, side, kind, x, net):
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 KIT_ROW = 3.78                 # the kit's row height
-_kit = {}
+_kit = []
 
 
 def kit_cell(layout, name):
     """The kit's own drawing of standard cell NAME, copied once into LAYOUT."""
-    key = (id(layout), name)
-    if key not in _kit:
-        if "library" not in _kit:
-            library = db.Layout()
-            library.read(KIT_GDS)
-            _kit["library"] = library
-        source = _kit["library"].cell(name)
-        if source is None:
-            raise SystemExit(f"draw: the kit has no standard cell {name}")
-        target = layout.create_cell(name)
-        target.copy_tree(source)
-        _kit[key] = target
-    return _kit[key]
+    # Looked up by name in the layout itself: a cache keyed on the layout's
+    # id would hand a freed layout's cell to a new one at the same address.
+    placed = layout.cell(name)
+    if placed is not None:
+        return placed
+    if not _kit:
+        library = db.Layout()
+        library.read(KIT_GDS)
+        _kit.append(library)
+    source = _kit[0].cell(name)
+    if source is None:
+        raise SystemExit(f"draw: the kit has no standard cell {name}")
+    target = layout.create_cell(name)
+    target.copy_tree(source)
+    return target

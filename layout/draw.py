@@ -13,6 +13,7 @@ from common import (LAYERS, new_layout, draw, rect, via, label, grid, track_labe
                     Channel, shapes_of, row_transistor, tap)
 from precharge import draw_precharge  # noqa: E402
 from wdriver import draw_wdriver  # noqa: E402
+from senseamp import draw_senseamp  # noqa: E402
 
 OUT = "build/layout"
 DEV_LIB = "SG13_dev"
@@ -285,7 +286,20 @@ os.makedirs(OUT, exist_ok=True)
 tile = tile2x4()
 tile.write(f"{OUT}/tile2x4.gds")
 
-for draw_block in (draw_pswitch, draw_ctrldrv, draw_precharge, draw_wdriver):
+for draw_block in (draw_pswitch, draw_ctrldrv, draw_precharge, draw_wdriver, draw_senseamp):
     block_layout = new_layout()
     block = draw_block(block_layout)
     block.write(os.path.join(OUT, block.name + ".gds"))
+
+# The column slice's three leaves stacked as the core places them, for its
+# picture and size. No configuration reads this file.
+slice_layout = new_layout()
+column = slice_layout.create_cell("column_slice")
+bottom = 0.0
+for draw_block in (draw_senseamp, draw_wdriver, draw_precharge):
+    leaf = draw_block(slice_layout)
+    column.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(0, bottom)))
+    # each leaf's bitlines run over exactly its height
+    bottom += leaf.dbbox_per_layer(slice_layout.layer(*LAYERS["Metal2"])).height()
+column.write(os.path.join(OUT, "column_slice.gds"))
+print(f"draw: column slice {column.dbbox().width():.2f} by {bottom:.2f} um")
