@@ -6,7 +6,8 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF  ?= signoff
 CONFIG   := signoff/sawram.toml
-DRAWN    := signoff/tile2x4.toml signoff/pswitch.toml signoff/ctrldrv.toml
+DRAWN    := signoff/tile2x4.toml signoff/pswitch.toml signoff/ctrldrv.toml signoff/precharge.toml signoff/wdriver.toml \
+            signoff/senseamp.toml signoff/column_slice.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 # one slot a core, so that each run's wall time is its CPU time

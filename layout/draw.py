@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import (LAYERS, new_layout, draw, rect, via, label, grid, track_label, via_stack,  # noqa: E402
+from common import (LAYERS, PIN, TEXT, new_layout, draw, rect, via, label, grid, track_label, via_stack,  # noqa: E402
                     Channel, shapes_of, row_transistor, tap)
 from precharge import draw_precharge  # noqa: E402
 from wdriver import draw_wdriver  # noqa: E402
@@ -299,6 +299,11 @@ bottom = 0.0
 for draw_block in (draw_senseamp, draw_wdriver, draw_precharge):
     leaf = draw_block(slice_layout)
     column.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(0, bottom)))
+
+    # the leaf's port labels and pins, repeated in the top cell
+    for layers in (PIN, TEXT):
+        for index in (slice_layout.layer(*layer) for layer in layers.values()):
+            column.shapes(index).insert(leaf.shapes(index), db.DTrans(0, bottom).to_itype(slice_layout.dbu))
     # each leaf's bitlines run over exactly its height
     bottom += leaf.dbbox_per_layer(slice_layout.layer(*LAYERS["Metal2"])).height()
 column.write(os.path.join(OUT, "column_slice.gds"))
