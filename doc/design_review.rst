@@ -495,6 +495,64 @@ this work, are listed below with the test or run that covers each.
      - sawram/readback.py (wake_time) and its tests, which time wake from
        that edge; rows wake and the standby bench's t_wake_ns.
 
-W1 to W4 of the plan review and U2 and U4 of the fourth review belong to the
-drawn column slice and to the read and wake timing. They are not built yet
-and stand in ``signoff/pending`` as ``column-slice`` and ``read-timing``.
+W2, W3 and U4 belong to the read and wake timing, which is not built yet
+and stands in ``signoff/pending`` as ``read-timing``. W1, W4 and U2 are
+covered by the drawn column slice (section 7).
+
+7. Findings carried by the drawn column slice
+=============================================
+
+The column slice (precharge, write driver and sense amplifier) is drawn as
+three leaves, and the whole macro simulates them from their extracted
+netlists (doc/notes-column-slice.md). The findings that it covers are listed
+below with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U2
+     - In retention with VDD off the write drivers' pull-downs drew 5.13 nA
+       from the clamped bitlines into VSS at tt, 85 C, more than the
+       array's own 3.04 nA.
+     - A figure that misleads
+     - A thick-oxide footer, 8.0/0.45 um with its gate on VDD, takes both
+       pull-downs of a column to VSS and is off with VDD at 0 V. The island
+       bench gives 139.9 pA at tt, 29.0 pA at slow_cold and 674.1 pA at
+       fast_hot (85 C, schematic write driver), against 5132, 456.4 and
+       25219 pA before.
+     - Row bitline_fall of the write driver's configuration (0.467 ns at
+       slow_cold on the extracted leaf, at most 0.5 ns), and the standby
+       and island rows of the whole macro on the extracted leaf.
+   * - W1
+     - The split row read a block bench whose SAE came from a bench source
+       1 ns after the wordline, so no retune of the sense-enable delay
+       could reach it.
+     - A check that cannot fail
+     - The split is measured in the whole macro, BL - BLB toward the data
+       when control's SAE rises through half VDD, the smallest over every
+       read and column of rw, on the extracted tile and slice at every
+       corner. The goal split - 5 sigma binds on it with the sigma of 40
+       samples of the extracted sense amplifier at the same corner.
+     - Rows sa_split_CORNER and sa_offset_sigma_CORNER and goals
+       sa_split_m5s_CORNER at every corner; sawram/readback.py
+       (split_at_sense) with tests of known splits, both orders, a split
+       toward the wrong data and a read without SAE. rw gave 454.5 mV at
+       slow_cold and 627.5 mV at tt on the extracted slice (commit
+       0efb640).
+   * - W4
+     - A stub on one internal node of the sense amplifier moves only the
+       offset's mean, which had no bar.
+     - A check that cannot fail
+     - The sense amplifier's configuration bars the mean of 40 samples of
+       the extracted leaf at -3 mV to 3 mV, and the planted fault
+       layout_sa_intl_stub leaves 3 um of Metal2 on INTL, clean in DRC
+       and LVS.
+     - Row offset_mean (-2.65 mV at slow_cold) and the fault, caught at
+       7.35 mV. The mean of 40 samples has a standard error of about
+       1.5 mV, so the bar is two standard errors wide.

@@ -92,7 +92,7 @@ The two commands below set up and run everything on a fresh machine.
 | `bash .ci/run` | installs what the project uses, then runs `make check`: the tests, signoff/pending, and `signoff run` on every configuration |
 | `make typ` | builds everything and runs the whole macro writing and reading at the typical corner |
 
-`make check` is the test command. It runs `signoff run` on four configurations, listed below.
+`make check` is the test command. It runs `signoff run` on eight configurations, listed below.
 
 | configuration | kind | holds |
 |---------------|------|-------|
@@ -100,8 +100,12 @@ The two commands below set up and run everything on a fresh machine.
 | signoff/tile2x4.toml | analog | the drawn 2 by 4 cell tile: DRC, LVS and the bitline split of one cell read on a 16-row column |
 | signoff/pswitch.toml | analog | the drawn power switches: DRC, LVS, the switch drop with 16 columns reading, VDDV and VSSV while VDD falls and stays off, and the two planted layout faults |
 | signoff/ctrldrv.toml | analog | the drawn CTRL driver: DRC, LVS and V_FB settling at slow_cold into the whole array's load |
+| signoff/precharge.toml | analog | the drawn precharge of a column: DRC, LVS and the restore of a written bitline at slow_cold |
+| signoff/wdriver.toml | analog | the drawn write driver of a column: DRC, LVS and the bitline's fall at slow_cold |
+| signoff/senseamp.toml | analog | the drawn sense amplifier of a column: DRC, LVS, the mean of its offset over 40 samples at slow_cold, and the planted layout fault on INTL |
+| signoff/column_slice.toml | analog | the three column leaves stacked: DRC, LVS and a read and write of one cell through the stack at slow_cold and fast_hot |
 
-Other targets are `make layout` (build/layout/*.gds from layout/draw.py), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). `make robust` runs the robustness set of the long decks' simulator settings (bench/robust/, about 900 core-minutes, outside CI), on which those settings were chosen (doc/ci-options.rst, section 10). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
+Other targets are `make layout` (build/layout/*.gds from layout/draw.py and the leaves' scripts), `make pictures` (the layout pictures in doc/), `make block BENCH=blk_ctrldrv CORNER=slow_cold` for one bench at one corner (the model bench too, with BENCH=model), `make rails` for the rails sweep of doc/rails.rst, and `make rw-mismatch` for rw with 40 mismatch samples at tt (doc/rw-mismatch.rst). `make robust` runs the robustness set of the long decks' simulator settings (bench/robust/, about 900 core-minutes, outside CI), on which those settings were chosen (doc/ci-options.rst, section 10). The sequencer's bench and flow run on their own as `python3 bench/seq/run.py` and `python3 flow/seq_flow.py` from the project root, and `make seqgates` runs the flow and rewrites design/seqgates.sp, the sequencer in the kit's cells, from its netlist. `python3 -m sawram.plots RUN --run LABEL --out doc` draws the datasheet's plots from the folder RUN of a sign-off run, named by LABEL.
 
 ## 4. Contents
 
@@ -110,7 +114,7 @@ The repository is laid out as follows.
 | path | holds |
 |------|-------|
 | design/ | one SPICE subcircuit a block, gen_regular.py, which writes the tile, the array, the top and the cells' initial conditions, and gen_seqgates.py, which writes the sequencer in the kit's cells from the flow's netlist |
-| layout/ | draw.py, the klayout.db script that draws tile2x4, pswitch and ctrldrv with the kit's PCells, and pictures.py, which draws their pictures for doc/ |
+| layout/ | draw.py, the klayout.db script that draws tile2x4, pswitch and ctrldrv with the kit's PCells and writes every drawn block and the stacked column slice, the column leaves' own scripts (precharge.py, wdriver.py, senseamp.py), common.py with the shared layers and placing helpers, and pictures.py, which draws the layout pictures for doc/ |
 | rtl/ | the mode sequencer |
 | model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints and the script that runs and reads it |
