@@ -18,6 +18,7 @@ STROBE = 9.0         # ns after the read's edge, just ahead of the next edge
 SENSE_FROM = 1.0     # ns after the read's edge, sense window of every corner
 SENSE_TO = 2.8
 SENSE_GRID = 0.1     # ns between forced time points in that window
+EDGE_POINTS = (0.025, 0.05, 0.075)  # ns into each rising clock edge, forced time points
 READY_CYCLE = 12     # first cycle after the reset release and the wake sequence
 CHECKERBOARD = 0x5555
 BOUNCE_PERIOD = 20.0 # ns, the 50 MHz antiphase bounce on VDDL and VSSH
@@ -352,6 +353,14 @@ def sense_points(program):
     return "PWL(" + " ".join(points) + ")"
 
 
+def edge_points(cycles):
+    """PWL text with a corner at each of EDGE_POINTS into the rising clock edge of every cycle given."""
+    points = ["0 0"]
+    for cycle in sorted(cycles):
+        points += [f"{edge(cycle) + offset:.6g}n 0" for offset in EDGE_POINTS]
+    return "PWL(" + " ".join(points) + ")"
+
+
 HEADER = """\
 {title}
 * {rule}
@@ -415,7 +424,7 @@ ALWAYS_ON = ALWAYS_ON_SUPPLY + "\nVOK    VDD_OK 0      {vdd}"
 
 def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh="{vssh_nom + dvret}", saved=(), analysis="",
          options=None, max_step=0.5, vdd_source="{vdd}", reset="PWL(0 0 25n 0 25.1n {vdd})", vdd_ok=ALWAYS_ON,
-         sense_steps=False, clock=None, park=False, extra=""):
+         sense_steps=False, edge_steps=False, edge_cycles=None, clock=None, park=False, extra=""):
     inputs = []
     for pin, levels in input_levels(program, park).items():
         inputs.append(f"V{pin:<5} {pin}S {' ' * (5 - len(pin))}0      {pwl(levels, end)}")
@@ -443,6 +452,16 @@ def deck(name, title, description, program, end, vddl="{vddl_nom - dvret}", vssh
 * then NaN (doc/ci-options.rst, section 9). The corners of this source are
 * breakpoints, which hold the steps in the window to about 50 ps.
 VSNS   SNS    0      {sense_points(program)}
+"""
+    if edge_steps:
+        text += f"""
+* ---------------------------------------------------------------------------
+* time points through every rising clock edge
+* ---------------------------------------------------------------------------
+* A step across the 0.1 ns clock edge ran the Newton iteration away through
+* the whole array in reads after wake, and at one edge it never came back
+* (doc/ci-options.rst, section 12). These corners split each edge in four.
+VEDG   EDG    0      {edge_points(range(program.cycles) if edge_cycles is None else edge_cycles)}
 """
     text += extra
     lines = ""
@@ -483,10 +502,10 @@ def domain_sources(times, end):
 
 
 # The long decks' settings (rw, retention, power, standby): ngspice's usual trtol in place of the 1 that the
-# XSPICE devices force, and a 2 ns step limit, with forced time points through every sense event. They were
-# chosen on the robustness set below (doc/ci-options.rst, section 10). access keeps ngspice's defaults, because
-# trtol 7 moved it by 2 to 3 %.
-LONG_RUN = {"options": "xtrtol=7", "max_step": 2, "sense_steps": True}
+# XSPICE devices force, and a 2 ns step limit, with forced time points through every sense event and every
+# rising clock edge. They were chosen on the robustness set below (doc/ci-options.rst, sections 10 and 12).
+# access keeps ngspice's defaults, because trtol 7 moved it by 2 to 3 %.
+LONG_RUN = {"options": "xtrtol=7", "max_step": 2, "sense_steps": True, "edge_steps": True}
 # standby's quiet spans take long steps; its writes, reads and mode changes sit on a 2 ns breakpoint grid
 STANDBY_STEP = 50
 
@@ -529,7 +548,7 @@ def standby_bench(data, name, title, description, settings):
     text = deck(name, title, description, program, end,
                 saved=(*(vector for vector in RETENTION_SAVED if vector not in ("v(s1)", "v(s2)")),
                        "i(vdd)", "i(vdda)", "i(vao)", "i(vddls)", "i(vsshs)", "v(vdda)", "v(vddao)", "v(vddls)", "v(vsshs)"),
-                **domain_sources(times, end), clock=clock_pwl(running, end), park=True, extra=extra,
+                **domain_sources(times, end), clock=clock_pwl(running, end), park=True, extra=extra, edge_cycles=gridded,
                 **settings | {"max_step": STANDBY_STEP})
     return program, text, expectation(program, **times)
 

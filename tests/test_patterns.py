@@ -137,3 +137,21 @@ def test_robust_decks_differ_from_their_default_twins_in_the_option_line_alone()
         assert changed == [f".option {patterns.LONG_RUN['options']}"], changed
         assert not [line for line in default if line not in settings and not line.startswith("*")]
         assert benches[name][2] == benches[name + "_default"][2]
+
+
+def test_edge_points_split_each_rising_clock_edge_in_four():
+    words = patterns.edge_points([3, 1])[len("PWL("):-1].split()
+    times = [float(word[:-1]) for word in words[2::2]]
+    first, second = patterns.edge(1), patterns.edge(3)
+    assert times == [first + 0.025, first + 0.05, first + 0.075, second + 0.025, second + 0.05, second + 0.075]
+    assert all(value == "0" for value in words[3::2])
+
+
+def test_long_decks_carry_edge_points_where_the_clock_runs():
+    benches = patterns.sign_off_benches()
+    for name in ("rw", "retention", "power", "standby"):
+        assert "\nVEDG " in benches[name][1]
+    assert "\nVEDG " not in benches["access"][1]
+    program, text, _ = benches["rw"]
+    line = next(line for line in text.split("\n") if line.startswith("VEDG "))
+    assert line.count("n 0") == 3 * program.cycles

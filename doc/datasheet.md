@@ -335,13 +335,15 @@ The wake panel of the figure in section 4 shows the wake time of section 4 at tt
 
 ## 9. Layout
 
-The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1541.2 um2 and the CTRL driver 207.3 um2, the areas that signoff's LVS check reports in the sign-off run of commit 2081615; doc/notes-power-layout.md gives 1151.5 and 187.3 um2 for the layouts drawn before the always-on island. The periphery is not drawn. The pictures below are drawn from the layouts by layout/pictures.py (`make pictures`).
+The tile of 2 by 4 cells, the power switches and the CTRL driver are drawn by layout/draw.py under the ordinary logic rules with the kit's PCells. Each passes DRC and LVS in its own configuration and is simulated from its extracted netlist. One cell is 2.80 um by 5.02 um, so the array of 32 tiles is 44.8 um by 80.3 um. The switches take 1541.2 um2 and the CTRL driver 207.3 um2, the areas that signoff's LVS check reports in the sign-off run of commit 2081615; doc/notes-power-layout.md gives 1151.5 and 187.3 um2 for the layouts drawn before the always-on island. The column slice is drawn as three leaves stacked below each column of the array: precharge (4.47 um), write driver (24.75 um) and sense amplifier (41.17 um), 2.80 um wide and 70.39 um tall in all, 197.1 um2 a column (doc/notes-column-slice.md). Each leaf and the stack pass DRC and LVS in their own configurations, and the whole macro simulates the leaves from their extracted netlists. The drawn blocks so far take 8,500 um2: the 32 tiles 3,598 um2, the 16 column slices 3,153 um2, the switches 1,541.2 um2 and the CTRL driver 207.3 um2, before the row slices, the island, control, the input latches and the clock gate are drawn and the core is assembled. The pictures below are drawn from the layouts by layout/pictures.py (`make pictures`). The column slice's leaves are set beside each other, sense amplifier, write driver and precharge from left to right, in place of stacked.
 
 ![Tile of 2 by 4 cells](layout-tile2x4.png)
 
 ![Power switches](layout-pswitch.png)
 
 ![CTRL driver](layout-ctrldrv.png)
+
+![Column slice, its three leaves side by side](layout-column-slice.png)
 
 ## 10. Model
 
