@@ -18,20 +18,22 @@ time is won from the simulator's options, which are set as follows.
      - [spice] of signoff/sawram.toml, so every bench
      - KLU in place of Sparse 1.3 as the linear solver
    * - ``xtrtol=7``, maximum step 2 ns, time points through every sense
-       window
+       window and at 25, 50 and 75 ps into every rising clock edge
      - rw, retention and power decks, written by sawram/patterns.py
      - ngspice's usual truncation-error tolerance of 7 in place of the 1 that
        it forces when XSPICE devices (the sequencer's bridges and d_cosim)
        are present, with the default relative tolerance of 1e-3, and a 2 ns
        step limit in place of 0.5 ns (sections 4, 9 and 10)
    * - the same, maximum step 50 ns, a breakpoint every 2 ns while the clock
-       runs
+       runs, and the clock-edge time points in the same cycles
      - standby deck
      - as above; the quiet spans take long steps (doc/notes-standby.md)
 
 These settings were chosen on the robustness set of section 10, on which
 every stimulus ran through at every corner. The relative tolerance of 2e-3
-used before stopped on one of them.
+used before stopped on one of them. The clock-edge time points were added
+when the extracted column slice made a retention run stop at a clock edge
+(section 12).
 
 The access deck keeps trtol 1, the default relative tolerance and a 0.5 ns step
 limit, because xtrtol=7 moved the access time by 2.1 to 2.6 % (sections 2
@@ -1251,3 +1253,56 @@ estimate has not been checked in a whole sign-off run.
 Not run: the whole sign-off run, the planted fault precharge_clamp_vss, the
 model bench at slow_cold, sf_hot and fs_hot (which it does not run in
 sign-off), and blk_senseamp, whose deck is unchanged.
+
+12. A stop at a clock edge on the extracted column slice
+========================================================
+
+With the column slice simulated from its extracted leaves (commit 0efb640),
+the retention bench at fast_hot stopped at 1730.0 ns, on the rising clock
+edge of the last read after wake, with ``Timestep too small`` and no node
+named (build/runs/retention_fast_hot of that commit). The four other corners
+of the same deck, rw at tt and slow_cold, and standby at tt ran through with
+0 wrong bits.
+
+The deck was run again with the PSP build of section 10.2 that prints every
+device evaluation outside ±20 V (/tmp/rf). It printed array-wide excursions
+at the top of the rising clock edges of four reads after wake, at 1620.1,
+1640.1, 1660.1 and 1680.1 ns: 3,145 and 1,464 device evaluations at the first
+two, in tiles of every row pair, with 191 in write drivers, 89 in precharges
+and 16 in sense amplifiers. The iteration recovered at those edges. The run
+was stopped by hand after 1680.1 ns, before the edge where the sign-off run
+had stopped.
+Every excursion came in the trial step that ends at the top of the clock's
+0.1 ns ramp, the same signature as section 10.2: one step across a fast event
+taken from the state before it, with the run-away spread over the array's
+shared rails.
+
+Two candidates were run on the failing deck and on the robustness set's
+random-data retention deck, both at fast_hot (build/cand of commit 0efb640).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - retention, fast_hot
+     - retention_random, fast_hot
+   * - A: time points at 25, 50 and 75 ps into every rising clock edge
+     - 0 wrong bits, 54,686 iterations, 13,741 accepted and 1,395 rejected
+       time points
+     - 0 wrong bits, 54,638 iterations, 13,737 and 1,390
+   * - B: relative tolerance 5e-4
+     - 0 wrong bits, 60,883 iterations, 13,566 and 2,648
+     - 0 wrong bits, 60,927 iterations, 13,603 and 2,665
+
+The failing run had taken 50,972 iterations up to its stop at 1730 of 1750
+ns. Both ran through. Candidate A splits each clock edge in four for about 7 %
+more iterations, against about 19 % for B, and it was taken for every long
+deck, with the edge points in
+the standby deck only in the cycles of its 2 ns breakpoint grid. The
+robustness set was run again on the chosen setting (section 12.1).
+
+12.1 Robustness set on the chosen setting
+-----------------------------------------
+
+ROBUST_RESULTS
+
