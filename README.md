@@ -44,21 +44,21 @@ The macro is drawn below. Every analog block is a hand-written SPICE subcircuit 
 
 ## 2. Results
 
-The table below gives each locked row with its limit and the worst value over its corners. The tile2x4, pswitch and ctrldrv blocks are simulated from their extracted netlists (capacitance only) in every row that includes them; the periphery is schematic, and the hold, margin and leakage benches use one schematic cell or the array of extracted tiles as noted. signoff prints every status "on the schematic" because some cells of each bench have no layout. The run that made the table is named under it. The datasheet (doc/datasheet.md) gives every row on its own, with its plots.
+The table below gives each locked row with its limit and the worst value over its corners. The tile2x4, pswitch and ctrldrv blocks and the column slice's precharge, write driver and sense amplifier are simulated from their extracted netlists (capacitance only) in every row that includes them; the periphery is schematic, and the hold, margin and leakage benches use one schematic cell or the array of extracted tiles as noted. signoff prints every status "on the schematic" because some cells of each bench have no layout. The run that made the table is named under it. The datasheet (doc/datasheet.md) gives every row on its own, with its plots.
 
 | row | limit | value | corner of the value | source |
 |-----|-------|-------|---------------------|--------|
-| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches and CTRL driver |
-| patterns: the same at every corner | 0 | 0 at every corner | all five | extracted array, switches and CTRL driver |
-| access: clock edge to latched data | at most 5 ns | 2.718 ns | slow_cold | extracted tile loads |
-| retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 0 at every corner | all five | extracted array, switches and CTRL driver |
-| wake: rising edge of CLK that samples RET low to first correct read | at most 100 ns | 52.72 ns | slow_cold | extracted array, switches and CTRL driver |
-| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.308 mW | tt | extracted array, switches and CTRL driver |
+| function_typ: checkerboard, inverse, walking one (rw.errors) | 0 | 0 | tt | extracted array, switches, CTRL driver and column slice |
+| patterns: the same at every corner | 0 | 0 at every corner | all five | extracted array, switches, CTRL driver and column slice |
+| access: clock edge to latched data | at most 5 ns | 2.953 ns | slow_cold | extracted tile loads and column slice |
+| retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 0 at every corner | all five | extracted array, switches, CTRL driver and column slice |
+| wake: rising edge of CLK that samples RET low to first correct read | at most 100 ns | 52.97 ns | slow_cold | extracted array, switches, CTRL driver and column slice |
+| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.358 mW | tt | extracted array, switches, CTRL driver and column slice |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
 | leakage_ratio_fast (stretch) | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |
 | model_leakage: model against the transistors | at most 15 % | 0.0004 % | tt | model, block runs |
-| break_even_fast (stretch): break-even time on the model | at most 20 us | 4.46 us | fast_hot | model, block runs |
+| break_even_fast (stretch): break-even time on the model | at most 20 us | 4.49 us | fast_hot | model, block runs |
 | sequencer_bench: failed checks of the sequencer's testbench | 0 | 0 | no corner | logic (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | no corner | logic (Icarus) |
 | sequencer_route: routing violations | 0 | 0 | no corner | stock OpenROAD flow |
@@ -70,16 +70,17 @@ A few figures beyond the locked rows are given below, each at its worst corner.
 | figure | bar | value | corner |
 |--------|-----|-------|--------|
 | hold margin in retention, mean - 4 sigma of 40 samples, over the corners and the three crossings | at least 20 mV | 28.0 mV | fs, -20 C, 1.32 V |
-| standby_ratio: whole macro, retention with VDD off over idle, 85 C | at most 3 % | 1.74 % | slow_cold |
-| island_share_tt: island over the array's retention power, 85 C | at most 0.5 | 0.31 | tt |
+| standby_ratio: whole macro, retention with VDD off over idle, 85 C | at most 3 % | 1.75 % | slow_cold |
+| island_share_tt: island over the array's retention power, 85 C | at most 0.5 | 0.30 | tt |
 | standby_vddv: VDDV - VDDL over VDD's 10 us ramps, the largest rail move with VDD off | at most 10 mV | 3.71 mV | slow_cold |
-| break_even_macro_fast: break-even time on the whole macro (model) | at most 20 us | 0.956 us | fast_hot |
+| break_even_macro_fast: break-even time on the whole macro (model) | at most 20 us | 1.04 us | fast_hot |
+| split at the macro's own SAE - 5 sigma of the extracted sense amplifier's offset (sa_split_m5s) | at least 25 mV | 405.0 mV (split 453.8 mV, sigma 9.76 mV) | slow_cold |
 
 The datasheet holds the rest: the hold margin by corner, the cell's margins and the rows on retention with VDD off in section 6, and the whole macro's standby power by supply and corner, with break-even and the slow ramps, in section 7.
 
-The five planted faults were each caught: dminv_rail_swap, precharge_clamp_vss and seq_ps2_early in signoff/sawram.toml, layout_ps3_drain_track and ps1_driver_on_vdd (the PS1 gate driver's source left on VDD) in signoff/pswitch.toml.
+The seven planted faults were each caught: dminv_rail_swap, precharge_clamp_vss (now a slip in the precharge's layout) and seq_ps2_early in signoff/sawram.toml, layout_ps3_drain_track and ps1_driver_on_vdd (the PS1 gate driver's source left on VDD) in signoff/pswitch.toml, and layout_sa_intl_stub (3 um of Metal2 left on the sense amplifier's INTL) in signoff/senseamp.toml.
 
-All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-25, of commit 2081615. It ended after 68.8 minutes on 8 cores with no make error: tile2x4, pswitch and ctrldrv ended SIGNOFF PASS, and sawram ended SIGNOFF OPEN with leakage_ratio its only open item (34 of 35 spec items, 23 of 23 goals and 3 of 3 planted faults passed). Its rw, retention, power and standby runs used the long decks' settings chosen on the robustness set (doc/ci-options.rst, section 10), and the model and sequencer benches their trimmed decks (section 11); every other bench repeated the figures of the run of ede0cb4. rw with 40 mismatch samples at tt ran once outside CI, before the island and under the earlier settings (doc/rw-mismatch.rst).
+All figures come from `make check` run by .ci/run on a clean clone with an empty HOME on 2026-12-25, of commit f26bfdc. It exited 0 after 82.9 minutes on 8 cores: tile2x4, pswitch, ctrldrv, precharge, wdriver, senseamp and column_slice ended SIGNOFF PASS, and sawram ended SIGNOFF OPEN with leakage_ratio its only open item (38 of 39 spec items, 27 of 27 goals and 3 of 3 planted faults passed). Its rw, retention, power and standby runs used the long decks' settings with the clock-edge time points (doc/ci-options.rst, sections 10 and 12). rw with 40 mismatch samples at tt ran once outside CI, before the island and under the earlier settings (doc/rw-mismatch.rst).
 
 ## 3. Use
 
@@ -135,33 +136,34 @@ signoff/pending holds the rows below.
 | key | what is open |
 |-----|--------------|
 | sawram:spec:leakage_ratio | missed at slow_cold (ss, 1.08 V, 85 C) at 16.0 % after four recorded attempts (doc/leakage.rst), met at the other four corners; signoff prints the row as an error because the locked row's out_of_reach lists its attempts as text where signoff reads the paths of their records |
-| ci-budget | the sign-off run's cost, 383.3 core-minutes against a budget of 300 (section 6) |
-| column-slice, core-assembly, read-timing | the drawn column slice, the row slice and core with its LEF abstract, and the read and wake timing of the plan, not built yet |
+| ci-budget | the sign-off run's cost, 516.3 core-minutes measured on a shared machine against a budget of 300 (section 6) |
+| core-assembly, read-timing | the row slice, the island and the core with its LEF abstract, and the read and wake timing of the plan, not built yet |
 
 No feedback amplifier and no self-biased block exists in SAWRAM, so no stability or start-up row applies. The datasheet (doc/datasheet.md) lists the open items in its last section.
 
 ## 6. CI time
 
-The cost of the sign-off run named in section 2 is listed by bench below. The CPU time of every process of the run was sampled every 5 s from /proc, which gives each whole-macro, model, sequencer, hold and margin run its own CPU time; the runs that ended before the sampling began, 11 minutes into the run, are counted from their folders' file times, which also hold the time they waited. For the first 11 minutes the run shared the 8 cores with 13 simulations of the robustness set, which the kernel's session groups gave an equal share despite their nice value, so those file times and the wall time are longer than on an idle machine. The CPU time is not.
+The cost of the sign-off run named in section 2 is listed by bench below. The CPU time of every ngspice process was sampled every 5 s from /proc, which gives each whole-macro, model, sequencer and leakage run its own CPU time. The short sample runs (hold, margins, offset) are counted from their folders' file times. The machine also ran eight simulations of the robustness set through the whole run (doc/ci-options.rst, section 12.1), niced and in their own session group, which took 174.6 core-minutes meanwhile. They shared the cores' hardware threads with the run, so every CPU time below is longer than on an idle machine by an amount that was not measured.
 
 | bench | runs | core-minutes | longest run, minutes | counted from |
 |-------|------|--------------|----------------------|--------------|
-| rw | 5 | 152.1 | 31.8 | CPU time |
-| retention | 5 | 107.2 | 22.1 | CPU time |
-| standby | 3 | 52.7 | 18.2 | CPU time |
-| model | 3 | 13.0 | 4.4 | CPU time |
-| access | 1 | 10.0 | 10.0 | file times, in the shared part |
-| hold | 320 | 9.7 | 0.1 | CPU time, the first runs by file times |
-| seq_leak | 3 | 8.1 | 2.7 | CPU time |
-| power | 1 | 4.6 | 4.6 | CPU time |
-| read_margin, write_margin, sa_offset | 120 | 4.6 | 0.1 | CPU time, the first runs by file times |
-| leakage | 5 | 3.1 | 1.0 | CPU time |
-| island | 5 | 0.3 | 0.1 | CPU time |
-| seq_flow, seq_tb, blk_senseamp | 3 | 2.9 | 2.2 | file times and CPU time |
-| tile2x4, pswitch and ctrldrv rows | 16 | 4.9 | 0.5 | file times, in the shared part |
-| planted faults | 5 | 10.3 | 5.2 | each fault's whole rerun |
-| by the benches above | | 383.5 | 31.8 | |
+| rw | 5 | 202.4 | 43.5 | CPU time |
+| retention | 5 | 147.8 | 31.9 | CPU time |
+| standby | 3 | 60.0 | 20.6 | CPU time |
+| hold | 320 | 16.5 | 0.1 | file times |
+| model | 3 | 15.1 | 5.2 | CPU time |
+| sa_offset, all five corners | 200 | 11.7 | 0.1 | file times |
+| seq_leak | 3 | 8.8 | 3.0 | CPU time |
+| leakage | 5 | 7.6 | 5.2 | CPU time |
+| power | 1 | 6.8 | 6.8 | CPU time |
+| access | 1 | 6.8 | 6.8 | CPU time |
+| read_margin, write_margin | 80 | 6.4 | 0.2 | file times |
+| island | 5 | 0.5 | 0.1 | CPU time |
+| rows of the seven drawn configurations | 60 | 7.7 | 0.4 | file times |
+| planted faults | 7 | about 12 | 6.0 | each fault's whole rerun, seq_ps2_early not sampled |
+| seq_flow, seq_tb | 2 | about 3 | | not sampled |
+| by the benches above | | about 513 | 43.5 | |
 
-The whole run took 383.3 core-minutes of CPU time (382.4 user and 1.0 system, printed by `times` at the end of `make signoff`), against 399.7 for the run of ede0cb4, and .ci/run took 68.8 minutes of wall time on 8 cores. That run's table counted each run's rusage or file times under an 8-way load, so its figures by bench are not comparable one by one with these. The trims of the model bench and the sequencer's bench took 13 to 15 % off a model run and 12 % off a seq_leak run in runs side by side (doc/ci-options.rst, section 11). rw at sf_hot took 13,921 accepted and 2,626 rejected time points under the robust setting, against 11,345 and 1,379 for the deck before the island under the old one (doc/ci-options.rst, section 9.3), and power at tt 2,376 and 392 with its 2 ns step limit, against 2,556 and 404 there. This misses the budget of 300 core-minutes by 83.3 and stands in signoff/pending as ci-budget.
+The whole run took 516.3 core-minutes of CPU time (514.7 user and 1.6 system, printed by `times` at the end of `make signoff`), against 383.3 for the run of 2081615, and .ci/run took 82.9 minutes of wall time on 8 cores. Three changes add work, and the shared machine adds time to all of it. The long decks take 3 to 16 % more Newton iterations than in the run of 2081615 (rw at tt 75,329 against 70,847, retention at slow_cold 58,460 against 50,530), from the clock-edge time points and the extracted column slice. The offset bench runs 40 samples at every corner in place of one, and on the extracted sense amplifier, which takes 3.75 s a sample in place of about 2.3 s. The four column configurations add their own DRC, LVS, rows and a planted fault, about 9 core-minutes. No trim of the long decks was found that keeps corners, cycles and rows, so the cost that the slice adds was not won back. The run misses the budget of 300 core-minutes by 216.3 and stands in signoff/pending as ci-budget.
 
-The critical path is the longest run, rw at slow_cold (31.8 minutes), with the set-up and the three drawn configurations before it (2.2 minutes here) and the planted faults after the sawram rows, whose longest rerun, the model bench at tt, takes 5.2 minutes: 39 minutes in all however many cores there are. Core-minutes over cores plus that path bound the run at 116 minutes on 5 cores (383.3 / 5 + 39.2) and 135 on 4, so the run fits CI's 120 minutes on 5 cores and is not assured on 4. On 2 cores it needs at least 192 minutes.
+The critical path is the longest run, rw at slow_cold (43.5 minutes here), with the set-up and the seven drawn configurations before it (about 6 minutes) and the planted faults after the sawram rows (6.6 minutes): 56 minutes in all. Core-minutes over cores plus that path bound the run at 121 minutes on 8 cores (516.3 / 8 + 56), though it took 82.9, and at 142 on 6, so on this measure the run is assured of CI's 120 minutes on no fewer cores than this machine's 8.

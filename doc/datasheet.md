@@ -359,4 +359,4 @@ The items below stand in signoff/pending.
 |------|-------|
 | leakage_ratio | 16.0 % at slow_cold (ss, 1.08 V, 85 C), met at the other four corners. The p+ junctions of the minimum-width cell pMOS leak into n-wells held at VDDA, and four recorded attempts (doc/leakage.rst) found no rails that meet 10 % at ss, fs and sf together. |
 | ci-budget | the sign-off run of 2081615 took 383.3 core-minutes of CPU time against a budget of 300, 152.1 of them in rw, 107.2 in retention and 52.7 in the standby bench; it fits CI's 120 minutes on 5 cores and is not assured on 4 (README, CI time). |
-| column-slice, core-assembly, read-timing | the column slice, the row slice and the assembled core with its LEF abstract are not drawn, and the read wordline cut, the retuned sense enable, the energy by block and the three-edge wake are not built. |
+| core-assembly, read-timing | the row slice, the island and the assembled core with its LEF abstract are not drawn, and the read wordline cut, the retuned sense enable, the energy by block and the three-edge wake are not built. |

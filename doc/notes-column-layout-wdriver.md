@@ -52,7 +52,9 @@ The following figures come from `signoff run signoff/wdriver.toml -j 2` (folder 
 | LVS | 15 devices and 6 ports match |
 | area | 69.3 um2 |
 | wiring | 20.8 fF |
-| bitline_fall at slow_cold | 0.467 ns against at most 0.5 ns, marked failed because precharge, senseamp and cell10t have no layout yet |
+| bitline_fall at slow_cold | 0.467 ns against at most 0.5 ns |
+
+That run marked the row failed, because its bench took the rest of the column from the configuration's library, where those cells have no layout. The bench now includes their schematics itself, and the same command on commit e53c890 ended SIGNOFF PASS with the same figure.
 
 The write figures at every corner are given in the following table. Each pair is from the schematic run (`signoff sim signoff/sawram.toml blk_wdriver`, every corner, folder build/wd/after_blk) and then the extracted one (`signoff sim signoff/wdriver.toml blk_wdriver`, every corner, folder build/wd/extracted_blk).
 

@@ -45,6 +45,18 @@ The stack's bench reads 1, writes 0, reads 0, writes 1 and reads 1 on one cell o
 
 The sense amplifier's offset is judged twice. Its configuration bars the mean of 40 samples at slow_cold, the systematic offset that the drawing adds. The whole macro's configuration takes the sigma of 40 samples of the extracted leaf at every corner, and binds the goal split - 5 sigma of at least 25 mV on the split measured in the whole macro at the same corner. The split is BL - BLB toward the data being read when control's own SAE rises through half VDD, the smallest over every read and every column of the rw bench (sawram/readback.py, split_at_sense).
 
+The sign-off run of commit f26bfdc (README, section 2) gave the figures below, in mV. Each split is rw's smallest over every read and column at that corner, and each sigma is that of 40 samples of the extracted sense amplifier.
+
+| corner | split at SAE | offset sigma | split - 5 sigma (at least 25) |
+|--------|--------------|--------------|-------------------------------|
+| tt | 628.2 | 11.60 | 570.2 |
+| slow_cold | 453.8 | 9.76 | 405.0 |
+| fast_hot | 764.3 | 16.99 | 679.3 |
+| sf_hot | 505.9 | 11.02 | 450.8 |
+| fs_hot | 624.6 | 13.38 | 557.7 |
+
+The same run's configurations of the leaves and the stack ended SIGNOFF PASS, with restore_bl 0.342 ns, bitline_fall 0.467 ns, offset_mean -2.65 mV (the planted fault caught) and column_read_write 0 at both corners.
+
 ## 3. Before and after
 
 The figures below compare the macro with the column on its schematic (commit df1ddc5, which adds only the split's measurement to the sign-off run of 2081615) and with the extracted slice (commit 0efb640). Each comes from `signoff sim signoff/sawram.toml BENCH --corner C` in the run folders named (build/runs/BENCH_C of each commit's worktree).
