@@ -1306,3 +1306,19 @@ robustness set was run again on the chosen setting (section 12.1).
 
 ROBUST_RESULTS
 
+12.2 The offset bench
+---------------------
+
+The offset bench (bench/sa_offset.sp) now runs 40 samples at every corner
+on the extracted sense amplifier, 3.75 s a sample. Each of its twelve
+decisions sets the split with ``alterparam`` and a ``reset``, which expands
+the whole netlist again and took about half of each sample. Setting the two
+input sources with ``alter`` and no ``reset`` took 1.6 to 1.9 s a sample in
+place of 2.9 to 3.7 s, on eight seeds of the extracted leaf at slow_cold run
+by hand beside each other (scratch decks in /tmp/sat). Six seeds gave the
+same offset, and two moved by 0.12 and 0.47 mV, one or two decisions near
+the offset going the other way. Without a reset each operating point starts
+from the last decision's state, so the output latch's starting state follows
+the previous decision, where it was the same for every decision before. The
+change was not taken.
+

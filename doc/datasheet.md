@@ -36,7 +36,7 @@ Every analog block is a hand-written SPICE subcircuit in design/. The blocks are
 | rowdec | two 2-to-4 predecoders, NAND3 row decoder and wordline drivers |
 | array16x16 | 32 drawn tiles of 2 by 4 cells (tile2x4) |
 | precharge | precharge and equaliser, and the retention clamps of each bitline to VSSH, one per column |
-| wdriver | write driver pull-downs, one per column |
+| wdriver | write driver pull-downs to VSS through a thick-oxide footer that is off with VDD at 0 V, one per column |
 | senseamp | latch-type sense amplifier without trim and an output latch, one per column |
 | pswitch | PS1 (thick-oxide pMOS, VDDA to VDDV), PS2 (transmission gate, VDDL to VDDV), PS3 (thick-oxide nMOS, VSSV to VSS), PS4 (nMOS, VSSH to VSSV) and their gate drivers on VDDAO, but for PS3's output stage on VDD |
 | ctrldrv | CTRL inverter from VDDL with an nMOS boost and a thick-oxide pull-down, its input inverters on VDDAO |
@@ -267,7 +267,7 @@ The bitline split at SAE is BL - BLB toward the data when control's own SAE rise
 | sf_hot | 505.9 | 11.02 | 450.8 |
 | fs_hot | 624.6 | 13.38 | 557.7 |
 
-The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings of the time (reltol 2e-3); sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 read back with 0 errors under those settings (doc/ci-options.rst, section 9). The long decks now keep the default relative tolerance, chosen on the robustness set (doc/ci-options.rst, section 10); the mismatch run was not repeated under it.
+The whole macro was also run once under mismatch: rw at tt with 40 fixed-seed samples (`make rw-mismatch` on commit 54f74e5, 2026-12-24). 39 samples read back every bit with 0 errors under the CI settings of the time (reltol 2e-3); sample 10 stopped on the simulator's time step at 341.8 ns, and the same deck under ngspice's default tolerances read back with 0 errors (doc/rw-mismatch.rst). The rw, retention and power decks now force time points through every read's sense window, with which sample 10 read back with 0 errors under those settings (doc/ci-options.rst, section 9). The long decks now keep the default relative tolerance, chosen on the robustness set (doc/ci-options.rst, section 10), and force time points into every rising clock edge since the column slice is simulated from its layout (section 12); the mismatch run was not repeated under either.
 
 The project's own rows on retention with VDD off are listed below. The rail and wordline rows come from the retention bench, whose VDD falls and returns in 100 ns ramps, and give the worst value over the five corners. The shares are taken at 85 C.
 
