@@ -1304,7 +1304,46 @@ robustness set was run again on the chosen setting (section 12.1).
 12.1 Robustness set on the chosen setting
 -----------------------------------------
 
-ROBUST_RESULTS
+The robustness set's three seeded stimuli were run again on the chosen
+setting and the extracted column slice (commit f26bfdc, ``signoff sim
+signoff/robust.toml`` into build/robust/settings and build/robust/standby of
+that commit, 2026-12-25). Every run went through to its end and read back 0
+wrong bits. The table gives Newton iterations and accepted and rejected time
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - tt
+     - slow_cold
+     - fast_hot
+     - sf_hot
+     - fs_hot
+   * - rw_random
+     - 68,258 (14,734, 2,387)
+     - 72,579 (14,692, 2,352)
+     - 64,112 (14,439, 2,153)
+     - 66,521 (14,014, 2,264)
+     - 66,153 (14,025, 2,054)
+   * - retention_random
+     - 58,499 (13,950, 1,776)
+     - 58,788 (13,836, 1,340)
+     - 54,638 (13,737, 1,390)
+     - 56,093 (13,511, 1,503)
+     - 55,565 (13,462, 1,247)
+   * - standby_random, 85 C
+     - 43,183 (10,365, 1,448)
+     - 40,996 (9,956, 882)
+     - 41,334 (10,300, 1,296)
+     -
+     -
+
+Wake on the random data was 51.58 to 52.97 ns in retention_random and 51.58
+to 53.08 ns in standby_random. The default-tolerance twins of the set were
+not run again. The runs shared the machine with the sign-off run of
+f26bfdc, niced and in their own session group, so no CPU time of theirs is
+given.
 
 12.2 The offset bench
 ---------------------
