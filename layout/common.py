@@ -14,6 +14,12 @@ LAYERS = {
     "Via3":    (49, 0), "pSD":     (14, 0), "NWell":   (31, 0),
     "Substrate": (40, 0), "ThickGateOx": (44, 0),
 }
+# the array's column pitch, which every column slice leaf keeps, and the
+# bitline track on Metal2 (BLB at SLICE_W - BL_X)
+SLICE_W = 2.80
+MID_X = SLICE_W / 2
+BL_X = 0.40
+
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 

@@ -9,8 +9,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import (LAYERS, PIN, TEXT, new_layout, draw, rect, via, label, grid, track_label, via_stack,  # noqa: E402
-                    Channel, shapes_of, row_transistor, tap)
+from common import (LAYERS, PIN, TEXT, SLICE_W, MID_X, BL_X, new_layout, draw, rect, via, label, grid,  # noqa: E402
+                    track_label, via_stack, Channel, shapes_of, row_transistor, tap)
 from precharge import draw_precharge  # noqa: E402
 from wdriver import draw_wdriver  # noqa: E402
 from senseamp import draw_senseamp  # noqa: E402
@@ -44,12 +44,10 @@ def transistor(cell, kind, w, l, x, y):
 # mirrored about the cell's centre line. Rows share the n-well band at the
 # cell's top edge and the substrate rail at its bottom edge; both are drawn
 # centred on the edge, so that a mirrored neighbour lays the same shapes.
-CELL_W = 2.80
+CELL_W = SLICE_W
 CELL_H = 5.02
-MID_X = CELL_W / 2
 GATE_X = 0.55                  # left edge of the inverter's gate line
 Q_X = GATE_X + 0.36            # storage node track on Metal2
-BL_X = 0.40                    # bitline track on Metal2
 
 Y_PASS = 0.72
 Y_DRVU = 1.485

@@ -3,14 +3,11 @@
 # ============================================================================
 import klayout.db as db
 
-from common import LAYERS, rect, via, label
+from common import LAYERS, SLICE_W, MID_X, BL_X, rect, via, label
 
 # ----------------------------------------------------------------------------
 # geometry (um)
 # ----------------------------------------------------------------------------
-SLICE_W     = 2.80
-MID_X       = SLICE_W / 2
-BL_X        = 0.40             # bitline tracks on Metal2, BLB at SLICE_W - BL_X
 DEVICE_X    = 0.31             # left edge of the outer devices' active area
 NTAP_X      = (0.24, 0.78)     # left well tap, mirrored on the right
 

@@ -3,12 +3,9 @@
 # ============================================================================
 import klayout.db as db
 
-from common import LAYERS, KIT_ROW, draw, rect, via, label, kit_cell
+from common import LAYERS, KIT_ROW, SLICE_W, MID_X, BL_X, draw, rect, via, label, kit_cell
 
 
-SLICE_W = 2.80
-MID_X = SLICE_W / 2
-BL_X = 0.40
 INT_X = 0.81                   # INTL on Metal2, mirrored for INTR
 OUT_X = 0.91                   # OUTL on Metal2, mirrored for OUTR
 DEV_LIB = "SG13_dev"

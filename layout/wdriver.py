@@ -3,12 +3,9 @@
 # ============================================================================
 import klayout.db as db
 
-from common import KIT_ROW, rect, via, label, grid, kit_cell
+from common import KIT_ROW, SLICE_W, MID_X, BL_X, rect, via, label, grid, kit_cell
 
 
-SLICE_W   = 2.80
-MID_X     = SLICE_W / 2
-BL_X      = 0.40
 BLB_X     = SLICE_W - BL_X
 HEIGHT    = 24.75
 
