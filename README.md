@@ -53,7 +53,7 @@ The table below gives each locked row with its limit and the worst value over it
 | access: clock edge to latched data | at most 5 ns | 2.953 ns | slow_cold | extracted tile loads and column slice |
 | retention: 256 bits after 1 us under bounce, VDD off for 460 ns inside it | 0 errors | 0 at every corner | all five | extracted array, switches, CTRL driver and column slice |
 | wake: rising edge of CLK that samples RET low to first correct read | at most 100 ns | 52.97 ns | slow_cold | extracted array, switches, CTRL driver and column slice |
-| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.358 mW | tt | extracted array, switches, CTRL driver and column slice |
+| power: alternating read and write at 100 MHz | at most 0.6 mW | 0.358 mW without the sequencer, which draws 105.8 uW more at 100 MHz (datasheet section 7) | tt | extracted array, switches, CTRL driver and column slice |
 | hold margin, mean - 4 sigma of 40 samples | at least 20 mV | 43.8 mV | sf_hot | schematic cell, extracted switches and CTRL driver |
 | leakage_ratio: retention over idle at 85 C | at most 10 % | 16.0 % (missed) | slow_cold | extracted array, switches and CTRL driver |
 | leakage_ratio_fast (stretch) | at most 3 % | 2.21 % | fast_hot | extracted array, switches and CTRL driver |

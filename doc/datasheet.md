@@ -12,7 +12,7 @@ The main figures are listed below. Each comes from the sign-off run of commit f2
 |--------|-------|-----------|
 | read access, clock edge to latched data | 2.953 ns | ss, 1.08 V, -20 C |
 | wake, CLK edge that samples RET low to first correct read, VDD off in retention | 52.97 ns | ss, 1.08 V, -20 C |
-| average power, alternating read and write at 100 MHz | 0.358 mW | tt, 1.2 V, 27 C |
+| average power, alternating read and write at 100 MHz | 0.358 mW without the sequencer, which draws 105.8 uW more at 100 MHz (datasheet section 7) | tt, 1.2 V, 27 C |
 | array leakage, idle / retention | 65.5 nW / 2.54 nW | tt, 1.2 V, 85 C |
 | hold margin in retention, mean - 4 sigma of 40 samples | 43.8 mV at the worst corner | sf, 1.08 V, 85 C |
 | break-even time of retention (model) | 4.49 us | ff, 1.32 V, 85 C |
@@ -196,7 +196,7 @@ Every locked row of the specification is listed below with its limit, its worst 
 | access | access.t_access_ns | at most 5 ns | 2.953 ns | slow_cold | extracted |
 | retention | retention.errors | at most 0 | 0 at every corner | all five | extracted |
 | wake | retention.t_wake_ns | at most 100 ns | 52.97 ns (worst) | slow_cold | extracted |
-| power | power.avg_power_mw | at most 0.6 mW | 0.3583 mW | tt | extracted |
+| power | power.avg_power_mw | at most 0.6 mW | 0.3583 mW, sequencer as RTL, which draws nothing | tt | extracted |
 | hold_mean_tt | hold.qsnm_mv, mean of 40 | at least 20 mV | 130.8 mV | tt | schematic cell, extracted switches |
 | hold_sigma_tt | hold.qsnm_mv, sigma of 40 | stretch, no limit of its own | 7.61 mV | tt | schematic cell, extracted switches |
 | goal hold_m4s_tt | mean - 4 sigma | at least 20 mV | 100.3 mV | tt | schematic cell, extracted switches |
